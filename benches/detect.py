@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Open detection testbench of the COMET macro
+
+Compares a cell that carries a 500 kOhm pull-up drain open with its neighbor while an
+inverter ring switches on the same supply, repeats the same compare with the open
+removed, then runs a march read and write on the faulty cell. The open counts as flagged
+only where the faulty compare flags and the fault-free one does not.
+"""
+import sys
+
+import macro
+from macro import Cycle
+
+CUT_ROW, NEIGHBOR_ROW, BIT = 4, 5, 1
+CASE = "g3_pullup_drain_q.spice"
+
+
+def address(row):
+    return row << 1
+
+
+def compare_cycles():
+    flipped = 0xFF & ~(1 << BIT)
+    return [
+        Cycle(enable=1, write=0, address=address(CUT_ROW), test=1, note="line select, guard cycle"),
+        Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, ring=1),
+        Cycle(enable=1, write=1, address=address(NEIGHBOR_ROW), data=flipped, test=1, tsel=1, tcmp=1, ring=1),
+    ]
+
+
+def march_cycles():
+    cut = address(CUT_ROW)
+    flipped = 0xFF & ~(1 << BIT)
+    cycles, reads = [], {}
+    for word, write in ((flipped, None), (0xFF, 0xFF), (0xFF, None), (flipped, flipped), (flipped, None)):
+        if write is None:
+            reads[3 + len(cycles)] = word
+            cycles.append(Cycle(enable=1, write=0, address=cut))
+        else:
+            cycles.append(Cycle(enable=1, write=1, address=cut, data=write))
+    return cycles, reads
+
+
+def main():
+    folder = macro.work_folder()
+    memory = {(row, column): 1 for row in range(macro.ROWS) for column in range(16)}
+    march, reads = march_cycles()
+    faulty = macro.Program(cycles=compare_cycles() + march, memory=memory, reads=reads,
+                           flags={2: 1}, dout_start=0xFF)
+    clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0xFF)
+    replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
+    open_result, _ = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
+                                       extra=[".param ropen=500k"])
+    clean_result, _ = macro.run_program(folder, "detect_clean", clean, with_ring=True)
+    for line in open_result["failures"] + clean_result["failures"]:
+        print(f"detect: {line}", file=sys.stderr)
+    flag_open = open_result["flags"][2]
+    flag_clean = clean_result["flags"][2]
+    print(f"flagged = {int(flag_open == 1 and flag_clean == 0)}")
+    print(f"flag_open = {-1 if flag_open is None else flag_open}")
+    print(f"flag_clean = {-1 if flag_clean is None else flag_clean}")
+    print(f"march_errors = {open_result['errors']}")
+    print(f"cpu_s = {open_result['cpu_s'] + clean_result['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

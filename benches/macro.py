@@ -1,0 +1,368 @@
+"""Macro testbench kit
+
+Builds ngspice decks that run the COMET macro cycle by cycle from the pins, runs them,
+and reads their measures back. Every bench of the macro goes through here, so stimulus,
+supply, loads and parsing are the same everywhere.
+"""
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases"
+HIERARCHY = ("column", "array", "comet")
+CYCLE_NS = 20.0
+FIRST_EDGE_NS = 2.0
+INPUT_LEAD_NS = 5.0
+ROWS = 16
+BITS = 8
+
+
+@dataclasses.dataclass
+class Cycle:
+    """Pin values for one clock cycle, registered at its rising edge."""
+    enable: int = 0
+    write: int = 0
+    address: int = 0
+    data: int = 0
+    test: int = 0
+    tsel: int = 0
+    tcmp: int = 0
+    ring: int = 0
+    note: str = ""
+
+
+def edge_ns(index):
+    """Rising CLK edge of cycle index, at the macro pin."""
+    return FIRST_EDGE_NS + CYCLE_NS * index
+
+
+def pin_values(cycle):
+    values = {"CEN": cycle.enable, "WEN": cycle.write, "TEST": cycle.test,
+              "TSEL": cycle.tsel, "TCMP": cycle.tcmp, "RINGEN": cycle.ring}
+    for bit in range(5):
+        values[f"A{bit}"] = (cycle.address >> bit) & 1
+    for bit in range(BITS):
+        values[f"D{bit}"] = (cycle.data >> bit) & 1
+    return values
+
+
+def pwl_points(levels, edge_ps=50):
+    """PWL corner list: level of cycle k holds from INPUT_LEAD_NS before its edge."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        start = edge_ns(index) - INPUT_LEAD_NS
+        points.append((start, levels[index - 1]))
+        points.append((start + edge_ps * 1e-3, levels[index]))
+    return points
+
+
+def stimulus(cycles, trim):
+    """Pin sources, each through an sg13g2 buffer so that the macro sees real edges."""
+    names = list(pin_values(cycles[0]).keys())
+    table = {name: [pin_values(cycle)[name] for cycle in cycles] for name in names}
+    lines = ["* clock, 50 MHz through a clock buffer",
+             f"vclk clksrc 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n 50p 50p {CYCLE_NS / 2 - 0.05}n {CYCLE_NS}n)",
+             "xbclk CLK clksrc VDD 0 sg13g2_buf_4", "", "* pins"]
+    for name in names:
+        corners = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in pwl_points(table[name]))
+        lines.append(f"v{name.lower()} {name.lower()}src 0 pwl({corners})")
+        lines.append(f"xb{name.lower()} {name} {name.lower()}src VDD 0 sg13g2_buf_2")
+    for bit in range(4):
+        lines.append(f"vtrim{bit} trim{bit}src 0 {{vdd*{(trim >> bit) & 1}}}")
+        lines.append(f"xbtrim{bit} TRIM{bit} trim{bit}src VDD 0 sg13g2_buf_2")
+    return lines
+
+
+def supply():
+    """Package R and L onto on-chip decoupling; the macro, buffers and ring share VDD."""
+    return ["* supply: package 0.5 ohm and 1 nH onto 9.6 pF of MIM decoupling",
+            "vsup vpkg 0 {vdd}",
+            "rpkg vpkg vpkgl 0.5",
+            "lpkg vpkgl VDD 1n",
+            "xdecap0 VDD 0 cap_cmim w=40u l=40u",
+            "xdecap1 VDD 0 cap_cmim w=40u l=40u",
+            "xdecap2 VDD 0 cap_cmim w=40u l=40u",
+            "xdecap3 VDD 0 cap_cmim w=40u l=40u"]
+
+
+def ring(stages=31):
+    """Enable-gated ring of sg13g2 inverters on the macro's VDD."""
+    lines = ["* switching logic on the same supply, enabled by RINGEN",
+             "xring0 ring1 RINGEN ring0 VDD 0 sg13g2_nand2_2"]
+    for stage in range(1, stages):
+        lines.append(f"xring{stage} ring{(stage + 1) % stages} ring{stage} VDD 0 sg13g2_inv_2")
+    return lines
+
+
+def macro_instance():
+    ports = (["CLK", "CEN", "WEN"] + [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)]
+             + ["TEST", "TSEL", "TCMP"] + [f"TRIM{i}" for i in range(4)]
+             + [f"DOUT{b}" for b in range(BITS)] + ["FLAG", "VDD", "0"])
+    lines = ["* macro and its output loads", "xdut " + " ".join(ports) + " comet"]
+    for bit in range(BITS):
+        lines.append(f"xload{bit} dload{bit} DOUT{bit} VDD 0 sg13g2_inv_1")
+        lines.append(f"cwdout{bit} DOUT{bit} 0 10f")
+    lines.append("xloadflag flagload FLAG VDD 0 sg13g2_inv_1")
+    return lines
+
+
+def cell_node(row, column, side="q"):
+    return f"xdut.xarray.xcol{column}.xrow{row}.{side}"
+
+
+def column_of(bit, select):
+    return 2 * bit + select
+
+
+def presets(memory, vdd):
+    """.ic lines for the given {(row, column): value} states."""
+    lines = []
+    for (row, column), value in sorted(memory.items()):
+        high, low = (vdd, 0.0) if value else (0.0, vdd)
+        lines.append(f".ic v({cell_node(row, column)})={high} v({cell_node(row, column, 'qb')})={low}")
+    return lines
+
+
+def word_to_cells(address, word):
+    """Cells that one word occupies: row ADDR[4:1], column 2b + ADDR[0]."""
+    row, select = address >> 1, address & 1
+    return {(row, column_of(bit, select)): (word >> bit) & 1 for bit in range(BITS)}
+
+
+def hierarchy_includes(replaced=None):
+    """Include lines for the hierarchy, with any replaced file taken from its new path."""
+    replaced = replaced or {}
+    return [f".include {replaced.get(name, CELLS / f'{name}.spice')}" for name in HIERARCHY]
+
+
+def faulty_hierarchy(folder, case, row, column):
+    """Copies column and array so that one cell is the case's bitcell_open.
+
+    Returns the replacement for the array file; the copy includes the faulty column and
+    the case cell itself.
+    """
+    folder = pathlib.Path(folder)
+    text = (CELLS / "column.spice").read_text()
+    pattern = re.compile(rf"^(xrow{row} .*) bitcell$", re.M)
+    if not pattern.search(text):
+        raise RuntimeError(f"row {row} not found in column.spice")
+    faulty = pattern.sub(r"\1 bitcell_open", text)
+    faulty = faulty.replace(".subckt column ", ".subckt column_open ").replace(".ends column", ".ends column_open")
+    (folder / "column_open.spice").write_text(faulty + f".include {CASES / 'opens' / case}\n")
+    array = (CELLS / "array.spice").read_text()
+    pattern = re.compile(rf"^(xcol{column} .*) column$", re.M)
+    if not pattern.search(array):
+        raise RuntimeError(f"column {column} not found in array.spice")
+    path = folder / "array_open.spice"
+    path.write_text(pattern.sub(r"\1 column_open", array) + f".include {folder / 'column_open.spice'}\n")
+    return {"array": path}
+
+
+def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), replaced=None,
+         with_ring=False, step_ns=0.5, stop_ns=None, after=()):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    stop = stop_ns if stop_ns is not None else edge_ns(len(cycles))
+    lines = [title, f".include {header}", f".include {netlist}",
+             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    lines += hierarchy_includes(replaced=replaced)
+    lines += [""] + supply() + [""] + stimulus(cycles, trim) + [""] + macro_instance()
+    if with_ring:
+        lines += [""] + ring()
+    lines += [""] + presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
+    lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves or ["v(FLAG)"]),
+              f"tran 10p {stop:.3f}n 0 {step_ns}n"] + list(after) + ["rusage totcputime", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
+
+
+def parse_measures(text, expected):
+    """Values of the expected measures; a missing, failed or garbled one raises."""
+    found = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match and match.group(1).lower() in expected:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError as error:
+                raise RuntimeError(f"garbled measure line: {line!r}") from error
+    failed = [name for name in expected if re.search(rf"\b{name}\b.*failed", text, re.I)]
+    missing = [name for name in expected if name not in found]
+    if failed or missing:
+        raise RuntimeError(f"measures failed {failed} or missing {missing}")
+    return found
+
+
+def cpu_seconds(text):
+    match = re.search(r"Total CPU time.*?=\s*([0-9.]+)", text, re.I)
+    return float(match.group(1)) if match else float("nan")
+
+
+def simulate(folder, name, text, expected):
+    """Runs one deck in folder and returns its measures and CPU seconds."""
+    folder = pathlib.Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text())
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    print(f"running {path.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"simulation\(s\) aborted|Error on line|timestep too small",
+                                           result.stdout + result.stderr, re.I):
+        raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
+    return parse_measures(result.stdout, [name.lower() for name in expected]), cpu_seconds(result.stdout)
+
+
+def sample_at(name, node, time_ns):
+    return f".meas tran {name} find v({node}) at={time_ns:.3f}n"
+
+
+def crossing(name, node, after_ns, vdd, edge="cross"):
+    return f".meas tran {name} when v({node})={vdd / 2:.4f} td={after_ns:.3f}n {edge}=1"
+
+
+def logic_level(value, vdd):
+    """1 or 0 for a settled node, None where it sits between 20 % and 80 % of VDD."""
+    if value >= 0.8 * vdd:
+        return 1
+    if value <= 0.2 * vdd:
+        return 0
+    return None
+
+
+def work_folder():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+@dataclasses.dataclass
+class Program:
+    """A cycle list with what each cycle must show."""
+    cycles: list
+    memory: dict
+    reads: dict = dataclasses.field(default_factory=dict)
+    flags: dict = dataclasses.field(default_factory=dict)
+    quiet: dict = dataclasses.field(default_factory=dict)
+    dout_start: int = 0
+    settle_ns: float = 19.0
+
+
+def measures_for(program, vdd):
+    """.meas lines and their names for every check of the program."""
+    lines, names = [], []
+
+    def add(name, line):
+        lines.append(line)
+        names.append(name)
+
+    previous = program.dout_start
+    for index, word in sorted(program.reads.items()):
+        edge = edge_ns(index)
+        add(f"c{index}", crossing(f"c{index}", "CLK", edge - 1.0, vdd, "rise"))
+        for bit in range(BITS):
+            add(f"r{index}_{bit}", sample_at(f"r{index}_{bit}", f"DOUT{bit}", edge + program.settle_ns))
+            if (word ^ previous) >> bit & 1:
+                add(f"a{index}_{bit}", crossing(f"a{index}_{bit}", f"DOUT{bit}", edge, vdd))
+        previous = word
+    for index in sorted(program.flags):
+        add(f"f{index}", sample_at(f"f{index}", "FLAG", edge_ns(index) + program.settle_ns))
+    for index, nodes in sorted(program.quiet.items()):
+        for number, node in enumerate(nodes):
+            name = f"q{index}_{number}"
+            add(name, f".meas tran {name} max v({node}) from={edge_ns(index):.3f}n to={edge_ns(index) + CYCLE_NS:.3f}n")
+    return lines, names
+
+
+def evaluate(values, program, vdd):
+    """Bit errors, worst access time, flag levels and guard result from measured values."""
+    errors, access, failures = 0, [], []
+    previous = program.dout_start
+    for index, word in sorted(program.reads.items()):
+        edge = edge_ns(index)
+        clock = values[f"c{index}"]
+        for bit in range(BITS):
+            expected = word >> bit & 1
+            level = logic_level(values[f"r{index}_{bit}"], vdd)
+            if level != expected:
+                errors += 1
+                failures.append(f"cycle {index} bit {bit}: read {values[f'r{index}_{bit}']:.3f} V, wrote {expected}")
+            name = f"a{index}_{bit}"
+            if name in values:
+                delay_ns = (values[name] - clock) * 1e9
+                if not 0 < delay_ns < CYCLE_NS - (clock * 1e9 - edge):
+                    delay_ns = float("inf")
+                access.append(delay_ns)
+        previous = word
+    flags = {}
+    for index, expected in sorted(program.flags.items()):
+        flags[index] = logic_level(values[f"f{index}"], vdd)
+        if flags[index] != expected:
+            failures.append(f"cycle {index}: FLAG {values[f'f{index}']:.3f} V, expected {expected}")
+    quiet_ok = True
+    for index, nodes in sorted(program.quiet.items()):
+        for number, node in enumerate(nodes):
+            if values[f"q{index}_{number}"] > 0.2 * vdd:
+                quiet_ok = False
+                failures.append(f"cycle {index}: {node} rose to {values[f'q{index}_{number}']:.3f} V")
+    return {"errors": errors, "access_ns": max(access) if access else float("nan"),
+            "flags": flags, "quiet_ok": quiet_ok, "failures": failures}
+
+
+def dout_presets(word, vdd):
+    """Output latches start holding word, as after an earlier read."""
+    lines = []
+    for bit in range(BITS):
+        value = word >> bit & 1
+        lines.append(f".ic v(xdut.xdo{bit}.qb)={vdd * value} v(xdut.xdo{bit}.q)={vdd * (1 - value)}")
+    return lines
+
+
+def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
+                after=()):
+    """Simulates a program on the macro and returns its evaluation and raw values."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    lines, names = measures_for(program, vdd)
+    lines += list(more[0])
+    names += list(more[1])
+    saves = ["v(CLK)", "v(FLAG)"] + [f"v(DOUT{bit})" for bit in range(BITS)] + list(saves)
+    for nodes in program.quiet.values():
+        saves += [f"v({node})" for node in nodes]
+    text = deck(f"{name} on the COMET macro", program.cycles, trim=trim, memory=program.memory,
+                measures=lines, saves=sorted(set(saves)), extra=list(extra) + dout_presets(program.dout_start, vdd),
+                replaced=replaced, with_ring=with_ring, after=after)
+    values, cpu = simulate(folder, name, text, names)
+    result = evaluate(values, program, vdd)
+    result["cpu_s"] = cpu
+    return result, values
+
+
+def read_wrdata(path, columns=2):
+    """Columns of an ngspice wrdata file as lists of floats; a short or garbled file raises."""
+    rows = []
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise RuntimeError(f"{path}:{number}: not a number row: {line!r}") from error
+        if len(values) < columns:
+            raise RuntimeError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise RuntimeError(f"{path}: no waveform")
+    return [list(column) for column in zip(*rows)]

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Smoke testbench of the COMET macro
+
+Writes and reads words, flags a cell that carries a 500 kOhm pull-up drain open, passes
+a fault-free pair right after the flagged compare, and checks that a compare tried on
+the TEST edge is blocked. Prints pass as 1 or 0 with the figures it rests on.
+"""
+import sys
+
+import macro
+from macro import Cycle
+
+CUT_ROW, NEIGHBOR_ROW, GOOD_ROWS = 4, 5, (6, 7)
+BIT = 1
+CASE = "g3_pullup_drain_q.spice"
+
+
+def address(row, select=0):
+    return row << 1 | select
+
+
+def program():
+    memory = {(row, column): 1 for row in range(macro.ROWS) for column in range(16)}
+    flipped = 0xFF & ~(1 << BIT)
+    cycles = [
+        Cycle(enable=1, write=1, address=3, data=0x5A, note="functional write"),
+        Cycle(enable=1, write=0, address=3, note="read back"),
+        Cycle(enable=1, write=1, address=address(CUT_ROW, 1), data=0xFF, test=1, tsel=1, tcmp=1,
+              note="compare tried on the TEST edge, must be blocked"),
+        Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, note="cell under test"),
+        Cycle(enable=1, write=1, address=address(NEIGHBOR_ROW), data=flipped, test=1, tsel=1, tcmp=1,
+              note="neighbor and compare, must flag"),
+        Cycle(enable=1, write=0, address=address(GOOD_ROWS[0]), test=1, note="line change, guard cycle"),
+        Cycle(enable=1, write=1, address=address(GOOD_ROWS[0]), data=flipped, test=1, tsel=0, note="good pair"),
+        Cycle(enable=1, write=1, address=address(GOOD_ROWS[1]), data=flipped, test=1, tsel=1, tcmp=1,
+              note="compare right after a flagged one, must not flag"),
+        Cycle(enable=1, write=0, address=address(CUT_ROW), note="read the cell under test"),
+        Cycle(enable=1, write=0, address=address(NEIGHBOR_ROW), note="read the neighbor"),
+    ]
+    sensor_nodes = ["xdut.smpa", "xdut.smpb", "xdut.cmpclk"]
+    return macro.Program(
+        cycles=cycles, memory=memory, dout_start=0x00,
+        reads={1: 0x5A, 5: 0xFF, 8: flipped, 9: flipped},
+        flags={2: 0, 4: 1, 7: 0},
+        quiet={2: sensor_nodes, 5: sensor_nodes})
+
+
+def main():
+    folder = macro.work_folder()
+    column = macro.column_of(BIT, 0)
+    replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, column)
+    result, values = macro.run_program(folder, "smoke", program(), replaced=replaced,
+                                       extra=[".param ropen=500k"])
+    for line in result["failures"]:
+        print(f"smoke: {line}", file=sys.stderr)
+    passed = result["errors"] == 0 and not result["failures"] and result["quiet_ok"]
+    print(f"pass = {int(passed)}")
+    print(f"read_errors = {result['errors']}")
+    print(f"access_ns = {result['access_ns']:.3f}")
+    for index, level in result["flags"].items():
+        print(f"flag_cycle{index} = {-1 if level is None else level}")
+    print(f"guard_ok = {int(result['quiet_ok'])}")
+    print(f"cpu_s = {result['cpu_s']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
