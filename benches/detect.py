@@ -4,7 +4,8 @@
 Compares a cell that carries a 500 kOhm pull-up drain open with its neighbor while an
 inverter ring switches on the same supply, repeats the same compare with the open
 removed, then runs a march read and write on the faulty cell. The open counts as flagged
-only where the faulty compare flags and the fault-free one does not.
+only where the faulty compare flags and the fault-free one does not. The compare writes
+take Q from 0 to 1, so the open pull-up is the one that must charge the rising node.
 """
 import sys
 
@@ -20,7 +21,7 @@ def address(row):
 
 
 def compare_cycles():
-    flipped = 0xFF & ~(1 << BIT)
+    flipped = 1 << BIT
     return [
         Cycle(enable=1, write=0, address=address(CUT_ROW), test=1, note="line select, guard cycle"),
         Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, ring=1),
@@ -30,9 +31,9 @@ def compare_cycles():
 
 def march_cycles():
     cut = address(CUT_ROW)
-    flipped = 0xFF & ~(1 << BIT)
+    flipped = 1 << BIT
     cycles, reads = [], {}
-    for word, write in ((flipped, None), (0xFF, 0xFF), (0xFF, None), (flipped, flipped), (flipped, None)):
+    for word, write in ((flipped, None), (0x00, 0x00), (0x00, None), (flipped, flipped), (flipped, None)):
         if write is None:
             reads[3 + len(cycles)] = word
             cycles.append(Cycle(enable=1, write=0, address=cut))
@@ -43,15 +44,16 @@ def march_cycles():
 
 def main():
     folder = macro.work_folder()
-    memory = {(row, column): 1 for row in range(macro.ROWS) for column in range(16)}
+    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     march, reads = march_cycles()
     faulty = macro.Program(cycles=compare_cycles() + march, memory=memory, reads=reads,
-                           flags={2: 1}, dout_start=0xFF)
-    clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0xFF)
+                           flags={2: 1}, dout_start=0x00)
+    clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0x00)
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
     open_result, _ = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
-                                       extra=[".param ropen=500k"])
-    clean_result, _ = macro.run_program(folder, "detect_clean", clean, with_ring=True)
+                                       extra=[".param ropen=500k"] + macro.sensor_presets())
+    clean_result, _ = macro.run_program(folder, "detect_clean", clean, with_ring=True,
+                                        extra=macro.sensor_presets())
     for line in open_result["failures"] + clean_result["failures"]:
         print(f"detect: {line}", file=sys.stderr)
     flag_open = open_result["flags"][2]

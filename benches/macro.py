@@ -79,16 +79,22 @@ def stimulus(cycles, trim):
     return lines
 
 
-def supply():
-    """Package R and L onto on-chip decoupling; the macro, buffers and ring share VDD."""
-    return ["* supply: package 0.5 ohm and 1 nH onto 9.6 pF of MIM decoupling",
-            "vsup vpkg 0 {vdd}",
-            "rpkg vpkg vpkgl 0.5",
+def supply(ripple_phase=None):
+    """Package R and L onto on-chip decoupling; the macro, buffers and ring share VDD.
+
+    With a phase in degrees, the source carries a 20 mV peak, 10 MHz ripple.
+    """
+    source = "{vdd}" if ripple_phase is None else f"sin({{vdd}} 0.02 10meg 0 0 {ripple_phase})"
+    return ["* supply: package 2 ohm and 1 nH onto 21.6 pF of MIM decoupling with 4 ohm of plate and via",
+            "* resistance, which damps the package resonance near 1 GHz",
+            f"vsup vpkg 0 {source}",
+            "rpkg vpkg vpkgl 2",
             "lpkg vpkgl VDD 1n",
-            "xdecap0 VDD 0 cap_cmim w=40u l=40u",
-            "xdecap1 VDD 0 cap_cmim w=40u l=40u",
-            "xdecap2 VDD 0 cap_cmim w=40u l=40u",
-            "xdecap3 VDD 0 cap_cmim w=40u l=40u"]
+            "resr VDD desr 4",
+            "xdecap0 desr 0 cap_cmim w=60u l=60u",
+            "xdecap1 desr 0 cap_cmim w=60u l=60u",
+            "xdecap2 desr 0 cap_cmim w=60u l=60u",
+            "xdecap3 desr 0 cap_cmim w=60u l=60u"]
 
 
 def ring(stages=31):
@@ -165,7 +171,7 @@ def faulty_hierarchy(folder, case, row, column):
 
 
 def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), replaced=None,
-         with_ring=False, step_ns=0.5, stop_ns=None, after=()):
+         with_ring=False, step_ns=0.5, stop_ns=None, after=(), ripple_phase=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -173,12 +179,15 @@ def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), re
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     lines += hierarchy_includes(replaced=replaced)
-    lines += [""] + supply() + [""] + stimulus(cycles, trim) + [""] + macro_instance()
+    lines += [""] + supply(ripple_phase) + [""] + stimulus(cycles, trim) + [""] + macro_instance()
     if with_ring:
         lines += [""] + ring()
-    lines += [""] + presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
+    # start from the given states rather than an operating point, which takes minutes on the
+    # whole macro and can leave its latches anywhere; logic settles before the first edge
+    lines += ["", ".ic v(VDD)={vdd} v(vpkg)={vdd} v(vpkgl)={vdd} v(desr)={vdd}"]
+    lines += presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves or ["v(FLAG)"]),
-              f"tran 10p {stop:.3f}n 0 {step_ns}n"] + list(after) + ["rusage totcputime", ".endc", ".end"]
+              f"tran 10p {stop:.3f}n 0 {step_ns}n uic"] + list(after) + ["rusage totcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -222,7 +231,8 @@ def simulate(folder, name, text, expected):
     if result.returncode != 0 or re.search(r"simulation\(s\) aborted|Error on line|timestep too small",
                                            result.stdout + result.stderr, re.I):
         raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
-    return parse_measures(result.stdout, [name.lower() for name in expected]), cpu_seconds(result.stdout)
+    return (parse_measures(result.stdout + result.stderr, [name.lower() for name in expected]),
+            cpu_seconds(result.stdout))
 
 
 def sample_at(name, node, time_ns):
@@ -280,9 +290,11 @@ def measures_for(program, vdd):
     for index in sorted(program.flags):
         add(f"f{index}", sample_at(f"f{index}", "FLAG", edge_ns(index) + program.settle_ns))
     for index, nodes in sorted(program.quiet.items()):
+        # start after the previous cycle's compare clock has fallen with this edge
         for number, node in enumerate(nodes):
             name = f"q{index}_{number}"
-            add(name, f".meas tran {name} max v({node}) from={edge_ns(index):.3f}n to={edge_ns(index) + CYCLE_NS:.3f}n")
+            add(name, f".meas tran {name} max v({node}) from={edge_ns(index) + 1.0:.3f}n "
+                      f"to={edge_ns(index) + CYCLE_NS:.3f}n")
     return lines, names
 
 
@@ -330,8 +342,17 @@ def dout_presets(word, vdd):
     return lines
 
 
+def sensor_presets(flag=0):
+    """The flag latch and the hold and gate nodes start defined, as after a reset."""
+    vdd = "{vdd}"
+    level = vdd if flag else 0
+    return [f".ic v(xdut.xsensor.flagq)={level} v(xdut.xsensor.flagqb)={0 if flag else vdd}",
+            f".ic v(xdut.xsensor.holda)={vdd} v(xdut.xsensor.holdb)={vdd}",
+            f".ic v(xdut.xsensor.gatea)={vdd} v(xdut.xsensor.gateb)={vdd}"]
+
+
 def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
-                after=()):
+                after=(), ripple_phase=None):
     """Simulates a program on the macro and returns its evaluation and raw values."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = measures_for(program, vdd)
@@ -342,7 +363,7 @@ def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, e
         saves += [f"v({node})" for node in nodes]
     text = deck(f"{name} on the COMET macro", program.cycles, trim=trim, memory=program.memory,
                 measures=lines, saves=sorted(set(saves)), extra=list(extra) + dout_presets(program.dout_start, vdd),
-                replaced=replaced, with_ring=with_ring, after=after)
+                replaced=replaced, with_ring=with_ring, after=after, ripple_phase=ripple_phase)
     values, cpu = simulate(folder, name, text, names)
     result = evaluate(values, program, vdd)
     result["cpu_s"] = cpu
@@ -366,3 +387,24 @@ def read_wrdata(path, columns=2):
     if len(rows) < 2:
         raise RuntimeError(f"{path}: no waveform")
     return [list(column) for column in zip(*rows)]
+
+
+def held_difference_measures(compares):
+    """Measures of both hold nodes as the B window has just closed, for held_difference."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    lines, names = [], []
+    for index in compares:
+        for side in ("a", "b"):
+            name = f"hold{index}{side}"
+            lines.append(f".meas tran {name} find v(xdut.xsensor.hold{side}) "
+                         f"when v(xdut.smpb)={0.1 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
+            names.append(name)
+    return lines, names
+
+
+def held_difference(values, index):
+    """Held drop of B less held drop of A, in volts; positive leans toward a flag."""
+    return values[f"hold{index}a"] - values[f"hold{index}b"]
+
+
+HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.smpb)"]

@@ -4,6 +4,8 @@
 Writes and reads words, flags a cell that carries a 500 kOhm pull-up drain open, passes
 a fault-free pair right after the flagged compare, and checks that a compare tried on
 the TEST edge is blocked. Prints pass as 1 or 0 with the figures it rests on.
+The tested writes take Q from 0 to 1, so the open pull-up is the one that must charge
+the rising node.
 """
 import sys
 
@@ -20,12 +22,12 @@ def address(row, select=0):
 
 
 def program():
-    memory = {(row, column): 1 for row in range(macro.ROWS) for column in range(16)}
-    flipped = 0xFF & ~(1 << BIT)
+    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
+    flipped = 1 << BIT
     cycles = [
         Cycle(enable=1, write=1, address=3, data=0x5A, note="functional write"),
         Cycle(enable=1, write=0, address=3, note="read back"),
-        Cycle(enable=1, write=1, address=address(CUT_ROW, 1), data=0xFF, test=1, tsel=1, tcmp=1,
+        Cycle(enable=1, write=1, address=address(CUT_ROW, 1), data=0x00, test=1, tsel=1, tcmp=1,
               note="compare tried on the TEST edge, must be blocked"),
         Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, note="cell under test"),
         Cycle(enable=1, write=1, address=address(NEIGHBOR_ROW), data=flipped, test=1, tsel=1, tcmp=1,
@@ -40,7 +42,7 @@ def program():
     sensor_nodes = ["xdut.smpa", "xdut.smpb", "xdut.cmpclk"]
     return macro.Program(
         cycles=cycles, memory=memory, dout_start=0x00,
-        reads={1: 0x5A, 5: 0xFF, 8: flipped, 9: flipped},
+        reads={1: 0x5A, 5: 0x00, 8: flipped, 9: flipped},
         flags={2: 0, 4: 1, 7: 0},
         quiet={2: sensor_nodes, 5: sensor_nodes})
 
@@ -49,8 +51,10 @@ def main():
     folder = macro.work_folder()
     column = macro.column_of(BIT, 0)
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, column)
+    lines, names = macro.held_difference_measures([4, 7])
     result, values = macro.run_program(folder, "smoke", program(), replaced=replaced,
-                                       extra=[".param ropen=500k"])
+                                       extra=[".param ropen=500k"] + macro.sensor_presets(),
+                                       more=(lines, names), saves=macro.HOLD_SAVES)
     for line in result["failures"]:
         print(f"smoke: {line}", file=sys.stderr)
     passed = result["errors"] == 0 and not result["failures"] and result["quiet_ok"]
@@ -60,6 +64,8 @@ def main():
     for index, level in result["flags"].items():
         print(f"flag_cycle{index} = {-1 if level is None else level}")
     print(f"guard_ok = {int(result['quiet_ok'])}")
+    print(f"held_difference_open_mv = {macro.held_difference(values, 4) * 1e3:.2f}")
+    print(f"held_difference_good_mv = {macro.held_difference(values, 7) * 1e3:.2f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")
 
 

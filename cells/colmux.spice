@@ -27,7 +27,7 @@ xprd0b BLB0 rd0b SBLB VDD sg13_lv_pmos w=1u l=0.13u
 xprd1 BL1 rd1b SBL VDD sg13_lv_pmos w=1u l=0.13u
 xprd1b BLB1 rd1b SBLB VDD sg13_lv_pmos w=1u l=0.13u
 
-* write pass, wide so the bitline reaches 0.1 V within 0.3 ns at sf_hot
+* write pass, wide so the bitline reaches 0.1 V within 0.3 ns at sf_hot, ron nmos tt 733 ohm um
 xnwr0 BL0 a0b WBL VSS sg13_lv_nmos w=2u l=0.13u
 xnwr0b BLB0 a0b WBLB VSS sg13_lv_nmos w=2u l=0.13u
 xnwr1 BL1 A0 WBL VSS sg13_lv_nmos w=2u l=0.13u

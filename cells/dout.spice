@@ -13,7 +13,7 @@ xn2b n2 q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xp2a qb SOB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 xp2b qb q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* driver for 20 fF, about 40 ps edges at tt
+* driver for 20 fF, delay tt Wn=2u 20 fF: 37 ps
 xnb1 qbb qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xpb1 qbb qb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xnb2 DOUT qbb VSS VSS sg13_lv_nmos w=2u l=0.13u

@@ -1,6 +1,6 @@
 * Input registers
 * Static master-slave flip-flops, one per input, plus a second stage for
-* TEST and the line select so ctrl can see what changed since the last cycle.
+* TEST and the sensed-line select so ctrl can see what changed since the last cycle.
 .subckt inreg_dff D CK Q VDD VSS
 
 * local clock phases
@@ -34,7 +34,7 @@ xpt4 sf cki s VDD sg13_lv_pmos w=0.3u l=0.13u
 
 .subckt inreg CK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TEST TSEL TCMP
 + CENQ WENQ A0Q A1Q A2Q A3Q A4Q D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q TESTQ TSELQ TCMPQ
-+ TESTP LP0 LP1 LP2 VDD VSS
++ TESTP LP0 LP1 LP2 LP3 VDD VSS
 
 * control
 xcen CEN CK CENQ VDD VSS inreg_dff
@@ -60,9 +60,10 @@ xd5 D5 CK D5Q VDD VSS inreg_dff
 xd6 D6 CK D6Q VDD VSS inreg_dff
 xd7 D7 CK D7Q VDD VSS inreg_dff
 
-* previous cycle of TEST and line select
+* previous cycle of TEST and line select (row pair and column parity)
 xtestp TESTQ CK TESTP VDD VSS inreg_dff
 xlp0 A2Q CK LP0 VDD VSS inreg_dff
 xlp1 A3Q CK LP1 VDD VSS inreg_dff
 xlp2 A4Q CK LP2 VDD VSS inreg_dff
+xlp3 A0Q CK LP3 VDD VSS inreg_dff
 .ends inreg

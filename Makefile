@@ -1,0 +1,51 @@
+# COMET build and sign-off
+PYTHON ?= python3
+CONFIG := signoff/comet.toml
+
+.PHONY: generated all setup cells cases tables test unit signoff sim long opens-sweep clean
+
+all: cells cases
+
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch >/dev/null
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
+# regenerate the regular netlists and the open cases from their scripts
+cells:
+	$(PYTHON) cells/generate.py
+
+cases:
+	$(PYTHON) tests/cases/opens/make_cases.py
+
+tables:
+	$(PYTHON) tables/make_tables.py
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# the committed netlists must be what their generators write
+generated: all
+	git diff --exit-code -- cells tests/cases
+
+test: generated unit signoff
+
+# one bench at one corner while working, for example: make sim BENCH=smoke CORNER=tt
+BENCH ?= smoke
+CORNER ?= tt
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# benches too long for CI, for example: make long BENCH=pattern CORNER=ss_cold
+long:
+	signoff sim benches/long.toml $(BENCH) --corner $(CORNER)
+
+# the 63-case sweep: 21 open locations at 10 kOhm, 100 kOhm and 1 MOhm, typical corner
+opens-sweep:
+	OPEN_VALUES="10k 100k 1meg" signoff sim benches/long.toml opens --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Supply-ripple testbench of the COMET macro
+
+Runs one fault-free compare with a clean supply and again under a 20 mV peak, 10 MHz ripple at
+four phases, and prints the largest shift of the held drop difference (B minus A), which is
+the sensor's input-referred difference.
+"""
+import sys
+
+import macro
+from macro import Cycle
+
+CUT_ROW, BIT = 6, 1
+PHASES = (0, 90, 180, 270)
+
+
+def program():
+    one = 1 << BIT
+    cycles = [Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="guard read"),
+              Cycle(enable=1, write=1, address=CUT_ROW << 1, data=one, test=1, tsel=0),
+              Cycle(enable=1, write=1, address=(CUT_ROW + 1) << 1, data=one, test=1, tsel=1, tcmp=1)]
+    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
+    return macro.Program(cycles=cycles, memory=memory, dout_start=0)
+
+
+def largest_shift(reference, shifted):
+    """Largest absolute difference of any shifted value from the reference."""
+    if not shifted:
+        raise ValueError("no ripple runs")
+    return max(abs(value - reference) for value in shifted)
+
+
+def main():
+    folder = macro.work_folder()
+    lines, names = macro.held_difference_measures([2])
+    differences, cpu = {}, 0.0
+    for phase in (None,) + PHASES:
+        tag = "clean" if phase is None else f"phase{phase}"
+        result, values = macro.run_program(folder, f"ripple_{tag}", program(), extra=macro.sensor_presets(),
+                                           more=(lines, names), saves=macro.HOLD_SAVES, ripple_phase=phase)
+        differences[tag] = macro.held_difference(values, 2)
+        cpu += result["cpu_s"]
+        print(f"ripple: {tag} held difference {differences[tag] * 1e3:.3f} mV", file=sys.stderr, flush=True)
+    shift = largest_shift(differences["clean"], [differences[f"phase{phase}"] for phase in PHASES])
+    print(f"shift_mv = {shift * 1e3:.3f}")
+    print(f"clean_difference_mv = {differences['clean'] * 1e3:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,191 @@
+* IDDT sensor and comparator
+.subckt sensor VDD VSS VS TEN HRSTA HRSTB SMPA SMPB KICK XFER GRST CMPCLK TRIM0 TRIM1 TRIM2 TRIM3 FLAG
+
+* sense element
+* About 3.7 kOhm at tt and 5 kOhm at ss_cold. The written cell draws about 6 fC and the
+* line, VS and hold node carry about 500 fF, so the drop follows charge rather than
+* current. Slower devices add little signal and leave VS recovering into the next window.
+xsense VS VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* control complements
+xinv_ten_n tenb TEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_ten_p tenb TEN VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_hrsta_n hrstab HRSTA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_hrsta_p hrstab HRSTA VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_hrstb_n hrstbb HRSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_hrstb_p hrstbb HRSTB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_smpa_n smpab SMPA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_smpa_p smpab SMPA VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_smpb_n smpbb SMPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_smpb_p smpbb SMPB VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_grst_n grstb GRST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_grst_p grstb GRST VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_xfer_n xferb XFER VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_xfer_p xferb XFER VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_kick_n kickb KICK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_kick_p kickb KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_trim0_n trim0b TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_trim0_p trim0b TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_trim1_n trim1b TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_trim1_p trim1b TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_trim2_n trim2b TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_trim2_p trim2b TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_trim3_n trim3b TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_trim3_p trim3b TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* sample and reset switches, A and B matched
+xsmpa holda smpab VS VDD sg13_lv_pmos w=2u l=0.13u
+xsmpb holdb smpbb VS VDD sg13_lv_pmos w=2u l=0.13u
+* reset settles 160 fF to 1 % within the 0.3 ns pulse, so no drop carries over
+xrsta holda hrstab VDD VDD sg13_lv_pmos w=6u l=0.13u
+xrstb holdb hrstbb VDD VDD sg13_lv_pmos w=6u l=0.13u
+
+* hold capacitors, 60 fF each
+* Kept small because the hold node loads VS during the window, and the drop is set by charge.
+* Top plate on the hold node, so the bottom plate's substrate parasitic lands on VDD.
+xcha holda VDD cap_cmim w=6.3u l=6.3u
+xchb holdb VDD cap_cmim w=6.3u l=6.3u
+
+* kick reference tap, about 0.067 VDD, off with TEN low
+xrtap_top VDD tap VSS rppd w=0.5u l=350u b=0
+xrtap_bot tap tapn VSS rppd w=0.5u l=25u b=0
+xtap_en tapn TEN VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* threshold kick on B, dummy on A
+* The bottom plates sit at VSS and step to the tap when KICK rises. B rises by about
+* 2.9 mV of sampled drop, which with the half step of the trim bank gives 5 mV at code 8.
+* KICK must stay high until XFER has fallen, because its falling edge kicks the hold nodes back.
+xcth_b holdb kth_b cap_cmim w=1.73u l=1.73u
+xkth_b_up kth_b KICK tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xkth_b_dn kth_b kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xcth_a holda VSS cap_cmim w=1.73u l=1.73u
+
+* trim bank B, plate i steps when KICK and TRIMi
+xkb0_up1 kb0 KICK kb0s VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb0_up2 kb0s TRIM0 tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb0_dn1 kb0 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb0_dn2 kb0 trim0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb1_up1 kb1 KICK kb1s VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb1_up2 kb1s TRIM1 tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb1_dn1 kb1 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb1_dn2 kb1 trim1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb2_up1 kb2 KICK kb2s VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb2_up2 kb2s TRIM2 tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb2_dn1 kb2 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb2_dn2 kb2 trim2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb3_up1 kb3 KICK kb3s VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb3_up2 kb3s TRIM3 tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb3_dn1 kb3 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xkb3_dn2 kb3 trim3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* trim bank A, plate i steps when KICK and not TRIMi
+xka0_up1 ka0 KICK ka0s VSS sg13_lv_nmos w=0.5u l=0.13u
+xka0_up2 ka0s trim0b tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xka0_dn1 ka0 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka0_dn2 ka0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka1_up1 ka1 KICK ka1s VSS sg13_lv_nmos w=0.5u l=0.13u
+xka1_up2 ka1s trim1b tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xka1_dn1 ka1 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka1_dn2 ka1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka2_up1 ka2 KICK ka2s VSS sg13_lv_nmos w=0.5u l=0.13u
+xka2_up2 ka2s trim2b tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xka2_dn1 ka2 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka2_dn2 ka2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka3_up1 ka3 KICK ka3s VSS sg13_lv_nmos w=0.5u l=0.13u
+xka3_up2 ka3s trim3b tap VSS sg13_lv_nmos w=0.5u l=0.13u
+xka3_dn1 ka3 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xka3_dn2 ka3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* trim capacitors, binary in repeated 3.6 fF units
+xcb0 holdb kb0 cap_cmim w=1.5u l=1.5u
+xcb1_0 holdb kb1 cap_cmim w=1.5u l=1.5u
+xcb1_1 holdb kb1 cap_cmim w=1.5u l=1.5u
+xcb2_0 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_1 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_2 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_3 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb3_0 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_1 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_2 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_3 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_4 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_5 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_6 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_7 holdb kb3 cap_cmim w=1.5u l=1.5u
+xca0 holda ka0 cap_cmim w=1.5u l=1.5u
+xca1_0 holda ka1 cap_cmim w=1.5u l=1.5u
+xca1_1 holda ka1 cap_cmim w=1.5u l=1.5u
+xca2_0 holda ka2 cap_cmim w=1.5u l=1.5u
+xca2_1 holda ka2 cap_cmim w=1.5u l=1.5u
+xca2_2 holda ka2 cap_cmim w=1.5u l=1.5u
+xca2_3 holda ka2 cap_cmim w=1.5u l=1.5u
+xca3_0 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_1 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_2 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_3 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_4 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_5 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_6 holda ka3 cap_cmim w=1.5u l=1.5u
+xca3_7 holda ka3 cap_cmim w=1.5u l=1.5u
+
+* transfer and gate reset
+xxfera gatea xferb holda VDD sg13_lv_pmos w=1u l=0.13u
+xxferb gateb xferb holdb VDD sg13_lv_pmos w=1u l=0.13u
+xgrsta gatea grstb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xgrstb gateb grstb VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* bias, 5 uA reference, off with TEN low
+xbias_en rtop tenb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrref rtop bias VSS rppd w=0.5u l=300u b=0
+xbias_diode bias bias VSS VSS sg13_lv_nmos w=2u l=2u
+xbias_off bias tenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* preamp, 20 uA tail (4x mirror), tail at gmid nmos tt L=2.0u gm/ID=17
+* W L = 16 um2 per side for 1.4 mV input sigma, 10 uA a side sits at gmid nmos tt L=1.0u gm/ID=21 (0.58 uA/um).
+xtail tail bias VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+xpaira outa gatea tail VSS sg13_lv_nmos w=16u l=1u ng=4
+xpairb outb gateb tail VSS sg13_lv_nmos w=16u l=1u ng=4
+xloada VDD outa VSS rppd w=1u l=77u b=0
+xloadb VDD outb VSS rppd w=1u l=77u b=0
+
+* output filter caps, 100 fF each
+* They absorb the comparator kickback, which otherwise swamps the preamp output difference.
+xcouta outa VDD cap_cmim w=8.2u l=8.2u
+xcoutb outb VDD cap_cmim w=8.2u l=8.2u
+
+* latch comparator, precharged while CMPCLK is low
+* outb above outa (drop B larger) pulls saon low.
+xsa_tail sat CMPCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+xsa_inp sax outb sat VSS sg13_lv_nmos w=2u l=0.5u
+xsa_inn say outa sat VSS sg13_lv_nmos w=2u l=0.5u
+xsa_ln saon saop sax VSS sg13_lv_nmos w=1u l=0.13u
+xsa_lp saop saon say VSS sg13_lv_nmos w=1u l=0.13u
+xsa_pn saon saop VDD VDD sg13_lv_pmos w=1u l=0.13u
+xsa_pp saop saon VDD VDD sg13_lv_pmos w=1u l=0.13u
+xsa_pre_on saon CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xsa_pre_op saop CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xsa_pre_x sax CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xsa_pre_y say CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* comparator output inverters
+* Give both comparator outputs the same load whatever state the flag latch holds.
+* Driving the latch gates directly biased the decision toward the previous FLAG.
+xset_in_n setp saon VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xset_in_p setp saon VDD VDD sg13_lv_pmos w=1u l=0.13u
+xrst_in_n rstp saop VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xrst_in_p rstp saop VDD VDD sg13_lv_pmos w=1u l=0.13u
+
+* flag latch, NOR pair, holds while both pulses are low
+xq_n1 flagq rstp VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xq_n2 flagq flagqb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xq_p1 nq rstp VDD VDD sg13_lv_pmos w=1u l=0.13u
+xq_p2 flagq flagqb nq VDD sg13_lv_pmos w=1u l=0.13u
+xqb_n1 flagqb setp VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xqb_n2 flagqb flagq VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xqb_p1 nqb setp VDD VDD sg13_lv_pmos w=1u l=0.13u
+xqb_p2 flagqb flagq nqb VDD sg13_lv_pmos w=1u l=0.13u
+
+* output driver for about 20 fF
+xout_n FLAG flagqb VSS VSS sg13_lv_nmos w=1u l=0.13u
+xout_p FLAG flagqb VDD VDD sg13_lv_pmos w=2u l=0.13u
+.ends sensor

@@ -1,0 +1,87 @@
+Design notes
+============
+
+Each failure met while the macro was built, with its cause and its fix. Figures come from
+schematic simulations at tt unless a corner is named.
+
+Line capacitance five times the plan's figure
+---------------------------------------------
+
+The first sensor, on a line of 32 cells, sampled 8 to 9 mV for a good write and moved by only
+about 2 mV when the cell carried a 500 kOhm pull-up drain open. The plan had counted 1.2 fF a
+cell on the line. A cell sized for matching puts about 7.5 fF there, because every idle cell's
+high node and the gates on it hang on the line through a conducting pull-up. With the hold
+capacitor on VS the node held about 500 fF, so the drop was set by charge rather than by
+current times resistance, and the 0.3 ns time constant was out of reach.
+
+The fix has three parts. The lines are split by column parity as well as by row pair, 16 lines
+of 16 cells, which halves the line (the neighbor of a cell has the same parity, so a compare
+still stays on one line). The hold capacitors went from 100 fF to 60 fF with the kick tap scaled
+to keep the trim step. The detecting write direction was changed to the one in which the open
+pull-up must charge the rising node, where the good cell draws about twice the faulty cell's
+charge (12 against 6 mV on a 32-cell line, scratch bench of the sensor with a line of cells).
+The threshold at the mid trim code was lowered from 9 mV to 5 mV to match the smaller sample.
+The sense time constant stays at about 1 to 2 ns, so the ripple row carries the R2 risk.
+
+Sample direction of the plan
+----------------------------
+
+The plan carried detection by the write in which the open pull-up is on the falling side,
+where the open removes the contention current. In the schematic the contention charge is only
+about 1.2 fC of the 6 fC that a write draws, so that direction moves the sample by about 2 mV.
+The write that raises the open side loses the pull-up's share of the rising node's charge,
+about 2.5 fC, because the node then rises only through the access device and the 500 kOhm.
+The sequencer's four compares per pair include both directions, so the open is still tested
+in the direction that shows it.
+
+Sensor comparator and resets
+----------------------------
+
+Three faults were found and fixed in the sensor's own benches. The latch comparator drove the
+flag latch directly, whose state loaded it unevenly and asked for about 10 mV more input, so
+inverters now isolate it. Comparator kickback wiped out the preamplifier's difference, so each
+preamplifier output has 100 fF to VDD. Reset switches of 0.5 um left about 7 mV on the hold
+node, which carried into the next compare, so they are now 6 um.
+
+Control timing
+--------------
+
+The hold reset cannot start at 0.1 ns after CLK, because the guard decode settles about 0.31 ns
+after CLK at tt. It now runs from about 0.52 ns for 0.23 ns, and a test write starts its word
+line later (about 0.91 ns) so that the sample window opens before the word line. The replica's
+flip is detected on its BLB because the bit cell exposes no inner node, which closes the window
+about 0.4 ns after the replica's own node crosses mid-supply.
+
+Generated decoder names
+-----------------------
+
+The first generated row decoder gave two devices the same name (an inverter of row 10 and the
+first device of the NAND of row 1), which ngspice refuses. Gate devices now carry an underscore
+before their index.
+
+Operating point of the whole macro
+----------------------------------
+
+The operating point of the whole macro took minutes in gmin stepping and did not finish in
+one run, so every macro bench starts from given states (``uic``) with the cells, the output
+latches, the flag latch and the hold nodes preset, and the first clock edge 2 ns later.
+
+Package resonance and simulation time
+-------------------------------------
+
+A package of 0.5 Ohm and 1 nH on 9.6 pF of decoupling rang near 1.6 GHz after every clock edge
+and held the simulator to small steps for most of each cycle (794 accepted points in the
+first 22 ns). Plate and via resistance of 4 Ohm in series with 21.6 pF of decoupling and a
+2 Ohm package resistance damp it (545 points). A macro cycle still costs about one CPU minute,
+five to ten times the plan's estimate, because the PSP model costs about 11 us a device and
+iteration and every edge cluster needs 100 to 200 points. The pattern, false-flag and opens
+benches therefore run outside CI.
+
+Mismatch draws do not carry between netlists
+--------------------------------------------
+
+A threshold measured on the sensor alone changed by 0.2 to 0.4 mV when two unrelated devices
+were added before or after the sensor in the same deck, with the same seed. ngspice draws each
+device's mismatch from one stream in netlist order, so the sensor inside the macro does not
+get the draws of the sensor alone. A trim code found on the sensor alone therefore does not
+trim the macro's sensor, which the false-flag bench has to solve before its row can be met.
