@@ -8,6 +8,7 @@ import dataclasses
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -187,7 +188,7 @@ def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), re
     lines += ["", ".ic v(VDD)={vdd} v(vpkg)={vdd} v(vpkgl)={vdd} v(desr)={vdd}"]
     lines += presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves or ["v(FLAG)"]),
-              f"tran 10p {stop:.3f}n 0 {step_ns}n uic"] + list(after) + ["rusage totcputime", ".endc", ".end"]
+              f"tran 10p {stop:.3f}n 0 {step_ns}n uic"] + list(after) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -211,9 +212,10 @@ def parse_measures(text, expected):
     return found
 
 
-def cpu_seconds(text):
-    match = re.search(r"Total CPU time.*?=\s*([0-9.]+)", text, re.I)
-    return float(match.group(1)) if match else float("nan")
+def child_cpu_seconds():
+    """User and system CPU seconds of all finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(folder, name, text, expected):
@@ -225,6 +227,7 @@ def simulate(folder, name, text, expected):
     (folder / ".spiceinit").write_text(spiceinit.read_text())
     env = dict(os.environ, PDK="ihp-sg13g2")
     print(f"running {path.name}", flush=True)
+    before = child_cpu_seconds()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
                             capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -232,7 +235,7 @@ def simulate(folder, name, text, expected):
                                            result.stdout + result.stderr, re.I):
         raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
     return (parse_measures(result.stdout + result.stderr, [name.lower() for name in expected]),
-            cpu_seconds(result.stdout))
+            child_cpu_seconds() - before)
 
 
 def sample_at(name, node, time_ns):
@@ -390,14 +393,14 @@ def read_wrdata(path, columns=2):
 
 
 def held_difference_measures(compares):
-    """Measures of both hold nodes as the B window has just closed, for held_difference."""
+    """Measures of both hold nodes as the B window starts to close, for held_difference."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = [], []
     for index in compares:
         for side in ("a", "b"):
             name = f"hold{index}{side}"
             lines.append(f".meas tran {name} find v(xdut.xsensor.hold{side}) "
-                         f"when v(xdut.smpb)={0.1 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
+                         f"when v(xdut.smpb)={0.9 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
             names.append(name)
     return lines, names
 

@@ -15,7 +15,7 @@ START_NS = 1.0
 SINK_A_UA = 12.0
 SEARCH_UA = (0.0, 30.0)
 STEPS = 8
-TARGET_MV = 5.0
+TARGET_MV = 3.5
 STEP_MV = 4.3
 TRIM_MID = 8
 
@@ -76,7 +76,7 @@ def threshold_deck(header, netlist, trim, steps=STEPS):
               "    let low = middle",
               "  end",
               "  let step = step + 1",
-              "end", "rusage totcputime", ".endc", ".end"]
+              "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -27,8 +27,8 @@ def program():
     cycles = [
         Cycle(enable=1, write=1, address=3, data=0x5A, note="functional write"),
         Cycle(enable=1, write=0, address=3, note="read back"),
-        Cycle(enable=1, write=1, address=address(CUT_ROW, 1), data=0x00, test=1, tsel=1, tcmp=1,
-              note="compare tried on the TEST edge, must be blocked"),
+        Cycle(enable=1, write=1, address=address(CUT_ROW), data=0x00, test=1, tsel=1, tcmp=1,
+              note="compare tried on the TEST edge, must be blocked; same line as the next cycle"),
         Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, note="cell under test"),
         Cycle(enable=1, write=1, address=address(NEIGHBOR_ROW), data=flipped, test=1, tsel=1, tcmp=1,
               note="neighbor and compare, must flag"),

@@ -17,8 +17,12 @@ xd1c ta2 ta3 VDD VSS ctrl_inv wn=1u wp=2u
 xd1d ta3 ta VDD VSS ctrl_inv wn=2u wp=4u
 * tb 0.39 ns, 80 ps after the guard decode settles
 xd2 ta tb VDD VSS ctrl_delay cw=1.14u
-* tc 0.55 ns, ends the hold capacitor reset
+* tc 0.55 ns, starts the hold capacitor reset, 0.16 ns after the guard decode settles
 xd3 tb tc VDD VSS ctrl_delay cw=1.6u
+* tr 0.95 ns, ends the hold capacitor reset, 0.4 ns (six time constants of the reset switch)
+xd3r tc tr VDD VSS ctrl_delay cw=5.4u
+* tw 1.25 ns, starts a test-write word line, after the hold node has settled onto VS
+xd3w tr tw VDD VSS ctrl_delay cw=4.4u
 * td 1.09 ns, sense enable after a 100 mV bit line split
 xd4a tc tcd VDD VSS ctrl_delay cw=4u
 xd4b tcd td VDD VSS ctrl_delay cw=4u
@@ -27,24 +31,25 @@ xd5a td tdb VDD VSS ctrl_inv wn=0.5u wp=1u
 xd5b tdb te VDD VSS ctrl_inv wn=1u wp=2u
 * tf 1.3 ns, earliest kick
 xd6 te tf VDD VSS ctrl_delay cw=1u
-* tg 1.64 ns, ends the write word line after 1.5 ns
-xd7 tf tg VDD VSS ctrl_delay cw=4.6u
-* th 1.8 ns, ends SAE, WE and GRST
+* tg 2.46 ns, ends the write word line, 1.2 ns after a test write started it at tw
+xd7a tf tfg VDD VSS ctrl_delay cw=7u
+xd7b tfg tg VDD VSS ctrl_delay cw=7u
+* th 2.62 ns, ends SAE, WE and GRST
 xd8 tg th VDD VSS ctrl_delay cw=1.7u
-* ti 1.92 ns, precharge resumes a stage after SAE has fallen
+* ti 2.74 ns, precharge resumes a stage after SAE has fallen
 xd9 th ti VDD VSS ctrl_delay cw=1.4u
-* tj 2.29 ns, starts the transfer
+* tj 3.1 ns, starts the transfer
 xd10 ti tj VDD VSS ctrl_delay cw=5.3u
 
 * invert the taps that close windows
-xtcn tc tcn VDD VSS ctrl_inv wn=1u wp=2u
+xtrn tr trn VDD VSS ctrl_inv wn=1u wp=2u
 xtfn tf tfn VDD VSS ctrl_inv wn=0.5u wp=1u
 xthn th thn VDD VSS ctrl_inv wn=1u wp=2u
 xtin ti tin VDD VSS ctrl_inv wn=1u wp=2u
 
 * delay the sample start by two gates, so HRST is off before SMP turns on
-xtc1 tc tc1 VDD VSS ctrl_inv wn=0.5u wp=1u
-xtc2 tc1 tc2 VDD VSS ctrl_inv wn=1u wp=2u
+xtr1 tr tr1 VDD VSS ctrl_inv wn=0.5u wp=1u
+xtr2 tr1 tr2 VDD VSS ctrl_inv wn=1u wp=2u
 
 * decode the cycle type
 * The decode is sized for speed (1 to 2 um), because the test outputs wait for it at tb.
@@ -81,13 +86,13 @@ xcmp cmpn cmp VDD VSS ctrl_inv wn=1u wp=2u
 xpren CENQ ta tin pren VDD VSS ctrl_nand3 wn=3u wp=2u
 xpreb pren PREB VDD VSS ctrl_inv wn=5u wp=10u
 
-* raise the word line at ta, or at tc in a test write so that it follows the sample start
-* A test write ends at tg as well, which still leaves 1.2 ns of word line.
+* raise the word line at ta, or at tw in a test write so that the hold node has settled onto VS first
+* A test write ends at tg as well, which leaves it 1.2 ns of word line.
 xtwrn TESTQ WENQ twrn VDD VSS ctrl_nand2 wn=1u wp=1u
 xtwr twrn twr VDD VSS ctrl_inv wn=0.5u wp=1u
 xendn wenn te WENQ tg endn VDD VSS ctrl_aoi22 wn=2u wp=4u
 xwlen1 ta CENQ endn twrn wlen1 VDD VSS ctrl_nand4 wn=4u wp=2u
-xwlen2 CENQ endn tc twr wlen2 VDD VSS ctrl_nand4 wn=3u wp=2u
+xwlen2 CENQ endn tw twr wlen2 VDD VSS ctrl_nand4 wn=3u wp=2u
 * final NAND2 sized for an 80 ps edge into 75 fF, two levels from ta
 xwlen wlen1 wlen2 WLEN VDD VSS ctrl_nand2 wn=8u wp=6u
 
@@ -102,20 +107,20 @@ xsaen CENQ wenn td thn saen VDD VSS ctrl_nand4 wn=3u wp=1.5u
 * driver sized for 60 fF
 xsae saen SAE VDD VSS ctrl_inv wn=3u wp=6u
 
-* reset the hold capacitor from tb to tc
+* reset the hold capacitor from tc to tr, in a guarded test write only
 * sensor drivers sized for 50 ps into 15 fF
-xhran twg tseln tb tcn hran VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xhran twg tseln tc trn hran VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xhra hran HRSTA VDD VSS ctrl_inv wn=1u wp=2u
-xhrbn twg TSELQ tb tcn hrbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xhrbn twg TSELQ tc trn hrbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xhrb hrbn HRSTB VDD VSS ctrl_inv wn=1u wp=2u
 
-* sample from tc until the replica cell has flipped
+* sample from tr until the replica cell has flipped
 xtwgn twg twgn VDD VSS ctrl_inv wn=1u wp=2u
 xtwga twgn TSELQ twga VDD VSS ctrl_nor2 wn=1u wp=2u
 xtwgb twgn tseln twgb VDD VSS ctrl_nor2 wn=1u wp=2u
-xsman twga tc2 detn clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xsman twga tr2 detn clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xsma sman SMPA VDD VSS ctrl_inv wn=1u wp=2u
-xsmbn twgb tc2 detn clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xsmbn twgb tr2 detn clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xsmb smbn SMPB VDD VSS ctrl_inv wn=1u wp=2u
 
 * kick once SMPB has closed and tf has passed, and hold to the next rising edge

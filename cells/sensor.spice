@@ -34,11 +34,33 @@ xinv_trim3_n trim3b TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_trim3_p trim3b TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * sample and reset switches, A and B matched
+* A 4 um sample switch gained only 0.3 mV of held signal in the smoke bench, and its sensor
+* bench stopped once on a too small time step, so it stays at 2 um.
 xsmpa holda smpab VS VDD sg13_lv_pmos w=2u l=0.13u
 xsmpb holdb smpbb VS VDD sg13_lv_pmos w=2u l=0.13u
+* half-width dummies on both sides of each sample switch, turned on as it turns off
+* Without them the switch's channel charge lifted the hold node and VS by 12 to 15 mV at the
+* close, which cost about 3.6 mV of an 8 mV signal (smoke bench at tt, schematic).
+xinv_smpa_dn smpad smpab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_smpa_dp smpad smpab VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_smpb_dn smpbd smpbb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_smpb_dp smpbd smpbb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdsmpa_h holda smpad holda VDD sg13_lv_pmos w=1u l=0.13u
+xdsmpa_s VS smpad VS VDD sg13_lv_pmos w=1u l=0.13u
+xdsmpb_h holdb smpbd holdb VDD sg13_lv_pmos w=1u l=0.13u
+xdsmpb_s VS smpbd VS VDD sg13_lv_pmos w=1u l=0.13u
 * reset settles 160 fF to 1 % within the 0.3 ns pulse, so no drop carries over
 xrsta holda hrstab VDD VDD sg13_lv_pmos w=6u l=0.13u
 xrstb holdb hrstbb VDD VDD sg13_lv_pmos w=6u l=0.13u
+* half-width dummies on the hold side of each reset switch, turned on as it turns off
+* Without them the reset's channel charge lifted the hold node by tens of mV, which the
+* opening sample switch shared onto VS just before the write.
+xinv_hrsta_dn hrstad hrstab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_hrsta_dp hrstad hrstab VDD VDD sg13_lv_pmos w=1u l=0.13u
+xinv_hrstb_dn hrstbd hrstbb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_hrstb_dp hrstbd hrstbb VDD VDD sg13_lv_pmos w=1u l=0.13u
+xdrsta holda hrstad holda VDD sg13_lv_pmos w=3u l=0.13u
+xdrstb holdb hrstbd holdb VDD sg13_lv_pmos w=3u l=0.13u
 
 * hold capacitors, 60 fF each
 * Kept small because the hold node loads VS during the window, and the drop is set by charge.
@@ -53,12 +75,15 @@ xtap_en tapn TEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * threshold kick on B, dummy on A
 * The bottom plates sit at VSS and step to the tap when KICK rises. B rises by about
-* 2.9 mV of sampled drop, which with the half step of the trim bank gives 5 mV at code 8.
+* 1.4 mV of sampled drop, which with the half step of the trim bank gives about 3.5 mV at
+* code 8, midway between the held difference of a fault-free pair (about 0.3 mV) and of
+* a pair whose A cell carries the 500 kOhm pull-up open (about 6.6 mV) in the smoke bench
+* at tt. 1.22 um is just over the 1.14 um MIM minimum.
 * KICK must stay high until XFER has fallen, because its falling edge kicks the hold nodes back.
-xcth_b holdb kth_b cap_cmim w=1.73u l=1.73u
+xcth_b holdb kth_b cap_cmim w=1.22u l=1.22u
 xkth_b_up kth_b KICK tap VSS sg13_lv_nmos w=0.5u l=0.13u
 xkth_b_dn kth_b kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcth_a holda VSS cap_cmim w=1.73u l=1.73u
+xcth_a holda VSS cap_cmim w=1.22u l=1.22u
 
 * trim bank B, plate i steps when KICK and TRIMi
 xkb0_up1 kb0 KICK kb0s VSS sg13_lv_nmos w=0.5u l=0.13u

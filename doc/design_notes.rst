@@ -85,3 +85,57 @@ were added before or after the sensor in the same deck, with the same seed. ngsp
 device's mismatch from one stream in netlist order, so the sensor inside the macro does not
 get the draws of the sensor alone. A trim code found on the sensor alone therefore does not
 trim the macro's sensor, which the false-flag bench has to solve before its row can be met.
+
+CPU time of a run
+-----------------
+
+``rusage totcputime`` prints nothing in this ngspice build, so every bench printed ``nan`` for
+its CPU time. The benches now take the CPU seconds of each finished ngspice process from the
+operating system (``getrusage`` of the children).
+
+The compare on the TEST edge sensed another line
+------------------------------------------------
+
+The first smoke run on the finished macro wrote the cell under test and its neighbor without
+a flag. The cycle that tries a compare on the TEST edge addressed the other column of the
+pair (``ADDR[0] = 1``), which is the other line of the row pair, so the cell-under-test write
+that followed was a line change and ctrl rightly opened no A window. The blocked compare now
+addresses the same line as the pair that follows it. This was a bench fault, not a design one.
+
+Hold reset too short and glitching
+----------------------------------
+
+Waveforms of the smoke bench at tt showed reset pulses of 85 to 240 ps against the 160 ps
+meant, a reset that left hold A about 60 mV short of VDD, and an 85 ps reset glitch in a
+guarded cycle while the guard decode settled after the delay tap. The short reset made the
+A sample draw its shortfall from VS, which moved the A sample by about 20 mV against B and
+hid the open. The reset now runs from tc (0.55 ns, 0.16 ns after the guard decode settles) to
+a new tap tr (0.95 ns), the sample window opens two gates after tr, and a test write raises
+its word line at a new tap tw (1.25 ns) so that the hold node has settled onto VS before the
+cell is written. The write word line ends at tg, moved from 1.64 to 2.46 ns, which keeps
+1.2 ns of test-write word line. Reads keep their timing; ``td`` and the sense enable did not
+move.
+
+Charge injection of the sample and reset switches
+-------------------------------------------------
+
+With the reset fixed, the open was flagged by less than 1 mV at the pair gates. The 6 um
+reset switch and the 2 um sample switch dumped their channel charge on the hold node (about
++10 to +15 mV) and the opening sample switch shared it onto VS, which sat up to 10 mV above
+VDD at the start of the write. Half-width dummy switches, turned on by one more inverter as
+each switch turns off, now sit on the hold side of every reset and sample switch and on the
+VS side of every sample switch. Before the write, VS and the hold nodes now sit within about
+1 mV of VDD (smoke bench waveforms at tt, schematic).
+
+Threshold placed at the middle of the signal
+--------------------------------------------
+
+The smoke bench at tt then held about 11 mV of drop for a fault-free write and about 4.4 mV
+for the write into the open cell, at the moment the window closes, so a fault-free pair held
+a difference of about 0.3 mV and the faulty pair about 6.6 mV. The 5 mV threshold at the mid
+code left 1.6 mV on one side and 4.7 mV on the other. The fixed kick capacitor was halved (to
+1.22 um, just over the MIM minimum), which puts the mid-code threshold near 3.5 mV, and the
+trim search aims at 3.5 mV. A 4 um sample switch, tried for a closer follow of VS, gained
+only 0.3 mV and once stopped the sensor bench on a too small time step, so the switch stays
+at 2 um. Most of the fault-free signal is lost to capacitance: the hold node (about 125 fF
+with its trim units), VS and the 16-cell line share about 2.5 fC of difference charge.

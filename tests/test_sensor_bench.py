@@ -45,9 +45,10 @@ def linear(offset):
 
 
 def test_choose_code_lands_within_half_a_step():
+    target = sensor_bench.TARGET_MV * 1e-3
     for offset in (0.005, 0.0, 0.012, -0.006, 0.019):
         code, seen = sensor_bench.choose_code(linear(offset))
-        assert abs(seen[code] - 0.005) <= 0.0043 / 2 + 1e-9, offset
+        assert abs(seen[code] - target) <= 0.0043 / 2 + 1e-9, offset
     print("a 7 mV high threshold needs a lower code, a 7 mV low one a higher code")
     assert sensor_bench.choose_code(linear(0.012))[0] < 8
     assert sensor_bench.choose_code(linear(-0.002))[0] > 8
