@@ -90,6 +90,8 @@ def supply(ripple_phase=None):
             "* resistance, which damps the package resonance near 1 GHz",
             f"vsup vpkg 0 {source}",
             "rpkg vpkg vpkgl 2",
+            "* pin capacitance, which also keeps the node between R and L from being stiff at start-up",
+            "cpkg vpkgl 0 1p",
             "lpkg vpkgl VDD 1n",
             "resr VDD desr 4",
             "xdecap0 desr 0 cap_cmim w=60u l=60u",
@@ -192,11 +194,16 @@ def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), re
     return "\n".join(lines) + "\n"
 
 
+ACCESS = re.compile(r"^a\d+_\d+$")
 MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
-def parse_measures(text, expected):
-    """Values of the expected measures; a missing, failed or garbled one raises."""
+def parse_measures(text, expected, optional=()):
+    """Values of the expected measures; a missing, failed or garbled one raises.
+
+    A measure named in optional may fail or be missing (an output edge that never came); it
+    is then left out of the result, and the caller counts it.
+    """
     found = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
@@ -205,8 +212,11 @@ def parse_measures(text, expected):
                 found[match.group(1).lower()] = float(match.group(2))
             except ValueError as error:
                 raise RuntimeError(f"garbled measure line: {line!r}") from error
-    failed = [name for name in expected if re.search(rf"\b{name}\b.*failed", text, re.I)]
-    missing = [name for name in expected if name not in found]
+    failed = [name for name in expected if re.search(rf"\b{name}\b.*(failed|out of interval)", text, re.I)]
+    for name in failed:
+        found.pop(name, None)
+    failed = [name for name in failed if name not in optional]
+    missing = [name for name in expected if name not in found and name not in optional]
     if failed or missing:
         raise RuntimeError(f"measures failed {failed} or missing {missing}")
     return found
@@ -218,7 +228,7 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(folder, name, text, expected):
+def simulate(folder, name, text, expected, optional=()):
     """Runs one deck in folder and returns its measures and CPU seconds."""
     folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
@@ -234,7 +244,8 @@ def simulate(folder, name, text, expected):
     if result.returncode != 0 or re.search(r"simulation\(s\) aborted|Error on line|timestep too small",
                                            result.stdout + result.stderr, re.I):
         raise RuntimeError(f"ngspice failed on {path}, see {name}.log")
-    return (parse_measures(result.stdout + result.stderr, [name.lower() for name in expected]),
+    return (parse_measures(result.stdout + result.stderr, [name.lower() for name in expected],
+                           [name.lower() for name in optional]),
             child_cpu_seconds() - before)
 
 
@@ -315,6 +326,8 @@ def evaluate(values, program, vdd):
                 errors += 1
                 failures.append(f"cycle {index} bit {bit}: read {values[f'r{index}_{bit}']:.3f} V, wrote {expected}")
             name = f"a{index}_{bit}"
+            if (word ^ previous) >> bit & 1 and name not in values:
+                access.append(float("inf"))
             if name in values:
                 delay_ns = (values[name] - clock) * 1e9
                 if not 0 < delay_ns < CYCLE_NS - (clock * 1e9 - edge):
@@ -367,7 +380,8 @@ def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, e
     text = deck(f"{name} on the COMET macro", program.cycles, trim=trim, memory=program.memory,
                 measures=lines, saves=sorted(set(saves)), extra=list(extra) + dout_presets(program.dout_start, vdd),
                 replaced=replaced, with_ring=with_ring, after=after, ripple_phase=ripple_phase)
-    values, cpu = simulate(folder, name, text, names)
+    # an output edge that never comes is a read error, counted by evaluate, not a bench failure
+    values, cpu = simulate(folder, name, text, names, optional=[name for name in names if ACCESS.match(name)])
     result = evaluate(values, program, vdd)
     result["cpu_s"] = cpu
     return result, values

@@ -12,9 +12,12 @@ import subprocess
 
 PERIOD_NS = 20.0
 START_NS = 1.0
-SINK_A_UA = 12.0
-SEARCH_UA = (0.0, 30.0)
-STEPS = 8
+# A at 20 uA and B searched over 0 to 45 uA reach about -40 to +50 mV of held difference at tt
+# and -27 to +33 mV at ff_cold, where the sense element is lowest; 0 to 30 uA with A at 12 uA
+# missed the untrimmed threshold of some samples at ff_cold and fs_hot.
+SINK_A_UA = 20.0
+SEARCH_UA = (0.0, 45.0)
+STEPS = 9
 TARGET_MV = 3.5
 STEP_MV = 4.3
 TRIM_MID = 8
@@ -38,6 +41,10 @@ def pulse_pwl(windows, edge_ns=0.05):
 def threshold_deck(header, netlist, trim, steps=STEPS):
     stdcells = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines = ["sensor threshold search", f".include {header}", f".include {netlist}", f".include {stdcells}",
+             "* 1 TOhm from every node to ground and a 100 pA current tolerance: a search step next to",
+             "* the trip leaves the latch comparator metastable, which stopped about one run in twenty",
+             "* on a too small time step; each alone still stopped one of two such runs",
+             ".option rshunt=1e12 abstol=1e-10",
              "vdd vdd 0 {vdd}", ".param isinkb=10u",
              "* stand-in write currents, one per window",
              f"ia vs 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.05}n {SINK_A_UA}u {START_NS + 1.0}n {SINK_A_UA}u "

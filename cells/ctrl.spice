@@ -10,35 +10,39 @@ xrst CLK rst VDD VSS ctrl_inv wn=1u wp=2u
 * Each MIM stage is a small inverter into a MIM load, so the delay follows the drive current over
 * corners. ta closes the input settling time and tb the decode settling time, so no gate opens on
 * stale inputs from the previous cycle.
-* ta 0.26 ns, a plain tapered chain because a MIM stage is too slow into its 20 fF fanout
-xd1a clkt ta1 VDD VSS ctrl_inv wn=0.3u wp=0.6u
+* ta 0.46 ns, after the input registers have settled
+* At ss_cold a ta of 0.26 ns (tt) came before WENQ had fallen after a write, so WE pulsed in
+* the next read and wrote the read cell. A MIM stage now comes first, then a tapered chain
+* because a MIM stage is too slow into the 20 fF fanout of ta.
+xd0 clkt ta0 VDD VSS ctrl_delay cw=3u
+xd1a ta0 ta1 VDD VSS ctrl_inv wn=0.3u wp=0.6u
 xd1b ta1 ta2 VDD VSS ctrl_inv wn=0.5u wp=1u
 xd1c ta2 ta3 VDD VSS ctrl_inv wn=1u wp=2u
 xd1d ta3 ta VDD VSS ctrl_inv wn=2u wp=4u
-* tb 0.39 ns, 80 ps after the guard decode settles
+* tb 0.59 ns, after the guard decode has settled (about 0.3 ns after CLK at tt)
 xd2 ta tb VDD VSS ctrl_delay cw=1.14u
-* tc 0.55 ns, starts the hold capacitor reset, 0.16 ns after the guard decode settles
+* tc 0.75 ns, starts the hold capacitor reset
 xd3 tb tc VDD VSS ctrl_delay cw=1.6u
-* tr 0.95 ns, ends the hold capacitor reset, 0.4 ns (six time constants of the reset switch)
+* tr 1.15 ns, ends the hold capacitor reset, 0.4 ns (six time constants of the reset switch)
 xd3r tc tr VDD VSS ctrl_delay cw=5.4u
-* tw 1.25 ns, starts a test-write word line, after the hold node has settled onto VS
+* tw 1.45 ns, starts a test-write word line, after the hold node has settled onto VS
 xd3w tr tw VDD VSS ctrl_delay cw=4.4u
-* td 1.09 ns, sense enable after a 100 mV bit line split
+* td 1.29 ns, sense enable after a 100 mV bit line split
 xd4a tc tcd VDD VSS ctrl_delay cw=4u
 xd4b tcd td VDD VSS ctrl_delay cw=4u
-* te 1.2 ns, ends the read word line
+* te 1.4 ns, ends the read word line
 xd5a td tdb VDD VSS ctrl_inv wn=0.5u wp=1u
 xd5b tdb te VDD VSS ctrl_inv wn=1u wp=2u
-* tf 1.3 ns, earliest kick
+* tf 1.5 ns, earliest kick
 xd6 te tf VDD VSS ctrl_delay cw=1u
-* tg 2.46 ns, ends the write word line, 1.2 ns after a test write started it at tw
+* tg 2.66 ns, ends the write word line, 1.2 ns after a test write started it at tw
 xd7a tf tfg VDD VSS ctrl_delay cw=7u
 xd7b tfg tg VDD VSS ctrl_delay cw=7u
-* th 2.62 ns, ends SAE, WE and GRST
+* th 2.82 ns, ends SAE, WE and GRST
 xd8 tg th VDD VSS ctrl_delay cw=1.7u
-* ti 2.74 ns, precharge resumes a stage after SAE has fallen
+* ti 2.94 ns, precharge resumes a stage after SAE has fallen
 xd9 th ti VDD VSS ctrl_delay cw=1.4u
-* tj 3.1 ns, starts the transfer
+* tj 3.3 ns, starts the transfer
 xd10 ti tj VDD VSS ctrl_delay cw=5.3u
 
 * invert the taps that close windows

@@ -34,22 +34,22 @@ xinv_trim3_n trim3b TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_trim3_p trim3b TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * sample and reset switches, A and B matched
-* A 4 um sample switch gained only 0.3 mV of held signal in the smoke bench, and its sensor
-* bench stopped once on a too small time step, so it stays at 2 um.
+* A 4 um sample switch gained only 0.3 mV of held signal in the smoke bench, so it stays at
+* 2 um.
 xsmpa holda smpab VS VDD sg13_lv_pmos w=2u l=0.13u
 xsmpb holdb smpbb VS VDD sg13_lv_pmos w=2u l=0.13u
-* half-width dummies on both sides of each sample switch, turned on as it turns off
-* Without them the switch's channel charge lifted the hold node and VS by 12 to 15 mV at the
-* close, which cost about 3.6 mV of an 8 mV signal (smoke bench at tt, schematic).
+* half-width dummies on the hold side of each sample switch, turned on as it turns off
+* Without them the switch's channel charge lifted the hold node by 12 to 15 mV at the close,
+* which cost about 3.6 mV of an 8 mV signal (smoke bench at tt, schematic). Dummies on the VS
+* side as well stopped the sensor bench twice in 40 runs on a too small time step at VS, and
+* VS's own charge does not reach a hold node that is already cut off, so there are none.
 xinv_smpa_dn smpad smpab VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_smpa_dp smpad smpab VDD VDD sg13_lv_pmos w=1u l=0.13u
 xinv_smpb_dn smpbd smpbb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_smpb_dp smpbd smpbb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xdsmpa_h holda smpad holda VDD sg13_lv_pmos w=1u l=0.13u
-xdsmpa_s VS smpad VS VDD sg13_lv_pmos w=1u l=0.13u
 xdsmpb_h holdb smpbd holdb VDD sg13_lv_pmos w=1u l=0.13u
-xdsmpb_s VS smpbd VS VDD sg13_lv_pmos w=1u l=0.13u
-* reset settles 160 fF to 1 % within the 0.3 ns pulse, so no drop carries over
+* reset settles 160 fF to 1 % within the 0.4 ns pulse, so no drop carries over
 xrsta holda hrstab VDD VDD sg13_lv_pmos w=6u l=0.13u
 xrstb holdb hrstbb VDD VDD sg13_lv_pmos w=6u l=0.13u
 * half-width dummies on the hold side of each reset switch, turned on as it turns off
@@ -68,75 +68,65 @@ xdrstb holdb hrstbd holdb VDD sg13_lv_pmos w=3u l=0.13u
 xcha holda VDD cap_cmim w=6.3u l=6.3u
 xchb holdb VDD cap_cmim w=6.3u l=6.3u
 
-* kick reference tap, about 0.067 VDD, off with TEN low
-xrtap_top VDD tap VSS rppd w=0.5u l=350u b=0
-xrtap_bot tap tapn VSS rppd w=0.5u l=25u b=0
+* kick reference tap, about 0.067 VDD below VDD, off with TEN low
+* The tap and every kick plate sit at or near VDD, so each hold node is referred to VDD through
+* its kick units as well as through its hold capacitor. With the plates at VSS about half of
+* each hold node hung on VSS, and a supply that moved between the A and B samples (20 mV at
+* 10 MHz in the ripple bench) shifted the held difference by 5.4 mV.
+xrtap_top VDD tap VSS rppd w=0.5u l=25u b=0
+xrtap_bot tap tapn VSS rppd w=0.5u l=350u b=0
 xtap_en tapn TEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* threshold kick on B, dummy on A
-* The bottom plates sit at VSS and step to the tap when KICK rises. B rises by about
-* 1.4 mV of sampled drop, which with the half step of the trim bank gives about 3.5 mV at
+* threshold kick on A, dummy on B
+* The plates idle at VDD and step down to the tap when KICK rises, which adds to A's held drop.
+* A falls by about 1.4 mV, which with the half step of the trim banks gives about 3.5 mV at
 * code 8, midway between the held difference of a fault-free pair (about 0.3 mV) and of
 * a pair whose A cell carries the 500 kOhm pull-up open (about 6.6 mV) in the smoke bench
 * at tt. 1.22 um is just over the 1.14 um MIM minimum.
 * KICK must stay high until XFER has fallen, because its falling edge kicks the hold nodes back.
-xcth_b holdb kth_b cap_cmim w=1.22u l=1.22u
-xkth_b_up kth_b KICK tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xkth_b_dn kth_b kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xcth_a holda VSS cap_cmim w=1.22u l=1.22u
+* The plate switches are PMOS, 1 um, which pass the near-VDD tap with full overdrive.
+xcth_a holda kth_a cap_cmim w=1.22u l=1.22u
+xkth_a_dn kth_a kickb tap VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_up kth_a KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xcth_b holdb VDD cap_cmim w=1.22u l=1.22u
 
-* trim bank B, plate i steps when KICK and TRIMi
-xkb0_up1 kb0 KICK kb0s VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb0_up2 kb0s TRIM0 tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb0_dn1 kb0 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb0_dn2 kb0 trim0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb1_up1 kb1 KICK kb1s VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb1_up2 kb1s TRIM1 tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb1_dn1 kb1 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb1_dn2 kb1 trim1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb2_up1 kb2 KICK kb2s VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb2_up2 kb2s TRIM2 tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb2_dn1 kb2 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb2_dn2 kb2 trim2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb3_up1 kb3 KICK kb3s VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb3_up2 kb3s TRIM3 tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb3_dn1 kb3 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xkb3_dn2 kb3 trim3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* trim bank A, plate i steps down when KICK and TRIMi
+xka0_dn1 ka0 kickb ka0s VDD sg13_lv_pmos w=1u l=0.13u
+xka0_dn2 ka0s trim0b tap VDD sg13_lv_pmos w=1u l=0.13u
+xka0_up1 ka0 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka0_up2 ka0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka1_dn1 ka1 kickb ka1s VDD sg13_lv_pmos w=1u l=0.13u
+xka1_dn2 ka1s trim1b tap VDD sg13_lv_pmos w=1u l=0.13u
+xka1_up1 ka1 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka1_up2 ka1 TRIM1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka2_dn1 ka2 kickb ka2s VDD sg13_lv_pmos w=1u l=0.13u
+xka2_dn2 ka2s trim2b tap VDD sg13_lv_pmos w=1u l=0.13u
+xka2_up1 ka2 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka2_up2 ka2 TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka3_dn1 ka3 kickb ka3s VDD sg13_lv_pmos w=1u l=0.13u
+xka3_dn2 ka3s trim3b tap VDD sg13_lv_pmos w=1u l=0.13u
+xka3_up1 ka3 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xka3_up2 ka3 TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* trim bank A, plate i steps when KICK and not TRIMi
-xka0_up1 ka0 KICK ka0s VSS sg13_lv_nmos w=0.5u l=0.13u
-xka0_up2 ka0s trim0b tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xka0_dn1 ka0 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka0_dn2 ka0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka1_up1 ka1 KICK ka1s VSS sg13_lv_nmos w=0.5u l=0.13u
-xka1_up2 ka1s trim1b tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xka1_dn1 ka1 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka1_dn2 ka1 TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka2_up1 ka2 KICK ka2s VSS sg13_lv_nmos w=0.5u l=0.13u
-xka2_up2 ka2s trim2b tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xka2_dn1 ka2 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka2_dn2 ka2 TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka3_up1 ka3 KICK ka3s VSS sg13_lv_nmos w=0.5u l=0.13u
-xka3_up2 ka3s trim3b tap VSS sg13_lv_nmos w=0.5u l=0.13u
-xka3_dn1 ka3 kickb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xka3_dn2 ka3 TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* trim bank B, plate i steps down when KICK and not TRIMi
+xkb0_dn1 kb0 kickb kb0s VDD sg13_lv_pmos w=1u l=0.13u
+xkb0_dn2 kb0s TRIM0 tap VDD sg13_lv_pmos w=1u l=0.13u
+xkb0_up1 kb0 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb0_up2 kb0 trim0b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb1_dn1 kb1 kickb kb1s VDD sg13_lv_pmos w=1u l=0.13u
+xkb1_dn2 kb1s TRIM1 tap VDD sg13_lv_pmos w=1u l=0.13u
+xkb1_up1 kb1 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb1_up2 kb1 trim1b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb2_dn1 kb2 kickb kb2s VDD sg13_lv_pmos w=1u l=0.13u
+xkb2_dn2 kb2s TRIM2 tap VDD sg13_lv_pmos w=1u l=0.13u
+xkb2_up1 kb2 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb2_up2 kb2 trim2b VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb3_dn1 kb3 kickb kb3s VDD sg13_lv_pmos w=1u l=0.13u
+xkb3_dn2 kb3s TRIM3 tap VDD sg13_lv_pmos w=1u l=0.13u
+xkb3_up1 kb3 KICK VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkb3_up2 kb3 trim3b VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * trim capacitors, binary in repeated 3.6 fF units
-xcb0 holdb kb0 cap_cmim w=1.5u l=1.5u
-xcb1_0 holdb kb1 cap_cmim w=1.5u l=1.5u
-xcb1_1 holdb kb1 cap_cmim w=1.5u l=1.5u
-xcb2_0 holdb kb2 cap_cmim w=1.5u l=1.5u
-xcb2_1 holdb kb2 cap_cmim w=1.5u l=1.5u
-xcb2_2 holdb kb2 cap_cmim w=1.5u l=1.5u
-xcb2_3 holdb kb2 cap_cmim w=1.5u l=1.5u
-xcb3_0 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_1 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_2 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_3 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_4 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_5 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_6 holdb kb3 cap_cmim w=1.5u l=1.5u
-xcb3_7 holdb kb3 cap_cmim w=1.5u l=1.5u
 xca0 holda ka0 cap_cmim w=1.5u l=1.5u
 xca1_0 holda ka1 cap_cmim w=1.5u l=1.5u
 xca1_1 holda ka1 cap_cmim w=1.5u l=1.5u
@@ -152,6 +142,21 @@ xca3_4 holda ka3 cap_cmim w=1.5u l=1.5u
 xca3_5 holda ka3 cap_cmim w=1.5u l=1.5u
 xca3_6 holda ka3 cap_cmim w=1.5u l=1.5u
 xca3_7 holda ka3 cap_cmim w=1.5u l=1.5u
+xcb0 holdb kb0 cap_cmim w=1.5u l=1.5u
+xcb1_0 holdb kb1 cap_cmim w=1.5u l=1.5u
+xcb1_1 holdb kb1 cap_cmim w=1.5u l=1.5u
+xcb2_0 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_1 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_2 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb2_3 holdb kb2 cap_cmim w=1.5u l=1.5u
+xcb3_0 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_1 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_2 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_3 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_4 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_5 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_6 holdb kb3 cap_cmim w=1.5u l=1.5u
+xcb3_7 holdb kb3 cap_cmim w=1.5u l=1.5u
 
 * transfer and gate reset
 xxfera gatea xferb holda VDD sg13_lv_pmos w=1u l=0.13u

@@ -114,7 +114,7 @@ a new tap tr (0.95 ns), the sample window opens two gates after tr, and a test w
 its word line at a new tap tw (1.25 ns) so that the hold node has settled onto VS before the
 cell is written. The write word line ends at tg, moved from 1.64 to 2.46 ns, which keeps
 1.2 ns of test-write word line. Reads keep their timing; ``td`` and the sense enable did not
-move.
+move. (All taps later moved 0.2 ns with ``ta``, see below.)
 
 Charge injection of the sample and reset switches
 -------------------------------------------------
@@ -139,3 +139,29 @@ trim search aims at 3.5 mV. A 4 um sample switch, tried for a closer follow of V
 only 0.3 mV and once stopped the sensor bench on a too small time step, so the switch stays
 at 2 um. Most of the fault-free signal is lost to capacitance: the hold node (about 125 fF
 with its trim units), VS and the 16-cell line share about 2.5 fC of difference charge.
+
+Write enable in a read after a write at ss_cold
+-----------------------------------------------
+
+CI's first whole run failed the smoke bench at ss_cold: the cell carrying the open, written to
+1 and held for 100 ns, read back 0. Its waveforms showed WE pulsing to 0.76 V for about 0.3 ns
+at the start of the read, while the word line rose. The first tap ``ta`` (0.26 ns after CLK at
+tt, a plain inverter chain) reached the write-enable gate before the registered WEN had fallen
+after the previous cycle's write, because the input registers' clock-to-output is slower than
+four inverters at ss_cold. The pulse drove the bit line of the read column low and wrote the
+cell with the weak pull-up to 0; a healthy cell survived it. ``ta`` now starts with a MIM delay
+stage and sits at about 0.46 ns at tt, after the registers have settled at every corner, and
+every later tap moved with it. Read access grows by about 0.2 ns.
+
+Metastable comparator in the threshold search
+---------------------------------------------
+
+The threshold search steps the B sink current by bisection, so its last steps put the latch
+comparator next to its trip point. About one run in twenty then stopped on a too small time
+step at an unrelated node (tenb or VS), the same way with a 2 or 4 um sample switch and with
+or without dummies on VS, and again when the run was repeated alone with the same seed. In
+two such runs repeated alone, a resistance of 1 TOhm from every node to ground (``rshunt``)
+and a current tolerance of 100 pA (``abstol``, default 1 pA) together let both finish, where
+each alone let only one finish; they move the held differences of the other steps by about
+3 uV. Trapezoidal integration also finished but moved the trip by 0.7 to 2 mV, so it was not
+used.

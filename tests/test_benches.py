@@ -94,6 +94,23 @@ def test_parse_measures_fails_on_missing_or_failed():
         macro.parse_measures("tflip = 1\n meas tran tflip when v(x)=0.6 rise=1 failed!\n", ["tflip"])
 
 
+def test_parse_measures_leaves_out_a_failed_optional_one():
+    text = ("r1_1 = 0.0\nError: measure  a1_1  when(WHEN) : out of interval\n"
+            "Error: measure  c1  when(WHEN) : out of interval\n")
+    assert macro.parse_measures(text, ["r1_1", "a1_1"], optional=["a1_1"]) == {"r1_1": 0.0}
+    print("a failed measure that is not optional still raises")
+    with pytest.raises(RuntimeError):
+        macro.parse_measures(text, ["r1_1", "c1"], optional=["a1_1"])
+
+
+def test_missing_output_edge_is_an_error_and_infinite_access():
+    values = read_values(0x02, corrupt_bit=1)
+    del values["a1_1"]
+    result = macro.evaluate(values, read_program(0x02), VDD)
+    assert result["errors"] == 1
+    assert result["access_ns"] == float("inf")
+
+
 def test_pwl_changes_ahead_of_the_edge():
     points = macro.pwl_points([0, 1, 1, 0])
     assert points[0] == (0.0, 0)
