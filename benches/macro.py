@@ -280,6 +280,7 @@ class Program:
     reads: dict = dataclasses.field(default_factory=dict)
     flags: dict = dataclasses.field(default_factory=dict)
     quiet: dict = dataclasses.field(default_factory=dict)
+    steady: list = dataclasses.field(default_factory=list)
     dout_start: int = 0
     settle_ns: float = 19.0
 
@@ -303,6 +304,11 @@ def measures_for(program, vdd):
         previous = word
     for index in sorted(program.flags):
         add(f"f{index}", sample_at(f"f{index}", "FLAG", edge_ns(index) + program.settle_ns))
+    for index in sorted(program.steady):
+        # FLAG must hold whatever it held, from after this edge to the next one
+        window = f"from={edge_ns(index) + 1.0:.3f}n to={edge_ns(index) + CYCLE_NS:.3f}n"
+        add(f"s{index}_hi", f".meas tran s{index}_hi max v(FLAG) {window}")
+        add(f"s{index}_lo", f".meas tran s{index}_lo min v(FLAG) {window}")
     for index, nodes in sorted(program.quiet.items()):
         # start after the previous cycle's compare clock has fallen with this edge
         for number, node in enumerate(nodes):
@@ -339,6 +345,12 @@ def evaluate(values, program, vdd):
         flags[index] = logic_level(values[f"f{index}"], vdd)
         if flags[index] != expected:
             failures.append(f"cycle {index}: FLAG {values[f'f{index}']:.3f} V, expected {expected}")
+    steady_ok = True
+    for index in sorted(program.steady):
+        swing = values[f"s{index}_hi"] - values[f"s{index}_lo"]
+        if swing > 0.2 * vdd:
+            steady_ok = False
+            failures.append(f"cycle {index}: FLAG moved by {swing:.3f} V")
     quiet_ok = True
     for index, nodes in sorted(program.quiet.items()):
         for number, node in enumerate(nodes):
@@ -346,7 +358,7 @@ def evaluate(values, program, vdd):
                 quiet_ok = False
                 failures.append(f"cycle {index}: {node} rose to {values[f'q{index}_{number}']:.3f} V")
     return {"errors": errors, "access_ns": max(access) if access else float("nan"),
-            "flags": flags, "quiet_ok": quiet_ok, "failures": failures}
+            "flags": flags, "quiet_ok": quiet_ok, "steady_ok": steady_ok, "failures": failures}
 
 
 def dout_presets(word, vdd):

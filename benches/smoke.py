@@ -3,7 +3,9 @@
 
 Writes and reads words, flags a cell that carries a 500 kOhm pull-up drain open, passes
 a fault-free pair right after the flagged compare, and checks that a compare tried on
-the TEST edge is blocked. Prints pass as 1 or 0 with the figures it rests on.
+the TEST edge is blocked: no window, no compare clock, and FLAG holds whatever it held.
+FLAG is not judged before the first compare, because the input registers and with them
+the compare decode are undefined until the first clock edge. Prints pass as 1 or 0 with the figures it rests on.
 The tested writes take Q from 0 to 1, so the open pull-up is the one that must charge
 the rising node.
 """
@@ -43,7 +45,7 @@ def program():
     return macro.Program(
         cycles=cycles, memory=memory, dout_start=0x00,
         reads={1: 0x5A, 5: 0x00, 8: flipped, 9: flipped},
-        flags={2: 0, 4: 1, 7: 0},
+        flags={4: 1, 7: 0}, steady=[2],
         quiet={2: sensor_nodes, 5: sensor_nodes})
 
 
@@ -57,13 +59,14 @@ def main():
                                        more=(lines, names), saves=macro.HOLD_SAVES)
     for line in result["failures"]:
         print(f"smoke: {line}", file=sys.stderr)
-    passed = result["errors"] == 0 and not result["failures"] and result["quiet_ok"]
+    passed = result["errors"] == 0 and not result["failures"] and result["quiet_ok"] and result["steady_ok"]
     print(f"pass = {int(passed)}")
     print(f"read_errors = {result['errors']}")
     print(f"access_ns = {result['access_ns']:.3f}")
     for index, level in result["flags"].items():
         print(f"flag_cycle{index} = {-1 if level is None else level}")
     print(f"guard_ok = {int(result['quiet_ok'])}")
+    print(f"flag_held_cycle2 = {int(result['steady_ok'])}")
     print(f"held_difference_open_mv = {macro.held_difference(values, 4) * 1e3:.2f}")
     print(f"held_difference_good_mv = {macro.held_difference(values, 7) * 1e3:.2f}")
     print(f"cpu_s = {result['cpu_s']:.1f}")

@@ -165,3 +165,30 @@ and a current tolerance of 100 pA (``abstol``, default 1 pA) together let both f
 each alone let only one finish; they move the held differences of the other steps by about
 3 uV. Trapezoidal integration also finished but moved the trip by 0.7 to 2 mV, so it was not
 used.
+
+Hold nodes half referred to VSS
+-------------------------------
+
+CI's first whole run measured a ripple shift of 9.0 to 9.6 mV at every corner against a 2 mV
+limit. The A hold is sampled a cycle (20 ns) before B, and a 10 MHz ripple of 20 mV moves VDD
+by up to about 23 mV between the two samples. Each hold node carried its 60 fF capacitor to VDD
+but also about 58 fF of kick and trim units whose plates sat at VSS, so it kept about half of
+that supply step as a false difference. The kick plates and the tap now sit at VDD and step
+down toward a tap about 0.067 VDD below it, with the fixed threshold unit and the bank that
+steps with TRIMi moved to A (a downward kick on A is the same threshold as the upward kick on
+B was). The ripple bench at tt then measured 0.99 mV (signoff sim ripple at tt, schematic).
+What is left is mostly VS lagging VDD through the sense element (time constant 0.5 to 1.1 ns
+over corners, droop bench) and the dummies' gate capacitance to VSS.
+
+Compare clock at power-up
+-------------------------
+
+CI's second whole run failed the smoke bench at ff_cold and fs_hot: FLAG read 1 in the cycle
+that tries a compare on the TEST edge, while the window and compare clocks stayed low in that
+cycle. Waveforms of the first 6 ns at ff_cold showed the supply dipping to 0.1 V as the macro
+started from 0 V nodes, ringing to 1.67 V, and CMPCLK firing once near 1 ns, before the first
+clock edge, because the input registers (and with them the compare decode) power up in no
+defined state. That compare set FLAG. The design has no reset pin and FLAG is defined only
+from the first compare on, so the bench no longer judges FLAG before the first compare; in
+the blocked cycle it now checks that FLAG holds whatever it held, besides the quiet window
+and compare clocks.

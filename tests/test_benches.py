@@ -111,6 +111,17 @@ def test_missing_output_edge_is_an_error_and_infinite_access():
     assert result["access_ns"] == float("inf")
 
 
+def test_flag_that_moves_in_a_steady_cycle_fails_either_way():
+    program = macro.Program(cycles=[macro.Cycle()] * 3, memory={}, steady=[1])
+    lines, names = macro.measures_for(program, VDD)
+    assert names == ["s1_hi", "s1_lo"]
+    assert macro.evaluate({"s1_hi": VDD, "s1_lo": VDD - 0.01}, program, VDD)["steady_ok"]
+    assert macro.evaluate({"s1_hi": 0.01, "s1_lo": 0.0}, program, VDD)["steady_ok"]
+    print("a rise and a fall both count")
+    assert not macro.evaluate({"s1_hi": VDD, "s1_lo": 0.0}, program, VDD)["steady_ok"]
+    assert not macro.evaluate({"s1_hi": 0.6, "s1_lo": 0.3}, program, VDD)["steady_ok"]
+
+
 def test_pwl_changes_ahead_of_the_edge():
     points = macro.pwl_points([0, 1, 1, 0])
     assert points[0] == (0.0, 0)

@@ -55,8 +55,8 @@ CORNER=tt` runs one bench at one corner.
 | TEST | input | feeds the addressed line through the sense element |
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
-| TRIM[3:0] | input | threshold trim, code 8 is the mid code, about 4.3 mV a step |
-| FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare |
+| TRIM[3:0] | input | threshold trim, about 4.3 mV a step; code 8 is aimed at 3.5 mV of held drop difference at tt before mismatch, so the codes span about -31 to +34 mV (worked from the nominal step, not measured end to end) |
+| FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 A compare writes the cell under test with TSEL=0, then its neighbor (row r XOR 1, same column,
@@ -77,7 +77,32 @@ there.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (no layout is drawn yet), from the whole `signoff run
+signoff/comet.toml` inside `.ci/run` on a clean clone on 2026-12-23 (8 cores, 3325 s), of the
+commit before the one that adds this table, unless the row says otherwise. That run's benches
+are deterministic (fixed seeds), and the commit after it changed only the smoke bench's FLAG
+check (with the bench-kit code and unit test behind it), the pending list and the
+documents.
+
+| Row | Limit | Worst figure (corner) | Status |
+|---|---|---|---|
+| function_typical (smoke) | pass | 1 (tt), access 1.83 ns | met |
+| function_corners (smoke) | pass at every corner | 1 at tt, ss_cold, sf_hot in that run; ff_cold and fs_hot failed there on a FLAG check before the first compare, since replaced, and pass by `signoff sim` of this commit (1, 1) | met by separate runs, whole CI not rerun |
+| open_flagged (detect, ring on, clean pair also run) | 1 | 1 at all five corners, clean pair 0 | met |
+| open_cell_march_errors (detect) | 0 | 0 at all five corners | met |
+| droop_mv (droop) | at most 40 mV | 23.06 mV (fs_hot); time constant 0.47 to 1.07 ns | met |
+| ripple_shift_mv (ripple) | at most 2 mV | 1.11 mV (ff_cold); ss_cold run stopped on a too small time step | pending |
+| threshold_error_mv (trim, 20 samples) | at most 4 mV | 7.06 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 5.58, ff_cold 5.28; 4 runs of 100 stopped | pending |
+| threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | reported |
+| pattern_errors, access_ns, access_typical_ns (pattern) | 0, 5 ns, 3 ns | not run (outside CI) | pending |
+| false_flags (falseflag) | 0 | not run (outside CI) | pending |
+| opens_caught_1meg (opens) | at least 15 of 21 | not run (outside CI) | stretch, not measured |
+| power_mw, model, logic and flow rows | | sequencer and model not built | pending |
+
+CPU time of each bench run in that CI run (ngspice children, from the operating system):
+smoke 9.7 to 10.8 minutes a corner, detect 25 to 40 (the ring), ripple 15 to 16 (five
+runs), droop about 3, trim 100 runs in 100 minutes in all. The whole CI took 55 minutes on 8
+cores, over the 40 minutes aimed at, because detect alone costs 25 to 40 CPU minutes a corner.
 
 ## Open items
 
