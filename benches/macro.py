@@ -332,13 +332,13 @@ def evaluate(values, program, vdd):
                 errors += 1
                 failures.append(f"cycle {index} bit {bit}: read {values[f'r{index}_{bit}']:.3f} V, wrote {expected}")
             name = f"a{index}_{bit}"
-            if (word ^ previous) >> bit & 1 and name not in values:
-                access.append(float("inf"))
             if name in values:
                 delay_ns = (values[name] - clock) * 1e9
                 if not 0 < delay_ns < CYCLE_NS - (clock * 1e9 - edge):
                     delay_ns = float("inf")
                 access.append(delay_ns)
+            elif (word ^ previous) >> bit & 1:
+                access.append(float("inf"))
         previous = word
     flags = {}
     for index, expected in sorted(program.flags.items()):

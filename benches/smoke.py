@@ -5,8 +5,8 @@ Writes and reads words, flags a cell that carries a 500 kOhm pull-up drain open,
 a fault-free pair right after the flagged compare, and checks that a compare tried on
 the TEST edge is blocked: no window, no compare clock, and FLAG holds whatever it held.
 FLAG is not judged before the first compare, because the input registers and with them
-the compare decode are undefined until the first clock edge. Prints pass as 1 or 0 with the figures it rests on.
-The tested writes take Q from 0 to 1, so the open pull-up is the one that must charge
+the compare decode are undefined until the first clock edge. Prints pass as 1 or 0 with
+the figures it rests on. The tested writes take Q from 0 to 1, so the open pull-up is the one that must charge
 the rising node.
 """
 import sys

@@ -9,8 +9,8 @@ through the transfer switches with a ratio just under one.
 """
 import os
 import pathlib
-import resource
 
+import macro
 import sensor_bench
 
 
@@ -34,8 +34,7 @@ def main():
     print(f"threshold_mv = {trimmed * 1e3:.3f}")
     print(f"error_mv = {abs(trimmed - target) * 1e3:.3f}")
     print(f"untrimmed_mv = {abs(untrimmed - target) * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
