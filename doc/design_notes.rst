@@ -192,3 +192,14 @@ defined state. That compare set FLAG. The design has no reset pin and FLAG is de
 from the first compare on, so the bench no longer judges FLAG before the first compare; in
 the blocked cycle it now checks that FLAG holds whatever it held, besides the quiet window
 and compare clocks.
+
+Bench stops in CI's first whole run
+-----------------------------------
+
+Two macro benches stopped rather than reporting. The detect bench at fs_hot stopped on a too
+small time step at 1.2 ns on the node between the package resistance and inductance, which had
+no capacitance while the macro charged its nodes from 0 V; a 1 pF pin capacitance there let
+the same deck pass 4 ns. The same kind of stop came back in CI's second run on the ripple bench
+at ss_cold at 26.7 ns under the ripple source, and is on the pending list. The detect bench at
+ss_cold raised on an output edge that never came (the read error itself); a missing access
+edge is now counted as a read error with infinite access time instead of ending the bench.
