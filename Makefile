@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/comet.toml
 
-.PHONY: generated all setup cells cases tables test unit signoff sim long opens-sweep clean
+.PHONY: generated all setup cells cases tables test unit signoff sim long opens-sweep window-margin clean
 
 all: cells cases
 
@@ -46,6 +46,11 @@ long:
 # the 63-case sweep: 21 open locations at 10 kOhm, 100 kOhm and 1 MOhm, typical corner
 opens-sweep:
 	OPEN_VALUES="10k 100k 1meg" signoff sim benches/long.toml opens --corner tt
+
+# the sample close moved later and earlier at every corner, with the open and a fault-free compare
+CORNERS := tt ss_cold sf_hot ff_cold fs_hot
+window-margin:
+	for corner in $(CORNERS); do signoff sim benches/long.toml window --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -2,11 +2,13 @@
 """Open detection testbench of the COMET macro
 
 Compares a cell that carries a 500 kOhm pull-up drain open with its neighbor while an
-inverter ring switches on the same supply, repeats the same compare with the open
-removed, then runs a march read and write on the faulty cell. The open counts as flagged
-only where the faulty compare flags and the fault-free one does not. The compare writes
+inverter ring switches on the same supply from shortly before each sample window until after
+it closes, repeats the same compare with the open removed, then runs a march read and write
+on the faulty cell. The open counts as flagged only where the faulty compare flags and the
+fault-free one does not. The compare writes
 take Q from 0 to 1, so the open pull-up is the one that must charge the rising node.
 """
+import os
 import sys
 
 import macro
@@ -42,23 +44,59 @@ def march_cycles():
     return cycles, reads
 
 
+def open_flagged(flag_open, flag_clean):
+    """1 where the faulty compare flagged and the fault-free one stayed low.
+
+    A level between the rails (None) counts as a flag, so it passes neither compare.
+    """
+    return int(flag_open == 1 and flag_clean == 0)
+
+
+def window_measures(vdd):
+    """Close of the A window in cycle 1 and of the B window in cycle 2."""
+    lines, names = [], []
+    for index, node in ((1, "xdut.smpa"), (2, "xdut.smpb")):
+        name = f"close{index}"
+        lines.append(f".meas tran {name} when v({node})={vdd / 2:.4f} fall=1 td={macro.edge_ns(index):.3f}n")
+        names.append(name)
+    return lines, names
+
+
+def windows_inside_ring(values):
+    """Closes that came after the ring had stopped, as messages; the ring must cover each window."""
+    late = []
+    for index in (1, 2):
+        after_ns = values[f"close{index}"] * 1e9 - macro.edge_ns(index)
+        if not 0 < after_ns < macro.RING_STOP_NS:
+            late.append(f"cycle {index}: window closed {after_ns:.2f} ns after CLK, ring stops at "
+                        f"{macro.RING_STOP_NS} ns")
+    return late
+
+
 def main():
     folder = macro.work_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    windows = window_measures(vdd)
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     march, reads = march_cycles()
     faulty = macro.Program(cycles=compare_cycles() + march, memory=memory, reads=reads,
                            flags={2: 1}, dout_start=0x00)
     clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0x00)
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
-    open_result, _ = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
-                                       extra=[".param ropen=500k"] + macro.sensor_presets())
-    clean_result, _ = macro.run_program(folder, "detect_clean", clean, with_ring=True,
-                                        extra=macro.sensor_presets())
+    open_result, open_values = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
+                                                 extra=[".param ropen=500k"] + macro.sensor_presets(), more=windows,
+                                                 saves=["v(xdut.smpa)", "v(xdut.smpb)"])
+    clean_result, clean_values = macro.run_program(folder, "detect_clean", clean, with_ring=True,
+                                                   extra=macro.sensor_presets(), more=windows,
+                                                   saves=["v(xdut.smpa)", "v(xdut.smpb)"])
+    late = windows_inside_ring(open_values) + windows_inside_ring(clean_values)
+    if late:
+        raise RuntimeError("; ".join(late))
     for line in open_result["failures"] + clean_result["failures"]:
         print(f"detect: {line}", file=sys.stderr)
     flag_open = open_result["flags"][2]
     flag_clean = clean_result["flags"][2]
-    print(f"flagged = {int(flag_open == 1 and flag_clean == 0)}")
+    print(f"flagged = {open_flagged(flag_open, flag_clean)}")
     print(f"flag_open = {-1 if flag_open is None else flag_open}")
     print(f"flag_clean = {-1 if flag_clean is None else flag_clean}")
     print(f"march_errors = {open_result['errors']}")

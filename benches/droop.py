@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """Droop testbench of the COMET macro
 
-Measures the peak drop across the sense element during one single-cell test write, then
-steps a small probe current out of the sense node in an idle cycle to read the node's
-resistance, capacitance (the sense node plus the selected row-pair line) and time constant.
+Measures the peak drop across the sense element during one single-cell test write, over the
+whole cycle (the row's figure) and inside the sample window alone, checks that the written
+cell flipped, then steps a small probe current out of the sense node in an idle cycle to read
+the node's resistance, capacitance (the sense node plus the selected row-pair line) and time
+constant.
 """
+import os
 import sys
 
 import macro
@@ -57,21 +60,38 @@ def step_response(time, drop, start, stop, current):
     raise ValueError("drop never reached 63 % of its settled rise")
 
 
+def window_measures(vdd, edge):
+    node = "xdut.smpa"
+    return ([f".meas tran open when v({node})={vdd / 2:.4f} rise=1 td={edge:.3f}n",
+             f".meas tran close when v({node})={vdd / 2:.4f} fall=1 td={edge:.3f}n",
+             f".meas tran cell find v({macro.cell_node(CUT_ROW, macro.column_of(BIT, 0))}) at={edge + 18:.3f}n"],
+            ["open", "close", "cell"])
+
+
 def main():
     folder = macro.work_folder()
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     write_edge, probe_edge = macro.edge_ns(1), macro.edge_ns(2)
     start = probe_edge + PROBE_START_NS
     probe = [f"iprobe xdut.vs 0 pwl(0 0 {start:.3f}n 0 {start + 0.001:.3f}n {PROBE_UA}u)"]
     after = ["let drop = v(VDD) - v(xdut.vs)", "wrdata droop.dat drop"]
-    result, _ = macro.run_program(folder, "droop", program(), extra=probe, saves=["v(VDD)", "v(xdut.vs)"],
-                                  after=after)
+    cell = macro.cell_node(CUT_ROW, macro.column_of(BIT, 0))
+    result, values = macro.run_program(folder, "droop", program(), extra=probe, after=after,
+                                       more=window_measures(vdd, write_edge),
+                                       saves=["v(VDD)", "v(xdut.vs)", "v(xdut.smpa)", f"v({cell})"])
+    if macro.logic_level(values["cell"], vdd) != 0:
+        raise RuntimeError(f"the written cell did not flip to 0: {values['cell']:.3f} V")
     time, drop = macro.read_wrdata(folder / "droop.dat")
     peak_v = peak(time, drop, write_edge * 1e-9, (write_edge + 8) * 1e-9)
+    window_v = peak(time, drop, values["open"], values["close"])
     resistance, capacitance, tau = step_response(time, drop, start * 1e-9, (start + PROBE_LENGTH_NS) * 1e-9,
                                                  PROBE_UA * 1e-6)
     for line in result["failures"]:
         print(f"droop: {line}", file=sys.stderr)
     print(f"peak_mv = {peak_v * 1e3:.2f}")
+    print(f"window_peak_mv = {window_v * 1e3:.2f}")
+    print(f"window_open_ns = {values['open'] * 1e9 - write_edge:.3f}")
+    print(f"window_close_ns = {values['close'] * 1e9 - write_edge:.3f}")
     print(f"sense_ohm = {resistance:.1f}")
     print(f"node_cap_ff = {capacitance * 1e15:.1f}")
     print(f"tau_ns = {tau * 1e9:.4f}")

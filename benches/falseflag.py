@@ -4,8 +4,13 @@
 For one mismatch sample at typical: chooses the trim code on the sensor alone, then runs the
 eight fault-free neighbor pairs of one column through the macro, each in both orders and
 both write directions (one guard read and eight writes a pair). Prints the flags raised and
-the worst margin, the threshold less the largest pair-input difference seen at a compare.
+the worst margin, the threshold less the largest held difference seen at a compare (at the
+hold nodes, which reach the pair input through the transfer switches). Each pair runs in a
+deck of its own, side by side with the others. The decks hold the same devices in the same
+order and differ only in their source values; that they draw the same mismatch under one
+seed is not checked here.
 """
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -15,6 +20,8 @@ import sensor_bench
 from macro import Cycle
 
 COLUMN_BIT, SELECT = 1, 0
+PAIRS = 8
+WORKERS = 8
 
 
 def pair_cycles(pair):
@@ -42,8 +49,32 @@ def program(pairs):
 
 
 def margins(values, compares, threshold):
-    """Threshold less the pair-input difference of each compare, in volts."""
+    """Threshold less the held difference of each compare, in volts."""
     return [threshold - macro.held_difference(values, index) for index in compares]
+
+
+def false_flags(levels):
+    """Compares that did not read a clean 0; a level between the rails (None) counts as a flag."""
+    return sum(1 for level in levels if level != 0)
+
+
+def worst_margin(values):
+    """The smallest margin; an empty list raises."""
+    if not values:
+        raise ValueError("no compares")
+    return min(values)
+
+
+def run_pair(folder, pair, code, threshold):
+    pair_folder = folder / f"pair{pair}"
+    pair_folder.mkdir(exist_ok=True)
+    run, compares = program([pair])
+    lines, names = macro.held_difference_measures(compares)
+    result, values = macro.run_program(pair_folder, "falseflag", run, trim=code, extra=macro.sensor_presets(),
+                                       more=(lines, names), saves=macro.HOLD_SAVES)
+    for line in result["failures"]:
+        print(f"falseflag: pair {pair}: {line}", file=sys.stderr, flush=True)
+    return [result["flags"][index] for index in compares], margins(values, compares, threshold)
 
 
 def main():
@@ -52,18 +83,13 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     code, seen = sensor_bench.choose_code(
         lambda trim: sensor_bench.threshold(folder, header, netlist, trim, 1.2, "tt"))
-    run, compares = program(range(8))
-    lines, names = macro.held_difference_measures(compares)
-    result, values = macro.run_program(folder, "falseflag", run, trim=code, extra=macro.sensor_presets(),
-                                       more=(lines, names), saves=macro.HOLD_SAVES)
-    for line in result["failures"]:
-        print(f"falseflag: {line}", file=sys.stderr)
-    flags = sum(1 for level in result["flags"].values() if level != 0)
-    worst = min(margins(values, compares, seen[code]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda pair: run_pair(folder, pair, code, seen[code]), range(PAIRS)))
+    levels = [level for pair_levels, _ in results for level in pair_levels]
     print(f"code = {code}")
-    print(f"flags = {flags}")
-    print(f"worst_margin_mv = {worst * 1e3:.3f}")
-    print(f"cpu_s = {result['cpu_s']:.1f}")
+    print(f"flags = {false_flags(levels)}")
+    print(f"worst_margin_mv = {worst_margin([m for _, pair_margins in results for m in pair_margins]) * 1e3:.3f}")
+    print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

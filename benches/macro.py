@@ -18,6 +18,10 @@ HIERARCHY = ("column", "array", "comet")
 CYCLE_NS = 20.0
 FIRST_EDGE_NS = 2.0
 INPUT_LEAD_NS = 5.0
+# the ring runs from shortly before a window opens (about 1 ns after CLK at ff_cold) until
+# well after it closes at ss_cold; the detect bench checks the close against RING_STOP_NS
+RING_START_NS = 0.3
+RING_STOP_NS = 6.0
 ROWS = 16
 BITS = 8
 
@@ -43,7 +47,7 @@ def edge_ns(index):
 
 def pin_values(cycle):
     values = {"CEN": cycle.enable, "WEN": cycle.write, "TEST": cycle.test,
-              "TSEL": cycle.tsel, "TCMP": cycle.tcmp, "RINGEN": cycle.ring}
+              "TSEL": cycle.tsel, "TCMP": cycle.tcmp}
     for bit in range(5):
         values[f"A{bit}"] = (cycle.address >> bit) & 1
     for bit in range(BITS):
@@ -63,6 +67,16 @@ def pwl_points(levels, edge_ps=50):
     return points
 
 
+def ring_points(cycles, edge_ps=50):
+    """PWL corner list of the ring enable: on around the sample window of each ring cycle."""
+    points = [(0.0, 0)]
+    for index, cycle in enumerate(cycles):
+        if cycle.ring:
+            start, stop = edge_ns(index) + RING_START_NS, edge_ns(index) + RING_STOP_NS
+            points += [(start, 0), (start + edge_ps * 1e-3, 1), (stop, 1), (stop + edge_ps * 1e-3, 0)]
+    return points
+
+
 def stimulus(cycles, trim):
     """Pin sources, each through an sg13g2 buffer so that the macro sees real edges."""
     names = list(pin_values(cycles[0]).keys())
@@ -74,6 +88,10 @@ def stimulus(cycles, trim):
         corners = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in pwl_points(table[name]))
         lines.append(f"v{name.lower()} {name.lower()}src 0 pwl({corners})")
         lines.append(f"xb{name.lower()} {name} {name.lower()}src VDD 0 sg13g2_buf_2")
+    if any(cycle.ring for cycle in cycles):
+        corners = " ".join(f"{time:.3f}n {{vdd*{level}}}" for time, level in ring_points(cycles))
+        lines.append(f"vringen ringensrc 0 pwl({corners})")
+        lines.append("xbringen RINGEN ringensrc VDD 0 sg13g2_buf_2")
     for bit in range(4):
         lines.append(f"vtrim{bit} trim{bit}src 0 {{vdd*{(trim >> bit) & 1}}}")
         lines.append(f"xbtrim{bit} TRIM{bit} trim{bit}src VDD 0 sg13g2_buf_2")
@@ -109,11 +127,15 @@ def ring(stages=31):
     return lines
 
 
-def macro_instance():
+def macro_instance(probe=False):
+    """The macro and its output loads; with probe, its VDD pin is fed through an ammeter."""
+    supply_pin = "vddmacro" if probe else "VDD"
     ports = (["CLK", "CEN", "WEN"] + [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)]
              + ["TEST", "TSEL", "TCMP"] + [f"TRIM{i}" for i in range(4)]
-             + [f"DOUT{b}" for b in range(BITS)] + ["FLAG", "VDD", "0"])
+             + [f"DOUT{b}" for b in range(BITS)] + ["FLAG", supply_pin, "0"])
     lines = ["* macro and its output loads", "xdut " + " ".join(ports) + " comet"]
+    if probe:
+        lines.insert(1, "vmacro VDD vddmacro 0")
     for bit in range(BITS):
         lines.append(f"xload{bit} dload{bit} DOUT{bit} VDD 0 sg13g2_inv_1")
         lines.append(f"cwdout{bit} DOUT{bit} 0 10f")
@@ -174,15 +196,15 @@ def faulty_hierarchy(folder, case, row, column):
 
 
 def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), replaced=None,
-         with_ring=False, step_ns=0.5, stop_ns=None, after=(), ripple_phase=None):
+         with_ring=False, step_ns=0.5, stop_ns=None, after=(), ripple_phase=None, probe=False, netlist=None):
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     stop = stop_ns if stop_ns is not None else edge_ns(len(cycles))
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     lines += hierarchy_includes(replaced=replaced)
-    lines += [""] + supply(ripple_phase) + [""] + stimulus(cycles, trim) + [""] + macro_instance()
+    lines += [""] + supply(ripple_phase) + [""] + stimulus(cycles, trim) + [""] + macro_instance(probe)
     if with_ring:
         lines += [""] + ring()
     # start from the given states rather than an operating point, which takes minutes on the
@@ -380,8 +402,11 @@ def sensor_presets(flag=0):
 
 
 def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
-                after=(), ripple_phase=None):
-    """Simulates a program on the macro and returns its evaluation and raw values."""
+                after=(), ripple_phase=None, probe=False, netlist=None):
+    """Simulates a program on the macro and returns its evaluation and raw values.
+
+    A netlist path replaces signoff's netlist of the leaf cells, for a bench that patches a copy.
+    """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = measures_for(program, vdd)
     lines += list(more[0])
@@ -391,7 +416,8 @@ def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, e
         saves += [f"v({node})" for node in nodes]
     text = deck(f"{name} on the COMET macro", program.cycles, trim=trim, memory=program.memory,
                 measures=lines, saves=sorted(set(saves)), extra=list(extra) + dout_presets(program.dout_start, vdd),
-                replaced=replaced, with_ring=with_ring, after=after, ripple_phase=ripple_phase)
+                replaced=replaced, with_ring=with_ring, after=after, ripple_phase=ripple_phase, probe=probe,
+                netlist=netlist)
     # an output edge that never comes is a read error, counted by evaluate, not a bench failure
     values, cpu = simulate(folder, name, text, names, optional=[name for name in names if ACCESS.match(name)])
     result = evaluate(values, program, vdd)
@@ -419,13 +445,13 @@ def read_wrdata(path, columns=2):
 
 
 def held_difference_measures(compares):
-    """Measures of both hold nodes as the B window starts to close, for held_difference."""
+    """Measures of both hold nodes and VDD as the B window starts to close, for held_difference."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = [], []
     for index in compares:
-        for side in ("a", "b"):
-            name = f"hold{index}{side}"
-            lines.append(f".meas tran {name} find v(xdut.xsensor.hold{side}) "
+        for name, node in ((f"hold{index}a", "xdut.xsensor.holda"), (f"hold{index}b", "xdut.xsensor.holdb"),
+                           (f"vdd{index}", "VDD")):
+            lines.append(f".meas tran {name} find v({node}) "
                          f"when v(xdut.smpb)={0.9 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
             names.append(name)
     return lines, names
@@ -436,4 +462,9 @@ def held_difference(values, index):
     return values[f"hold{index}a"] - values[f"hold{index}b"]
 
 
-HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.smpb)"]
+def held_drop(values, index, side):
+    """Drop below VDD that one hold node keeps at compare index, in volts."""
+    return values[f"vdd{index}"] - values[f"hold{index}{side}"]
+
+
+HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.smpb)", "v(VDD)"]

@@ -2,16 +2,19 @@
 """Supply-ripple testbench of the COMET macro
 
 Runs one fault-free compare with a clean supply and again under a 20 mV peak, 10 MHz ripple at
-four phases, and prints the largest shift of the held drop difference (B minus A), which is
-the sensor's input-referred difference.
+two phases 90 degrees apart, and prints the worst shift of the held drop difference (B minus
+A), which is the sensor's input-referred difference. The shift is linear in the ripple, so it
+goes as A cos(phase - p) over the ripple's phase, and the two runs give its amplitude A, the
+worst case over every phase, as the root of the sum of their squares.
 """
+import math
 import sys
 
 import macro
 from macro import Cycle
 
 CUT_ROW, BIT = 6, 1
-PHASES = (0, 90, 180, 270)
+PHASES = (0, 90)
 
 
 def program():
@@ -23,11 +26,9 @@ def program():
     return macro.Program(cycles=cycles, memory=memory, dout_start=0)
 
 
-def largest_shift(reference, shifted):
-    """Largest absolute difference of any shifted value from the reference."""
-    if not shifted:
-        raise ValueError("no ripple runs")
-    return max(abs(value - reference) for value in shifted)
+def worst_shift(reference, in_phase, quadrature):
+    """Amplitude of the shift over the ripple phase, from runs at 0 and 90 degrees."""
+    return math.hypot(in_phase - reference, quadrature - reference)
 
 
 def main():
@@ -41,7 +42,7 @@ def main():
         differences[tag] = macro.held_difference(values, 2)
         cpu += result["cpu_s"]
         print(f"ripple: {tag} held difference {differences[tag] * 1e3:.3f} mV", file=sys.stderr, flush=True)
-    shift = largest_shift(differences["clean"], [differences[f"phase{phase}"] for phase in PHASES])
+    shift = worst_shift(differences["clean"], differences["phase0"], differences["phase90"])
     print(f"shift_mv = {shift * 1e3:.3f}")
     print(f"clean_difference_mv = {differences['clean'] * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -158,11 +158,21 @@ def choose_code(measure, target=TARGET_MV * 1e-3, step=STEP_MV * 1e-3):
 
 
 def tt_header(text):
-    """The corner header with its sections, temperature and supply set to typical, seed kept."""
-    replacements = [(r"\bmos_(ss|ff|sf|fs)(_mismatch|_stat)?\b", lambda m: "mos_tt" + (m.group(2) or "")),
-                    (r"\bres_(wcs|bcs)\b", "res_typ"), (r"\bcap_(wcs|bcs)\b", "cap_typ"),
-                    (r"\bhbt_(wcs|bcs)\b", "hbt_typ"), (r"\bdio_(ss|ff|sf|fs)\b", "dio_tt"),
-                    (r"^\.temp .*$", ".temp 27"), (r"^\.param vdd=.*$", ".param vdd=1.2")]
-    for pattern, replacement in replacements:
-        text = re.sub(pattern, replacement, text, flags=re.M)
+    """The corner header with its sections, temperature and supply set to typical, seed kept.
+
+    A section, temperature or supply that is still not typical after the rewrite raises.
+    """
+    suffix = r"(_mismatch|_stat)?\b"
+    replacements = [(r"\bmos_(ss|ff|sf|fs)" + suffix, "mos_tt"), (r"\bres_(wcs|bcs)" + suffix, "res_typ"),
+                    (r"\bcap_(wcs|bcs)" + suffix, "cap_typ"), (r"\bhbt_(wcs|bcs)" + suffix, "hbt_typ"),
+                    (r"\bdio_(ss|ff|sf|fs)" + suffix, "dio_tt")]
+    for pattern, typical in replacements:
+        text = re.sub(pattern, lambda match, typical=typical: typical + (match.group(2) or ""), text)
+    text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.M)
+    text = re.sub(r"^\.param vdd=.*$", ".param vdd=1.2", text, flags=re.M)
+    left = re.findall(r"^\.lib \S+ (?!(mos_tt|res_typ|cap_typ|hbt_typ|dio_tt)(_mismatch|_stat)?\s*$)(\S+)", text, re.M)
+    if left:
+        raise ValueError(f"sections left at the corner: {[name for *_, name in left]}")
+    if text.count(".temp 27") != 1 or text.count(".param vdd=1.2") != 1:
+        raise ValueError("header has no single .temp or vdd line to set to typical")
     return text

@@ -203,3 +203,31 @@ the same deck pass 4 ns. The same kind of stop came back in CI's second run on t
 at ss_cold at 26.7 ns under the ripple source, and is on the pending list. The detect bench at
 ss_cold raised on an output edge that never came (the read error itself); a missing access
 edge is now counted as a read error with infinite access time instead of ending the bench.
+
+Macro cycle cost on the CI machine
+----------------------------------
+
+The first two cycles of the smoke deck at tt (42 ns, KLU, gear) took 253 s of CPU at reltol
+3e-4 (1060 accepted and 468 rejected timepoints, 5498 iterations) and 166 s at reltol 1e-3,
+on the 2.0 GHz machine that runs CI here. A Newton iteration costs about 40 ms, of which the
+device load is over 90 %. The whole smoke bench (13 cycles) took 22 CPU minutes at tt, so a
+macro cycle costs about 90 to 100 CPU seconds, twice the figure the plan measured elsewhere.
+Accepted timepoints gather at the rising clock edge, the falling clock edge and the input
+changes 5 ns before each edge, about 300 a cycle. At that cost the pattern bench (128 cycles
+a corner) and the false-flag bench (72 cycles a sample) cannot join CI beside the other
+benches within its time limit, so both stay outside CI and on the pending list.
+
+Ring cost in the detect bench
+-----------------------------
+
+The inverter ring ran for the whole of both compare writes and set a timepoint at nearly every
+stage delay. It now runs from 0.3 ns to 6 ns after each compare write's clock edge, and the
+detect bench fails unless both sample windows closed inside that span. At tt the bench
+(eleven cycles in two runs) took 28 CPU minutes on the CI machine.
+
+Power bench ammeter not saved
+-----------------------------
+
+The first power run stopped on a failed measure, because the deck saved only the nodes it
+named and the ammeter's branch current was not among them. The bench now saves
+``vmacro#branch``. This was a bench fault.

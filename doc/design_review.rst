@@ -4,6 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. Each finding below was worked by hand against the plan, fixed in the plan, and is
 kept here with the bench or run that covers it. A later review of the plan added case S1.
+A second round read the first landing's netlists, benches and CI logs and the revised plan,
+and added cases R11 to R24 and S2 to S6. Where the fix of a case is not built yet, its row
+says so and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +73,7 @@ kept here with the bench or run that covers it. A later review of the plan added
      - The headline says 512 bits, the organization gives 256.
      - moderate
      - The design follows the organization, 256 cells.
-     - pattern bench writes and reads every cell (outside CI)
+     - pattern bench writes and reads every cell (outside CI, see the pending list)
    * - S1
      - The detection row cannot tell a flag caused by the open from one caused by the ring or
        the corner, and an ideal supply would let the ring disturb nothing.
@@ -79,3 +82,125 @@ kept here with the bench or run that covers it. A later review of the plan added
        the ring-on compare with the open removed, and counts the open as flagged only where
        that compare stays low.
      - open_flagged at every corner
+   * - R11
+     - The open's held difference (6.4 mV at tt, 5.3 mV at sf_hot) is about one trim step, so
+       the code chosen at tt can put the threshold anywhere within about 2 mV of its target.
+     - serious
+     - Not fixed yet. The signal budget of the revised plan (at least 8 mV at the pair input
+       at the weakest corner, offset stored) needs the sensor redesign.
+     - smoke prints the open and fault-free held differences; false_flags and
+       threshold_error_mv stay pending
+   * - R12
+     - Gain from hold node to latch is 0.7 to 1.8 and moves 2.5 times over corners, so the
+       latch offset referred to the input is largest at fs_hot, which matches the trimmed
+       errors of the first CI run (7.06 mV at fs_hot).
+     - serious
+     - Not fixed yet. Offset storage in every compare and a lower input common mode are part of
+       the sensor redesign.
+     - threshold_error_mv (pending)
+   * - R13
+     - Trim figures were taken at the hold nodes, where the span looks like -31 to +34 mV, but
+       at the pair input the span is only about -17 to +18 mV at tt.
+     - serious
+     - Not fixed yet. The trim bench still measures at the hold nodes and says so; the span at
+       the pair input needs the sensor redesign.
+     - trim bench (pending row threshold_error_mv)
+   * - R14
+     - The tt rewrite of a mismatch header kept the corner's resistor, capacitor and bipolar
+       mismatch sections, so most trim codes were not chosen at tt.
+     - serious
+     - Fixed. The rewrite matches the mismatch suffix and raises on any section, temperature or
+       supply it leaves at the corner.
+     - unit tests on a header copied from a signoff run folder (ss_cold, sample 1)
+   * - R15
+     - The trim bench trims an operating point that the macro never reaches (about 60 mV of
+       drop against 4 to 11 mV, and 40 fF on VS against about 170 fF).
+     - serious
+     - Not fixed yet. Trimming on the macro's own draw is part of the sensor redesign.
+     - threshold_error_mv, false_flags (both pending)
+   * - R16
+     - The false-flag bench chooses its code on the sensor alone, whose mismatch draw is not the
+       macro's, so a clean false-flag count shows nothing about the row.
+     - serious
+     - Not fixed yet. The code must be chosen in the same ngspice process as the compares.
+     - false_flags (pending)
+   * - R17
+     - The pattern bench read in address order, so 30 of 64 reads in each pass changed no
+       output and rows 1 to 15 of the even columns were never timed.
+     - serious
+     - Fixed. Every read follows a read of the opposite word, so each read toggles all eight
+       outputs.
+     - unit test that every address is timed on all bits in both passes; access_ns (the
+       bench itself runs outside CI, see the pending list)
+   * - R18
+     - A macro cycle costs far more CPU than the plan held, so the pattern and false-flag rows
+       never ran in CI.
+     - serious
+     - Partly fixed. KLU, the ring only around the sample windows, two ripple runs instead of
+       four, and parallel decks in the opens and pattern benches. On this machine a macro
+       cycle still costs about 90 CPU seconds, so the pattern and false-flag benches remain
+       outside CI.
+     - CPU table in the README
+   * - R19
+     - The smoke flag check could pass without detection, because FLAG can power up high and
+       a missing A window also flags.
+     - serious
+     - Not fixed yet. The fault-free compare before the open one and a floor on the held A drop
+       are still to be added to the smoke bench.
+     - function_typical, function_corners
+   * - R20
+     - The hold, gate and kick-tap nodes carry no wire estimate.
+     - serious
+     - Not fixed yet; waits for the sensor redesign and its layout.
+     - ripple_shift_mv (pending)
+   * - R21
+     - The verdicts of detect, falseflag and opens were untested.
+     - moderate
+     - Fixed for detect and opens, whose verdicts are small functions with known-answer tests in
+       both orders and with a level between the rails. The false-flag margin keeps its test.
+     - unit tests
+   * - R22
+     - The corner crossings were neither run nor listed.
+     - moderate
+     - Not done yet.
+     - pending list (crossings)
+   * - R23
+     - The droop bench did not check that the cell flipped, and four ripple phases fixed to
+       t = 0 reach only about 0.84 of the worst shift.
+     - moderate
+     - Fixed for the ripple bench, which takes the amplitude from two runs 90 degrees apart.
+       The flip check in the droop bench is not added yet.
+     - ripple_shift_mv, unit tests of the amplitude
+   * - R24
+     - The largest drop in a test write comes about 3.8 ns after CLK, after the window, and
+       is not the written cell's, so it sets the droop row without carrying signal.
+     - serious
+     - Not fixed yet.
+     - droop_mv
+   * - S2
+     - A 12 mV open difference cannot coexist with the 35 mV droop cap, by the charge bound.
+     - serious
+     - Plan budget set from the charge bound (at least 8 mV at the pair input); the sensor is
+       not redesigned to it yet.
+     - open_flagged, droop_mv
+   * - S3
+     - Trim units parked off the hold node divide the held signal when connected afterwards.
+     - serious
+     - The units stay on the hold node through the window (as built).
+     - threshold_error_mv (pending)
+   * - S4
+     - A pair gain of 6 has no headroom with the gates near VDD at fs_hot.
+     - serious
+     - Not fixed yet; part of the sensor redesign.
+     - trim bench (pending)
+   * - S5
+     - The ripple budget counted too little lag per ns of time constant and left out the
+       supply step that each hold node keeps through its VSS-referred capacitance.
+     - serious
+     - Not fixed yet; part of the sensor redesign.
+     - ripple_shift_mv at every corner
+   * - S6
+     - The revised CPU budget did not total.
+     - serious
+     - The README carries the measured CPU of each bench from the CI run.
+     - CPU table in the README

@@ -6,8 +6,14 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
+import detect  # noqa: E402
 import droop  # noqa: E402
 import macro  # noqa: E402
+import opens  # noqa: E402
+import pattern  # noqa: E402
+import power  # noqa: E402
+import smoke  # noqa: E402
+import window  # noqa: E402
 
 VDD = 1.2
 
@@ -177,3 +183,153 @@ def test_peak_picks_the_largest_in_window():
     assert droop.peak(time, [0, 3, 5, 9, 1], 0, 2) == 5
     with pytest.raises(ValueError):
         droop.peak(time, [0, 1, 2, 3, 4], 10, 20)
+
+
+def test_ring_runs_only_around_each_window():
+    cycles = [macro.Cycle(), macro.Cycle(ring=1), macro.Cycle(), macro.Cycle(ring=1)]
+    points = macro.ring_points(cycles)
+    on = [time for time, level in points if level == 1]
+    print("ring on from", min(on), "to", max(on))
+    assert points[0] == (0.0, 0)
+    assert min(on) == pytest.approx(macro.edge_ns(1) + macro.RING_START_NS, abs=0.06)
+    assert max(on) == pytest.approx(macro.edge_ns(3) + macro.RING_STOP_NS)
+    print("off between the two ring cycles")
+    off = [time for time, level in points if level == 0 and macro.edge_ns(1) + 1 < time < macro.edge_ns(3)]
+    assert off and max(off) < macro.edge_ns(2)
+    assert sum(1 for time, level in points if level == 1) == 4
+
+
+def test_open_flagged_needs_the_clean_compare_low():
+    assert detect.open_flagged(1, 0) == 1
+    assert detect.open_flagged(0, 1) == 0
+    assert detect.open_flagged(1, 1) == 0
+    assert detect.open_flagged(0, 0) == 0
+    print("an undefined level counts as a flag on either side")
+    assert detect.open_flagged(1, None) == 0
+    assert detect.open_flagged(None, 0) == 0
+
+
+def test_window_close_must_fall_inside_the_ring():
+    inside = {"close1": (macro.edge_ns(1) + 2.5) * 1e-9, "close2": (macro.edge_ns(2) + 3.0) * 1e-9}
+    assert detect.windows_inside_ring(inside) == []
+    late = dict(inside, close2=(macro.edge_ns(2) + macro.RING_STOP_NS + 0.5) * 1e-9)
+    assert len(detect.windows_inside_ring(late)) == 1
+    print("a close taken from the wrong cycle is caught too")
+    early = dict(inside, close1=(macro.edge_ns(0) + 2.5) * 1e-9)
+    assert len(detect.windows_inside_ring(early)) == 1
+    with pytest.raises(KeyError):
+        detect.windows_inside_ring({"close1": inside["close1"]})
+
+
+def test_power_from_the_macro_ammeter():
+    assert power.average_power(200e-6, 1.2) == pytest.approx(240e-6)
+    assert power.average_power(100e-6, 1.2) == pytest.approx(120e-6)
+    print("a reversed or missing current fails")
+    with pytest.raises(ValueError):
+        power.average_power(-200e-6, 1.2)
+    with pytest.raises(TypeError):
+        power.average_power(None, 1.2)
+
+
+def test_power_probe_feeds_only_the_macro():
+    lines = macro.macro_instance(probe=True)
+    assert "vmacro VDD vddmacro 0" in lines
+    assert " vddmacro 0 comet" in lines[2]
+    assert all("vmacro" not in line for line in macro.macro_instance())
+
+
+def test_open_caught_by_either_compare():
+    assert opens.caught({2: 1, 4: 0}, [2, 4])
+    assert opens.caught({2: 0, 4: 1}, [2, 4])
+    assert not opens.caught({2: 0, 4: 0}, [2, 4])
+    print("a level between the rails is no catch")
+    assert not opens.caught({2: None, 4: 0}, [2, 4])
+    with pytest.raises(KeyError):
+        opens.caught({2: 1}, [4])
+
+
+def test_pattern_times_every_address_on_every_bit_in_both_passes():
+    timed = {0: set(), 1: set()}
+    for addresses in pattern.chunks():
+        run = pattern.program(addresses)
+        writes = [cycle for cycle in run.cycles if cycle.write]
+        assert len(writes) == 2 * len(addresses)
+        _, names = macro.measures_for(run, VDD)
+        for index, word in run.reads.items():
+            address = run.cycles[index].address
+            inverse = int(word != pattern.checkerboard_word(address, 0))
+            assert word == pattern.checkerboard_word(address, inverse)
+            if all(f"a{index}_{bit}" in names for bit in range(8)):
+                timed[inverse].add(address)
+    print("timed addresses per pass:", len(timed[0]), len(timed[1]))
+    assert timed[0] == set(range(32)) and timed[1] == set(range(32))
+
+
+def test_pattern_preset_is_the_inverse_so_every_write_flips():
+    run = pattern.program(pattern.chunks()[3])
+    for cycle in run.cycles[:len(run.cycles) // 4]:
+        cells = macro.word_to_cells(cycle.address, cycle.data)
+        assert all(run.memory[cell] != value for cell, value in cells.items())
+
+
+def test_pattern_chunks_cover_each_word_once():
+    groups = pattern.chunks()
+    flat = [address for group in groups for address in group]
+    assert sorted(flat) == list(range(32))
+    with pytest.raises(ZeroDivisionError):
+        pattern.chunks(0)
+
+
+def test_smoke_compares_fault_free_first_and_after_the_flag():
+    run = smoke.program()
+    compares = sorted(index for index, cycle in enumerate(run.cycles) if cycle.tcmp)
+    assert compares[0] == 2, "the blocked compare on the TEST edge"
+    assert [run.flags[index] for index in compares[1:]] == [0, 1, 0]
+    print("the cycle before each judged compare writes A on the same line")
+    for index in compares[1:]:
+        before, compare = run.cycles[index - 1], run.cycles[index]
+        assert before.test and before.write and not before.tsel
+        assert (before.address >> 2, before.address & 1) == (compare.address >> 2, compare.address & 1)
+
+
+def test_short_hold_is_caught_on_either_compare():
+    values = {"vdd4": 1.2, "hold4a": 1.19, "vdd7": 1.2, "hold7a": 1.1996}
+    assert smoke.short_holds(values, [4]) == []
+    assert len(smoke.short_holds(values, [7])) == 1
+    values = {"vdd4": 1.2, "hold4a": 1.1996, "vdd7": 1.2, "hold7a": 1.19}
+    assert len(smoke.short_holds(values, [4, 7])) == 1
+    print("a drop that doubles from 0.6 to 1.2 mV crosses the floor")
+    assert len(smoke.short_holds({"vdd1": 1.2, "hold1a": 1.2 - 0.6e-3}, [1])) == 1
+    assert smoke.short_holds({"vdd1": 1.2, "hold1a": 1.2 - 1.2e-3}, [1]) == []
+    with pytest.raises(KeyError):
+        smoke.short_holds({"hold1a": 1.19}, [1])
+
+
+def window_netlist():
+    return "\n".join([".subckt ctrl CLK VDD VSS",
+                      "xsman twga tr2 detn clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u",
+                      "xsmbn twgb tr2 detn clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u",
+                      "xrwln WLEN twg rst rwln VDD VSS ctrl_aoi21 wn=2u wp=2u",
+                      ".ends ctrl", ".subckt other a", ".ends other", ""])
+
+
+def test_window_copies_move_only_the_window_gates():
+    text = window_netlist()
+    assert window.moved_control(text, "nominal") == text
+    late = window.moved_control(text, "late")
+    assert "tr2 detm clkt sman" in late and "tr2 detm clkt smbn" in late
+    assert "xmargin detn detm VDD VSS ctrl_delay" in late
+    assert late.index("xmargin") < late.index(".ends ctrl")
+    print("the early copy starts the replica write at tr and leaves the window gates alone")
+    early = window.moved_control(text, "early")
+    assert "xrwln tr twg rst rwln" in early and "WLEN" not in early
+    assert "tr2 detn clkt sman" in early and "detm" not in early
+
+
+def test_window_copy_fails_where_the_gates_are_not_found():
+    with pytest.raises(RuntimeError):
+        window.moved_control(window_netlist().replace("tr2 detn clkt sman", "tr2 detx clkt sman"), "late")
+    with pytest.raises(RuntimeError):
+        window.moved_control(window_netlist().replace("xrwln WLEN", "xrwln WLENX"), "early")
+    with pytest.raises(ValueError):
+        window.moved_control(window_netlist(), "sideways")

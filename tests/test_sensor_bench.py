@@ -1,4 +1,5 @@
 """Tests of the sensor threshold search and the ripple and margin measures"""
+import math
 import pathlib
 import sys
 
@@ -67,13 +68,66 @@ def test_tt_header_rewrites_sections_and_keeps_seed():
     assert ".temp 27" in out and ".param vdd=1.2" in out and "seed=7" in out
 
 
-def test_largest_shift_both_signs():
-    assert ripple.largest_shift(0.004, [0.0045, 0.0031, 0.004]) == pytest.approx(0.0009)
-    assert ripple.largest_shift(0.004, [0.0031, 0.0045]) == pytest.approx(0.0009)
-    with pytest.raises(ValueError):
-        ripple.largest_shift(0.004, [])
+def test_worst_shift_is_the_amplitude_over_phase():
+    print("shift of 1.7 mV amplitude peaking at 40 degrees, seen at 0 and 90 degrees")
+    amplitude, peak = 1.7e-3, math.radians(40)
+    reference = 0.004
+    in_phase = reference + amplitude * math.cos(0 - peak)
+    quadrature = reference + amplitude * math.cos(math.radians(90) - peak)
+    assert ripple.worst_shift(reference, in_phase, quadrature) == pytest.approx(amplitude)
+    assert max(abs(in_phase - reference), abs(quadrature - reference)) < 0.8 * amplitude
+
+
+def test_worst_shift_both_signs_and_orders():
+    assert ripple.worst_shift(0.004, 0.0043, 0.0036) == pytest.approx(0.0005)
+    assert ripple.worst_shift(0.004, 0.0036, 0.0043) == pytest.approx(0.0005)
+    assert ripple.worst_shift(-0.002, -0.0023, -0.0016) == pytest.approx(0.0005)
+
+
+def test_worst_shift_fails_on_a_missing_run():
+    with pytest.raises(TypeError):
+        ripple.worst_shift(0.004, None, 0.0043)
 
 
 def test_margins_are_threshold_less_difference():
     values = {"hold2a": 0.101, "hold2b": 0.100, "hold4a": 0.098, "hold4b": 0.100}
     assert falseflag.margins(values, [2, 4], 0.005) == pytest.approx([0.004, 0.007])
+
+
+FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
+
+
+def test_tt_header_of_a_signoff_mismatch_header():
+    print("header of ss_cold sample 1, as signoff wrote it")
+    text = (FIXTURES / "header_ss_cold_sample1.spice").read_text()
+    out = sensor_bench.tt_header(text)
+    sections = [line.split()[2] for line in out.splitlines() if line.startswith(".lib ")]
+    assert sections == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
+                        "hbt_typ_mismatch", "dio_tt"]
+    assert "seed=1 " in out and ".temp 27" in out and ".param vdd=1.2" in out
+    cards = "\n".join(line for line in out.splitlines() if not line.startswith("*"))
+    assert "wcs" not in cards and "mos_ss" not in cards and ".temp 0" not in cards
+
+
+def test_tt_header_fails_on_a_section_it_cannot_rewrite():
+    text = (FIXTURES / "header_ss_cold_sample1.spice").read_text().replace("res_wcs_mismatch", "res_xcs_mismatch")
+    with pytest.raises(ValueError):
+        sensor_bench.tt_header(text)
+    with pytest.raises(ValueError):
+        sensor_bench.tt_header(text.replace(".temp 0\n", ""))
+
+
+def test_false_flags_count_every_level_but_a_clean_zero():
+    assert falseflag.false_flags([0, 0, 0, 0]) == 0
+    assert falseflag.false_flags([0, 1, 0, 0]) == 1
+    assert falseflag.false_flags([1, 0, 0, 0]) == 1
+    print("a level between the rails counts as a flag")
+    assert falseflag.false_flags([0, None, 0, 1]) == 2
+
+
+def test_worst_margin_is_the_smallest_in_either_order():
+    assert falseflag.worst_margin([0.004, 0.0015, 0.003]) == pytest.approx(0.0015)
+    assert falseflag.worst_margin([0.0015, 0.004, 0.003]) == pytest.approx(0.0015)
+    assert falseflag.worst_margin([0.002, -0.001]) == pytest.approx(-0.001)
+    with pytest.raises(ValueError):
+        falseflag.worst_margin([])
