@@ -4,8 +4,9 @@
 Moves the close of both sample windows later and earlier than the replica sets it, in copies
 of the control block, and repeats the open compare and a fault-free compare with each. The
 late copy passes the replica detector through one more MIM delay stage. The early copy raises
-the replica's word line at the hold-reset tap tr instead of with WLEN at tw, about 0.3 ns
-sooner at tt, so the replica flips and closes the window sooner. The shifts are measured against the unmodified netlist and printed with
+the replica's word line from the hold-reset tap tr through a delay stage like the one that
+makes tw, instead of through the word-line gates after tw, so the replica flips and closes the
+window sooner. The shifts are measured against the unmodified netlist and printed with
 the flags, because a delay stage cannot set them to exactly 0.2 ns at every corner.
 """
 import concurrent.futures
@@ -19,7 +20,7 @@ from macro import Cycle
 
 CUT_ROW, NEIGHBOR_ROW, GOOD_ROWS, BIT = 4, 5, (6, 7), 1
 CASE = "g3_pullup_drain_q.spice"
-LATE_CW = "3.2u"
+LATE_CW, EARLY_CW = "3.2u", "4.4u"
 WINDOW_NANDS = (re.compile(r"^(xsman twga tr2 )detn( clkt )", re.M), re.compile(r"^(xsmbn twgb tr2 )detn( clkt )", re.M))
 REPLICA_WORD_LINE = re.compile(r"^(xrwln )WLEN( twg rst rwln )", re.M)
 
@@ -37,11 +38,12 @@ def moved_control(text, variant):
                 raise RuntimeError(f"window gate {nand.pattern} not found once in ctrl")
         body += f"* window margin: close one delay stage after the detector\nxmargin detn detm VDD VSS ctrl_delay cw={LATE_CW}\n"
     elif variant == "early":
-        # taking the close from the replica's own QB (through a skewed inverter, or one with a
-        # delay stage) closed the window no sooner at tt, so the replica write itself starts early
-        body, count = REPLICA_WORD_LINE.subn(r"\1tr\2", body)
+        # taking the close from the replica's own QB closed the window no sooner at tt, and tr
+        # alone on the replica word line closed it 0.53 ns early, so a stage sits after tr
+        body, count = REPLICA_WORD_LINE.subn(r"\1trm\2", body)
         if count != 1:
             raise RuntimeError("replica word-line gate not found once in ctrl")
+        body += f"* window margin: replica word line from tr\nxmargin tr trm VDD VSS ctrl_delay cw={EARLY_CW}\n"
     else:
         raise ValueError(f"unknown variant {variant}")
     return text[:start] + body + text[end:]

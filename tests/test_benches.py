@@ -322,7 +322,8 @@ def test_window_copies_move_only_the_window_gates():
     assert late.index("xmargin") < late.index(".ends ctrl")
     print("the early copy starts the replica write at tr and leaves the window gates alone")
     early = window.moved_control(text, "early")
-    assert "xrwln tr twg rst rwln" in early and "WLEN" not in early
+    assert "xrwln trm twg rst rwln" in early and "WLEN" not in early
+    assert "xmargin tr trm VDD VSS ctrl_delay" in early
     assert "tr2 detn clkt sman" in early and "detm" not in early
 
 
