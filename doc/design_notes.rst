@@ -231,3 +231,33 @@ Power bench ammeter not saved
 The first power run stopped on a failed measure, because the deck saved only the nodes it
 named and the ammeter's branch current was not among them. The bench now saves
 ``vmacro#branch``. This was a bench fault.
+
+Sample window closed early hides the open
+-----------------------------------------
+
+The window-margin bench moves the close of both sample windows in copies of the control block
+and repeats the open compare and a fault-free compare (``signoff sim benches/long.toml window``
+at tt, schematic). A close 0.19 ns late still flagged the open (held difference 7.28 mV
+against 6.50 mV at the unmoved close) and passed the fault-free pair (0.95 mV). A close
+0.23 ns early missed the open (0.19 mV held), and so did one 0.53 ns early (1.12 mV). The
+open's deficit builds up late in the write, while the faulty node still charges through the
+open, so a window that closes before it has built up holds almost none of it. The replica
+close therefore has no margin on its early side at tt. Two ways of making the early copy were
+discarded first: taking the close from the replica's own QB, through a skewed inverter or with
+a delay stage, moved it by +0.02 and +0.14 ns, not earlier. This is not fixed yet. The sensor
+and window redesign has to place the close late enough in the write that 0.2 ns either way
+keeps the open's difference, and the row stays on the pending list until then.
+
+Trim search stops after the typical header was corrected
+--------------------------------------------------------
+
+The trim bench's rewrite of a mismatch header to typical kept the corner's resistor, capacitor
+and bipolar sections, so the code was chosen partly at the corner. With the rewrite fixed, the
+code search of a sample is the same at every corner, and in the CI run of commit 941fdc1 the
+search of sample 16 at the mid code stopped on a too small time step at all five corners,
+about 0.3 ns after the compare clock with the latch next to its trip. Three other runs stopped
+the same way in their corner measurement (sf_hot 8, ff_cold 13, fs_hot 9), so 8 of 100 runs
+gave no figure against 4 before. The worst trimmed error of the runs that finished went from
+7.06 to 8.50 mV at fs_hot and from 5.58 to 4.59 mV at sf_hot. Neither the stops nor the error
+are fixed yet. Both belong to the sensor redesign, in which offset storage takes the latch
+out of the search's trip decision.

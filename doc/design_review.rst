@@ -47,7 +47,8 @@ says so and the case stands on the pending list.
      - A window close timed from the word line moves 1.8 times over corners and hides the open.
      - serious
      - The window closes when a replica cell, written on every test write, has flipped.
-     - window-margin sweep (not built yet, listed as pending)
+     - window-margin bench (make window-margin). At tt a close 0.23 ns early misses the
+       open, so the case is open and on the pending list
    * - R6
      - A trim step made from the pair's own devices drifts 19 to 30 % over corners.
      - serious
@@ -145,9 +146,10 @@ says so and the case stands on the pending list.
      - The smoke flag check could pass without detection, because FLAG can power up high and
        a missing A window also flags.
      - serious
-     - Not fixed yet. The fault-free compare before the open one and a floor on the held A drop
-       are still to be added to the smoke bench.
-     - function_typical, function_corners
+     - Fixed. The smoke bench runs a fault-free compare first, so FLAG must rise from 0 at the
+       open compare, and a second fault-free compare after it. Every compare's held A drop must
+       reach 1 mV.
+     - function_typical, function_corners; unit tests of the order and the floor
    * - R20
      - The hold, gate and kick-tap nodes carry no wire estimate.
      - serious
@@ -168,14 +170,15 @@ says so and the case stands on the pending list.
      - The droop bench did not check that the cell flipped, and four ripple phases fixed to
        t = 0 reach only about 0.84 of the worst shift.
      - moderate
-     - Fixed for the ripple bench, which takes the amplitude from two runs 90 degrees apart.
-       The flip check in the droop bench is not added yet.
-     - ripple_shift_mv, unit tests of the amplitude
+     - Fixed. The ripple bench takes the amplitude from two runs 90 degrees apart, and the
+       droop bench fails unless the written cell flipped.
+     - ripple_shift_mv, droop_mv, unit tests of the amplitude
    * - R24
      - The largest drop in a test write comes about 3.8 ns after CLK, after the window, and
        is not the written cell's, so it sets the droop row without carrying signal.
      - serious
-     - Not fixed yet.
+     - Not fixed yet. The droop bench prints the in-window peak beside the whole-cycle peak
+       (14.96 against 17.90 mV at tt), but the event is neither identified nor removed.
      - droop_mv
    * - S2
      - A 12 mV open difference cannot coexist with the 35 mV droop cap, by the charge bound.

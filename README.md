@@ -23,7 +23,10 @@ make test      # netlist generators, unit tests, then signoff run signoff/comet.
 ```
 
 `bash .ci/run` does the same and prints the pending list. While you work, `make sim BENCH=smoke
-CORNER=tt` runs one bench at one corner.
+CORNER=tt` runs one bench at one corner. The benches too long for CI run through make targets:
+`make long BENCH=pattern CORNER=tt` (likewise falseflag and opens), `make opens-sweep` for
+the 63-case sweep of opens, and `make window-margin` for the sample close moved each way at
+every corner.
 
 ## Block diagram
 
@@ -71,38 +74,65 @@ there.
 | `cells/` | one SPICE subcircuit a block; `generate.py` writes the regular ones (rowdec, cellsupply) and the hierarchy (column, array, comet) |
 | `benches/` | the testbenches and their measurement code; `long.toml` holds the benches too long for CI |
 | `tables/` | gm/ID and delay tables of sg13_lv at the corners and their generator |
-| `tests/` | unit tests; `tests/cases/opens/` holds the open-defect cells and their generator |
+| `tests/` | unit tests; `tests/cases/opens/` holds the open-defect cells and their generator, `tests/fixtures/` a corner header that signoff wrote |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from the whole `signoff run
-signoff/comet.toml` inside `.ci/run` on a clean clone on 2026-12-23 (8 cores, 3325 s), of the
-commit before the one that adds this table, unless the row says otherwise. That run's benches
-are deterministic (fixed seeds), and the commit after it changed only the smoke bench's FLAG
-check (with the bench-kit code and unit test behind it), the pending list and the
-documents.
+Every figure comes from the schematic, since no layout is drawn yet. Rows judged in CI come
+from the whole `signoff run signoff/comet.toml` inside `.ci/run` on a clean clone of commit
+941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s), the last run before the
+commit that adds this table, which changed only documents and the pending list. Rows outside
+CI come from single `signoff sim` runs at tt, named in the table.
 
-| Row | Limit | Worst figure (corner) | Status |
+| Row | Limit | Worst figure (corner) | Run | Status |
+|---|---|---|---|---|
+| function_typical (smoke) | pass | 1 at tt, read access 1.83 ns | CI run | met |
+| function_corners (smoke) | pass at every corner | 1 at all five; held open difference 5.24 mV (sf_hot) to 7.41 mV (ff_cold), fault-free 0.45 mV at most; read access 3.12 ns at ss_cold | CI run | met |
+| open_flagged (detect, ring around the windows, clean pair also run) | 1 | 1 at all five corners, clean pair 0 | CI run | met |
+| open_cell_march_errors (detect) | 0 | 0 at all five corners | CI run | met |
+| droop_mv (droop) | at most 40 mV | 23.06 mV (fs_hot) over the whole cycle, 17.72 mV inside the window; time constant 0.47 (ff_cold) to 1.07 ns (ss_cold), node 182 to 192 fF | CI run | met |
+| ripple_shift_mv (ripple, amplitude from 0 and 90 degrees) | at most 2 mV | 1.04 mV (ff_cold), 0.86 to 1.00 mV at the other corners | CI run | met on the schematic; the row asks for the extracted sensor |
+| threshold_error_mv (trim, 20 samples) | at most 4 mV | 8.50 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 4.59, ff_cold 5.28; 8 of 100 runs stopped | CI run | pending |
+| threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | CI run | reported |
+| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors, 1.82 ns at tt; other corners not run | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac | pending (outside CI) |
+| access_typical_ns (pattern, stretch) | at most 3 ns | 1.82 ns | same run | met outside CI |
+| false_flags (falseflag) | 0 | not run | | pending (outside CI) |
+| opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18; missed g1_ground_contact, g1_pulldown_source_qb, g3_pulldown_drain_qb | `signoff sim benches/long.toml opens --corner tt` on the working tree just before commit aa499ac | met outside CI |
+| power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt; the sequencer is not built | CI run | pending |
+| model, logic and flow rows | | model and sequencer not built | | pending |
+
+The window-margin bench (`make window-margin`) ran at tt only. A sample close moved 0.19 ns
+late still flags the open, but one moved 0.23 ns early misses it, which the design notes
+explain. The 63-case opens sweep has not run.
+
+## CPU time
+
+A macro cycle costs about 90 to 100 CPU seconds on the CI machine (Intel Xeon at 2.0 GHz)
+with KLU and gear at reltol 3e-4, about twice the figure that the plan measured elsewhere.
+CPU minutes of each bench in the CI run above, summed over its runs (ngspice children, from
+the operating system), against the plan's targets:
+
+| Bench | Runs in CI | CPU minutes | Plan target |
 |---|---|---|---|
-| function_typical (smoke) | pass | 1 (tt), access 1.83 ns | met |
-| function_corners (smoke) | pass at every corner | 1 at tt, ss_cold, sf_hot in that run; ff_cold and fs_hot failed there on a FLAG check before the first compare, since replaced, and pass by `signoff sim` of this commit (1, 1) | met by separate runs, whole CI not rerun |
-| open_flagged (detect, ring on, clean pair also run) | 1 | 1 at all five corners, clean pair 0 | met |
-| open_cell_march_errors (detect) | 0 | 0 at all five corners | met |
-| droop_mv (droop) | at most 40 mV | 23.06 mV (fs_hot); time constant 0.47 to 1.07 ns | met |
-| ripple_shift_mv (ripple) | at most 2 mV | 1.11 mV (ff_cold); ss_cold run stopped on a too small time step | pending |
-| threshold_error_mv (trim, 20 samples) | at most 4 mV | 7.06 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 5.58, ff_cold 5.28; 4 runs of 100 stopped | pending |
-| threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | reported |
-| pattern_errors, access_ns, access_typical_ns (pattern) | 0, 5 ns, 3 ns | not run (outside CI) | pending |
-| false_flags (falseflag) | 0 | not run (outside CI) | pending |
-| opens_caught_1meg (opens) | at least 15 of 21 | not run (outside CI) | stretch, not measured |
-| power_mw, model, logic and flow rows | | sequencer and model not built | pending |
+| smoke | 5 corners, 13 cycles each | 108.5 | 40 |
+| detect | 5 corners, two runs of 8 and 3 cycles | 138.8 | 50 |
+| ripple | 5 corners, three runs of 3 cycles | 78.4 | 30 |
+| droop | 5 corners, 3 cycles | 25.2 | part of 60 |
+| trim | 5 corners, 20 samples, sensor alone | 207.8 (92 runs that finished) | 60 |
+| power | tt, 9 cycles | 14.8 | part of 60 |
+| pattern | outside CI (203 at tt, one run) | | 220 |
+| falseflag | outside CI | | 100 |
+| opens | outside CI (185 at tt, one run) | | 40 |
+| total in CI | | 573.5 | 630 with every bench |
 
-CPU time of each bench run in that CI run (ngspice children, from the operating system):
-smoke 9.7 to 10.8 minutes a corner, detect 25 to 40 (the ring), ripple 15 to 16 (five
-runs), droop about 3, trim 100 runs in 100 minutes in all. The whole CI took 55 minutes on 8
-cores, over the 40 minutes aimed at, because detect alone costs 25 to 40 CPU minutes a corner.
+The whole CI took 81 minutes on 8 cores. The benches that stay outside CI would add
+about 1,000 CPU minutes for the pattern bench at five corners (203 at tt, measured) and about
+2,300 for the false-flag bench's 20 samples (72 cycles a sample), so with every row inside CI
+a run would take about eight hours on 8 cores, some sixteen times the specification's
+30-minute aim and well beyond CI's 120-minute limit. Both stay on the pending list until the
+lean decks of the plan bring them within budget.
 
 ## Open items
 
