@@ -5,8 +5,8 @@ Compares a cell that carries a 500 kOhm pull-up drain open with its neighbor whi
 inverter ring switches on the same supply from shortly before each sample window until after
 it closes, repeats the same compare with the open removed, then runs a march read and write
 on the faulty cell. The open counts as flagged only where the faulty compare flags and the
-fault-free one does not. The compare writes
-take Q from 0 to 1, so the open pull-up is the one that must charge the rising node.
+fault-free one does not. The compare writes take Q from 0 to 1, so the open pull-up is the
+one that must charge the rising node.
 """
 import os
 import sys
@@ -54,12 +54,9 @@ def open_flagged(flag_open, flag_clean):
 
 def window_measures(vdd):
     """Close of the A window in cycle 1 and of the B window in cycle 2."""
-    lines, names = [], []
-    for index, node in ((1, "xdut.smpa"), (2, "xdut.smpb")):
-        name = f"close{index}"
-        lines.append(f".meas tran {name} when v({node})={vdd / 2:.4f} fall=1 td={macro.edge_ns(index):.3f}n")
-        names.append(name)
-    return lines, names
+    lines = [macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall")
+             for index, node in ((1, "xdut.smpa"), (2, "xdut.smpb"))]
+    return lines, ["close1", "close2"]
 
 
 def windows_inside_ring(values):

@@ -61,10 +61,9 @@ def step_response(time, drop, start, stop, current):
 
 
 def window_measures(vdd, edge):
-    node = "xdut.smpa"
-    return ([f".meas tran open when v({node})={vdd / 2:.4f} rise=1 td={edge:.3f}n",
-             f".meas tran close when v({node})={vdd / 2:.4f} fall=1 td={edge:.3f}n",
-             f".meas tran cell find v({macro.cell_node(CUT_ROW, macro.column_of(BIT, 0))}) at={edge + 18:.3f}n"],
+    return ([macro.crossing("open", "xdut.smpa", edge, vdd, "rise"),
+             macro.crossing("close", "xdut.smpa", edge, vdd, "fall"),
+             macro.sample_at("cell", macro.cell_node(CUT_ROW, macro.column_of(BIT, 0)), edge + 18)],
             ["open", "close", "cell"])
 
 

@@ -64,11 +64,9 @@ def program():
 
 
 def close_measures(vdd):
-    lines, names = [], []
-    for index, node in ((1, "xdut.smpa"), (2, "xdut.smpb"), (4, "xdut.smpa"), (5, "xdut.smpb")):
-        lines.append(f".meas tran close{index} when v({node})={vdd / 2:.4f} fall=1 td={macro.edge_ns(index):.3f}n")
-        names.append(f"close{index}")
-    return lines, names
+    windows = ((1, "xdut.smpa"), (2, "xdut.smpb"), (4, "xdut.smpa"), (5, "xdut.smpb"))
+    return ([macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall") for index, node in windows],
+            [f"close{index}" for index, _ in windows])
 
 
 def run_variant(folder, variant, netlist_text):
