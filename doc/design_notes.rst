@@ -240,9 +240,12 @@ and repeats the open compare and a fault-free compare (``signoff sim benches/lon
 at tt, schematic). A close 0.19 ns late still flagged the open (held difference 7.28 mV
 against 6.50 mV at the unmoved close) and passed the fault-free pair (0.95 mV). A close
 0.23 ns early missed the open (0.19 mV held), and so did one 0.53 ns early (1.12 mV). The
+same bench at all five corners (the runs of ``make window-margin``, bench code of commit 941fdc1) gave the same picture:
+closes 0.12 to 0.35 ns late flag the open, and closes 0.17 to 0.36 ns early miss it at every
+corner. The
 open's deficit builds up late in the write, while the faulty node still charges through the
 open, so a window that closes before it has built up holds almost none of it. The replica
-close therefore has no margin on its early side at tt. Two ways of making the early copy were
+close therefore has no margin on its early side. Two ways of making the early copy were
 discarded first: taking the close from the replica's own QB, through a skewed inverter or with
 a delay stage, moved it by +0.02 and +0.14 ns, not earlier. This is not fixed yet. The sensor
 and window redesign has to place the close late enough in the write that 0.2 ns either way

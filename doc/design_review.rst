@@ -47,8 +47,8 @@ says so and the case stands on the pending list.
      - A window close timed from the word line moves 1.8 times over corners and hides the open.
      - serious
      - The window closes when a replica cell, written on every test write, has flipped.
-     - window-margin bench (make window-margin). At tt a close 0.23 ns early misses the
-       open, so the case is open and on the pending list
+     - window-margin bench (make window-margin). At every corner a close 0.17 to 0.36 ns
+       early misses the open, so the case is open and on the pending list
    * - R6
      - A trim step made from the pair's own devices drifts 19 to 30 % over corners.
      - serious

@@ -82,9 +82,10 @@ there.
 
 Every figure comes from the schematic, since no layout is drawn yet. Rows judged in CI come
 from the whole `signoff run signoff/comet.toml` inside `.ci/run` on a clean clone of commit
-941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s), the last run before the
-commit that adds this table, which changed only documents and the pending list. Rows outside
-CI come from single `signoff sim` runs at tt, named in the table.
+941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s). The commits after it change
+documents and the pending list, and three measure lines of the detect, droop and window
+benches that now come from the bench kit's own generators (the same measures, rerun on the
+droop bench at tt). Rows outside CI come from single `signoff sim` runs, named in the table.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
@@ -103,9 +104,11 @@ CI come from single `signoff sim` runs at tt, named in the table.
 | power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt; the sequencer is not built | CI run | pending |
 | model, logic and flow rows | | model and sequencer not built | | pending |
 
-The window-margin bench (`make window-margin`) ran at tt only. A sample close moved 0.19 ns
-late still flags the open, but one moved 0.23 ns early misses it, which the design notes
-explain. The 63-case opens sweep has not run.
+The window-margin bench moves the sample close in copies of the control block. Its runs at
+all five corners (those of `make window-margin`, with the bench code of commit 941fdc1) show
+that a close moved 0.12 to 0.35 ns late still flags the open at every corner and passes the
+fault-free pair, but one moved 0.17 to 0.36 ns early misses the open at every corner, which
+the design notes explain. The 63-case opens sweep has not run.
 
 ## CPU time
 
