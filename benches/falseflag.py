@@ -65,6 +65,12 @@ def worst_margin(values):
     return min(values)
 
 
+def tt_code(folder, header, netlist):
+    """Trim code chosen on the sensor alone at typical, and the thresholds seen on the way."""
+    return sensor_bench.choose_code(
+        lambda trim: sensor_bench.threshold(folder, header, netlist, trim, 1.2, "tt"))
+
+
 def run_pair(folder, pair, code, threshold):
     pair_folder = folder / f"pair{pair}"
     pair_folder.mkdir(exist_ok=True)
@@ -74,6 +80,8 @@ def run_pair(folder, pair, code, threshold):
                                        more=(lines, names), saves=macro.HOLD_SAVES)
     for line in result["failures"]:
         print(f"falseflag: pair {pair}: {line}", file=sys.stderr, flush=True)
+    for index in compares:
+        print(f"held_p{pair}_c{index}_mv = {macro.held_difference(values, index) * 1e3:.3f}", flush=True)
     return [result["flags"][index] for index in compares], margins(values, compares, threshold)
 
 
@@ -81,8 +89,7 @@ def main():
     folder = macro.work_folder()
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    code, seen = sensor_bench.choose_code(
-        lambda trim: sensor_bench.threshold(folder, header, netlist, trim, 1.2, "tt"))
+    code, seen = tt_code(folder, header, netlist)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda pair: run_pair(folder, pair, code, seen[code]), range(PAIRS)))
     levels = [level for pair_levels, _ in results for level in pair_levels]

@@ -444,15 +444,15 @@ def read_wrdata(path, columns=2):
     return [list(column) for column in zip(*rows)]
 
 
-def held_difference_measures(compares):
+def held_difference_measures(compares, instance="xdut"):
     """Measures of both hold nodes and VDD as the B window starts to close, for held_difference."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = [], []
     for index in compares:
-        for name, node in ((f"hold{index}a", "xdut.xsensor.holda"), (f"hold{index}b", "xdut.xsensor.holdb"),
-                           (f"vdd{index}", "VDD")):
+        for name, node in ((f"hold{index}a", f"{instance}.xsensor.holda"),
+                           (f"hold{index}b", f"{instance}.xsensor.holdb"), (f"vdd{index}", "VDD")):
             lines.append(f".meas tran {name} find v({node}) "
-                         f"when v(xdut.smpb)={0.9 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
+                         f"when v({instance}.smpb)={0.9 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
             names.append(name)
     return lines, names
 

@@ -264,3 +264,62 @@ gave no figure against 4 before. The worst trimmed error of the runs that finish
 7.06 to 8.50 mV at fs_hot and from 5.58 to 4.59 mV at sf_hot. Neither the stops nor the error
 are fixed yet. Both belong to the sensor redesign, in which offset storage takes the latch
 out of the search's trip decision.
+
+Looser tolerance for the pattern bench stopped two of its decks
+----------------------------------------------------------------
+
+The pattern bench's figures are logic levels and ns timing, so it was run once at reltol 1e-3
+(gear and KLU kept, a later ``.option`` line overriding the header's) against its run at
+3e-4 (``signoff sim benches/long.toml pattern --corner tt``, schematic, eight decks of 16
+cycles). The six decks that finished read every bit right and moved the worst access from
+1.820 to 1.841 ns (+1.2 %), and each took about 1,260 s of ngspice analysis time against
+about 2,590 s at 3e-4, about half, with other runs sharing the machine during the 1e-3 run. Two
+decks stopped on a too small time step at the package node (vpkgl), one at 14.7 ns and one
+at 174.7 ns, as the smoke deck had at reltol 1e-3 with ``trtol=20``. The setting was
+therefore not adopted: the pattern bench stays at reltol 3e-4, and its cost (about 200 CPU
+minutes a corner) keeps it outside CI. This is the first recorded attempt at bringing the
+pattern rows into CI.
+
+A trim search repeats its draw in a new process
+-----------------------------------------------
+
+The same threshold deck of the sensor alone (mid code, tt, mismatch sections with seed 3) was
+run in two separate ngspice processes. Both gave 2.29102 mV, to every printed digit. So
+``sensor_bench.choose_code``, which runs one threshold deck a code, measures every code on
+the same draw, and the chosen code serves the threshold measured on that draw. The code is not yet chosen inside one ngspice process
+by ``alter``; that is still open (R16).
+
+Lean pair deck
+--------------
+
+The false-flag row needs 20 mismatch samples of 72 macro cycles, about 2,300 CPU minutes on
+the whole macro, so a lean deck of one row pair was built (``benches/lean_pair.spice``, run by
+``benches/falseflag_lean.py``): ctrl, cellsupply and the sensor whole, the sixteen cells of
+the sensed line, two word-line drivers, bit 1's column path, the precharge of the bitlines it
+keeps, and devices of the same total width for the gate loads it drops. Its first lines say
+what it leaves out and why. Without mismatch at tt it was run against the whole macro on the
+same 32 compares (the whole-macro decks of the false-flag bench at tt, nominal, run as
+``signoff sim benches/long.toml falseflag_chain``, a bench whose per-compare prints are now
+part of ``benches/falseflag.py``; the lean decks by the same pair program, schematic).
+
+- The first lean run held differences of -0.04 to -0.55 mV where the macro held +0.14 to
+  +0.46 mV. Waveforms of three cycles of pair 0 showed two omissions: the line's 10 fF of
+  wire (the line drooped 29.6 mV against 25.4 mV) and register outputs 0.2 ns later than the
+  macro's (TSELQ, TCMPQ and WENQ cross 0.41 to 0.49 ns after the CLK source edge in the
+  macro). Both were mended.
+- After the mend the lean deck still lies 0.35 to 1.00 mV below the macro (mean 0.52 mV) on
+  every compare. The waveforms show the likely cause: in the macro the input registers,
+  decoder and the other bit slices switch at each clock edge and dip VDD by 3 to 7 mV through
+  the package around both sample windows (1193.4 mV half a nanosecond after the A cycle's
+  edge and 1196.8 to 1197.0 mV at the B cycle's, against 1199.7 to 1199.95 mV in the lean
+  deck), and the two windows see different dips. No run has isolated this cause yet (for
+  example the lean deck with the input registers put back).
+- A lean pair deck cost 251 to 255 CPU seconds for its nine cycles, about 28 s a cycle
+  against 80 to 95 s on the whole macro, so even a faithful lean deck would cost about 700
+  CPU minutes for 20 samples, beyond CI's budget beside the other benches.
+
+The lean deck is therefore not the row's bench; ``benches/falseflag.py`` still runs the whole
+macro. Putting the input registers back on the same VDD may make the lean deck faithful, at a
+higher cost; the sensor redesign, which stores the pair's
+offset in every compare and rejects common supply movement, is the other way. This is the
+first recorded attempt at bringing false_flags into CI.

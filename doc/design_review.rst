@@ -123,7 +123,12 @@ says so and the case stands on the pending list.
      - The false-flag bench chooses its code on the sensor alone, whose mismatch draw is not the
        macro's, so a clean false-flag count shows nothing about the row.
      - serious
-     - Not fixed yet. The code must be chosen in the same ngspice process as the compares.
+     - Not fixed yet. The code must be chosen on the draw of the compares it serves. Two
+       threshold runs of the same netlist and seed in separate ngspice processes gave the same
+       figure to every digit, so the code search of the sensor alone does serve its own draw;
+       a hierarchical run on a lean pair deck was tried to reach the macro's compares at an
+       affordable cost, but its held differences lie 0.35 to 1.0 mV below the whole macro's
+       (design notes, "Lean pair deck").
      - false_flags (pending)
    * - R17
      - The pattern bench read in address order, so 30 of 64 reads in each pass changed no

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import falseflag  # noqa: E402
+import falseflag_lean  # noqa: E402
 import ripple  # noqa: E402
 import sensor_bench  # noqa: E402
 
@@ -123,6 +124,45 @@ def test_false_flags_count_every_level_but_a_clean_zero():
     assert falseflag.false_flags([1, 0, 0, 0]) == 1
     print("a level between the rails counts as a flag")
     assert falseflag.false_flags([0, None, 0, 1]) == 2
+
+
+def test_lean_false_flags_count_held_differences_that_reach_the_threshold():
+    assert falseflag_lean.false_flags([0.001, -0.002, 0.0034], 0.0035) == 0
+    assert falseflag_lean.false_flags([0.004, 0.001], 0.0035) == 1
+    assert falseflag_lean.false_flags([0.001, 0.004], 0.0035) == 1
+    print("a difference equal to the threshold, or a missing one, counts as a flag")
+    assert falseflag_lean.false_flags([0.0035, None, 0.0], 0.0035) == 2
+    print("a threshold taken twice too large hides the flag")
+    assert falseflag_lean.false_flags([0.004], 0.007) == 0
+
+
+def test_pair_seed_header_keeps_the_rest():
+    text = (FIXTURES / "header_ss_cold_sample1.spice").read_text()
+    out = falseflag_lean.pair_seed_header(text, 3)
+    assert ".option seed=103 method=gear" in out
+    assert out.replace("seed=103", "seed=1") == text
+    with pytest.raises(ValueError):
+        falseflag_lean.pair_seed_header(text.replace("seed=1 ", ""), 3)
+
+
+def test_register_levels_hold_the_previous_test_and_line():
+    levels = falseflag_lean.register_levels(falseflag.pair_cycles(2), 2)
+    assert levels["TESTQ"] == [1] * 9
+    assert levels["TESTP"] == [0] + [1] * 8
+    assert levels["LQ0"] == [0] * 9 and levels["LQ1"] == [1] * 9 and levels["LP1"] == [1] * 9
+    assert levels["RSA"] == [1, 1, 0, 0, 1, 0, 1, 1, 0]
+    assert levels["RSB"] == [1 - level for level in levels["RSA"]]
+    assert levels["DQ"] == [0, 1, 1, 0, 0, 1, 1, 0, 0]
+    assert levels["TCMPQ"] == [0, 0, 1, 0, 1, 0, 1, 0, 1]
+
+
+def test_register_pwl_switches_after_the_edge():
+    points = falseflag_lean.register_pwl([0, 1, 1, 0])
+    start = falseflag_lean.macro.edge_ns(1) + falseflag_lean.REGISTER_DELAY_NS
+    assert points[0] == (0.0, 0)
+    assert points[1] == pytest.approx((start, 0)) and points[2] == pytest.approx((start + 0.05, 1))
+    assert points[3][0] == pytest.approx(falseflag_lean.macro.edge_ns(3) + falseflag_lean.REGISTER_DELAY_NS)
+    assert len(points) == 5
 
 
 def test_worst_margin_is_the_smallest_in_either_order():

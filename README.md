@@ -72,7 +72,7 @@ there.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `generate.py` writes the regular ones (rowdec, cellsupply) and the hierarchy (column, array, comet) |
-| `benches/` | the testbenches and their measurement code; `long.toml` holds the benches too long for CI |
+| `benches/` | the testbenches and their measurement code; `long.toml` holds the benches too long for CI, and `lean_pair.spice` a lean deck of one row pair that does not yet agree with the whole macro (design notes) |
 | `tables/` | gm/ID and delay tables of sg13_lv at the corners and their generator |
 | `tests/` | unit tests; `tests/cases/opens/` holds the open-defect cells and their generator, `tests/fixtures/` a corner header that signoff wrote |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -99,7 +99,7 @@ droop bench at tt). Rows outside CI come from single `signoff sim` runs, named i
 | threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | CI run | reported |
 | pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors, 1.82 ns at tt; other corners not run | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac | pending (outside CI) |
 | access_typical_ns (pattern, stretch) | at most 3 ns | 1.82 ns | same run | met outside CI |
-| false_flags (falseflag) | 0 | not run | | pending (outside CI) |
+| false_flags (falseflag) | 0 | not run with mismatch; without mismatch at tt the 32 compares held +0.14 to +0.46 mV at the hold nodes against a threshold of about 3.5 mV | whole-macro false-flag decks at tt, `signoff sim benches/long.toml` under the bench name falseflag_chain, during this stop | pending (outside CI) |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18; missed g1_ground_contact, g1_pulldown_source_qb, g3_pulldown_drain_qb | `signoff sim benches/long.toml opens --corner tt` on the working tree just before commit aa499ac | met outside CI |
 | power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt; the sequencer is not built | CI run | pending |
 | model, logic and flow rows | | model and sequencer not built | | pending |
@@ -134,8 +134,11 @@ The whole CI took 81 minutes on 8 cores. The benches that stay outside CI would 
 about 1,000 CPU minutes for the pattern bench at five corners (203 at tt, measured) and about
 2,300 for the false-flag bench's 20 samples (72 cycles a sample), so with every row inside CI
 a run would take about eight hours on 8 cores, some sixteen times the specification's
-30-minute aim and well beyond CI's 120-minute limit. Both stay on the pending list until the
-lean decks of the plan bring them within budget.
+30-minute aim and well beyond CI's 120-minute limit. Two attempts to bring them in failed and
+are in the design notes: the pattern bench at reltol 1e-3 cost about half but stopped two of
+its eight decks on a too small time step, and a lean pair deck for the false-flag bench cost
+about a third of the macro a cycle (about 700 CPU minutes for 20 samples) while its held
+differences lay 0.35 to 1.0 mV below the whole macro's. Both rows stay on the pending list.
 
 ## Open items
 
