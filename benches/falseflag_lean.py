@@ -2,10 +2,9 @@
 """Hierarchical false-flag run on a lean pair deck: an attempt, not the row's bench
 
 Its held differences do not yet agree with the whole macro: at tt without mismatch they lie
-0.35 to 1.0 mV (mean 0.52 mV) below the whole-macro figures of the same 32 compares, because
-the lean deck leaves out the periphery whose switching current dips VDD around both sample
-windows, and it costs only about a third of the whole macro (doc/design_notes.rst, "Lean pair
-deck"). The false_flags row is therefore still judged by benches/falseflag.py.
+0.35 to 1.0 mV (mean 0.52 mV) below the whole-macro figures of the same 32 compares, for a
+cause not found yet, and it costs about a third of the whole macro a cycle
+(doc/design_notes.rst, "Lean pair deck"). The false_flags row is therefore still judged by benches/falseflag.py.
 
 For one mismatch sample at typical, on transistors:
 

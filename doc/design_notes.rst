@@ -308,18 +308,20 @@ part of ``benches/falseflag.py``; the lean decks by the same pair program, schem
   macro's (TSELQ, TCMPQ and WENQ cross 0.41 to 0.49 ns after the CLK source edge in the
   macro). Both were mended.
 - After the mend the lean deck still lies 0.35 to 1.00 mV below the macro (mean 0.52 mV) on
-  every compare. The waveforms show the likely cause: in the macro the input registers,
+  every compare. The waveforms show one difference: in the macro the input registers,
   decoder and the other bit slices switch at each clock edge and dip VDD by 3 to 7 mV through
   the package around both sample windows (1193.4 mV half a nanosecond after the A cycle's
   edge and 1196.8 to 1197.0 mV at the B cycle's, against 1199.7 to 1199.95 mV in the lean
-  deck), and the two windows see different dips. No run has isolated this cause yet (for
-  example the lean deck with the input registers put back).
+  deck). A diagnostic deck of pair 0 with the input registers and the row decoder put back on
+  the same VDD, driven as in the macro with their outputs unused, held -0.13 to -0.41 mV
+  against the macro's +0.20 to +0.37 mV, no closer, so that is not the cause. The cause is
+  not found yet; the other bit slices' writes and the odd-column cells, kept here only as
+  gate loads, are still to be put back one at a time.
 - A lean pair deck cost 251 to 255 CPU seconds for its nine cycles, about 28 s a cycle
   against 80 to 95 s on the whole macro, so even a faithful lean deck would cost about 700
   CPU minutes for 20 samples, beyond CI's budget beside the other benches.
 
 The lean deck is therefore not the row's bench; ``benches/falseflag.py`` still runs the whole
-macro. Putting the input registers back on the same VDD may make the lean deck faithful, at a
-higher cost; the sensor redesign, which stores the pair's
+macro. Finding what the lean deck misses is the next step; the sensor redesign, which stores the pair's
 offset in every compare and rejects common supply movement, is the other way. This is the
 first recorded attempt at bringing false_flags into CI.
