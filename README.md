@@ -97,7 +97,7 @@ droop bench at tt). Rows outside CI come from single `signoff sim` runs, named i
 | ripple_shift_mv (ripple, amplitude from 0 and 90 degrees) | at most 2 mV | 1.04 mV (ff_cold), 0.86 to 1.00 mV at the other corners | CI run | met on the schematic; the row asks for the extracted sensor |
 | threshold_error_mv (trim, 20 samples) | at most 4 mV | 8.50 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 4.59, ff_cold 5.28; 8 of 100 runs stopped | CI run | pending |
 | threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | CI run | reported |
-| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors, 1.82 ns at tt; other corners not run | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac | pending (outside CI) |
+| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at tt and ss_cold; access 1.82 ns at tt, 3.10 ns at ss_cold; sf_hot, ff_cold and fs_hot not run | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac; the same at ss_cold on commit 6e461ed (208 CPU minutes) | pending (outside CI) |
 | access_typical_ns (pattern, stretch) | at most 3 ns | 1.82 ns | same run | met outside CI |
 | false_flags (falseflag) | 0 | not run with mismatch; without mismatch at tt the 32 compares held +0.14 to +0.46 mV at the hold nodes against a threshold of about 3.5 mV | whole-macro false-flag decks at tt, `signoff sim benches/long.toml` under the bench name falseflag_chain, during this stop | pending (outside CI) |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18; missed g1_ground_contact, g1_pulldown_source_qb, g3_pulldown_drain_qb | `signoff sim benches/long.toml opens --corner tt` on the working tree just before commit aa499ac | met outside CI |
