@@ -83,9 +83,11 @@ there.
 Every figure comes from the schematic, since no layout is drawn yet. Rows judged in CI come
 from the whole `signoff run signoff/comet.toml` inside `.ci/run` on a clean clone of commit
 941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s). The commits after it change
-documents and the pending list, and three measure lines of the detect, droop and window
-benches that now come from the bench kit's own generators (the same measures, rerun on the
-droop bench at tt). Rows outside CI come from single `signoff sim` runs, named in the table.
+documents and the pending list, the benches outside CI, and measure lines that now come from
+the bench kit's own generators (the same measures: the droop bench rerun at tt gave the same
+figures, and on a clean clone of commit f96cc02 the unit tests, the generated-file check and
+`signoff sim` of the ripple and smoke benches at tt ran). The whole CI was not run on the
+last commits. Rows outside CI come from single `signoff sim` runs, named in the table.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
