@@ -124,7 +124,7 @@ def lean_deck(header, netlist, cycles, pair, trim, measures, saves):
     for column in range(0, 16, 2):
         for side in "ab":
             lines.append(f".ic v(xlean.x{side}{column}.q)=0 v(xlean.x{side}{column}.qb)={vdd}")
-    lines += [line.replace("xdut.", "xlean.") for line in macro.sensor_presets()]
+    lines += macro.sensor_presets(instance="xlean")
     lines += [".ic v(xlean.xdo.qb)=0 v(xlean.xdo.q)={vdd}", ""] + list(measures)
     stop = macro.edge_ns(len(cycles))
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves),

@@ -1,7 +1,7 @@
 * Lean pair: what shapes a held difference of one row pair of the column under test
 *
-* Used by the false-flag bench (benches/falseflag.py), which includes this file and writes
-* the register outputs, the measures and the instance line. It holds, on transistors and
+* Used by the lean false-flag attempt (benches/falseflag_lean.py), which includes this file
+* and writes the register outputs, the measures and the instance line. It holds, on transistors and
 * from signoff's netlist of the leaf cells: the macro's clock buffer, ctrl, cellsupply, the
 * sensor, the sixteen cells of the sensed line (rows A and B of the eight even columns),
 * two word-line drivers, the precharge of the nine bitline pairs it keeps, and bit 1's

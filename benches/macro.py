@@ -392,13 +392,14 @@ def dout_presets(word, vdd):
     return lines
 
 
-def sensor_presets(flag=0):
+def sensor_presets(flag=0, instance="xdut"):
     """The flag latch and the hold and gate nodes start defined, as after a reset."""
     vdd = "{vdd}"
     level = vdd if flag else 0
-    return [f".ic v(xdut.xsensor.flagq)={level} v(xdut.xsensor.flagqb)={0 if flag else vdd}",
-            f".ic v(xdut.xsensor.holda)={vdd} v(xdut.xsensor.holdb)={vdd}",
-            f".ic v(xdut.xsensor.gatea)={vdd} v(xdut.xsensor.gateb)={vdd}"]
+    sensor = f"{instance}.xsensor"
+    return [f".ic v({sensor}.flagq)={level} v({sensor}.flagqb)={0 if flag else vdd}",
+            f".ic v({sensor}.holda)={vdd} v({sensor}.holdb)={vdd}",
+            f".ic v({sensor}.gatea)={vdd} v({sensor}.gateb)={vdd}"]
 
 
 def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
