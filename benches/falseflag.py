@@ -1,18 +1,28 @@
 #!/usr/bin/env python3
 """False-flag testbench of the COMET macro
 
-For one mismatch sample at typical: chooses the trim code on the sensor alone, then runs the
+For one mismatch sample at typical: chooses the trim code on the macro itself, then runs the
 eight fault-free neighbor pairs of one column through the macro, each in both orders and
-both write directions (one guard read and eight writes a pair). Prints the flags raised and
-the worst margin, the threshold less the largest held difference seen at a compare (at the
-hold nodes, which reach the pair input through the transfer switches). Each pair runs in a
-deck of its own, side by side with the others. The decks hold the same devices in the same
-order and differ only in their source values; that they draw the same mismatch under one
-seed is not checked here.
+both write directions (one guard read and eight writes a pair), and prints the flags raised.
+
+The code is chosen as a tester can choose it through the pins: compares of two test writes
+that store what the cells already hold, so that no cell flips and the pair input is nearly
+zero, repeated with TRIM stepped by bisection in one ngspice process (alter of the TRIM
+sources and repeated tran); the code kept is the lowest at which that compare reads 0. Such
+compares find where the threshold crosses zero, so the code places the threshold anywhere
+within one trim step above zero, not within half a step of its target. The pair decks run
+the same netlist with the same seed in processes of their own, so they draw the same mismatch
+(a repeated run of one netlist and seed gave identical figures, design notes).
+
+The bench also chooses a code on the sensor alone at typical, on that deck's own draw, and
+prints the worst margin of a hierarchical figure: that threshold less the largest held
+difference seen at a compare (at the hold nodes, which reach the pair input through the
+transfer switches). The macro's own FLAG is the row's figure.
 """
 import concurrent.futures
 import os
 import pathlib
+import re
 import sys
 
 import macro
@@ -46,6 +56,105 @@ def program(pairs):
     compares = [index for index, cycle in enumerate(cycles) if cycle.tcmp]
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     return macro.Program(cycles=cycles, memory=memory, flags={index: 0 for index in compares}, dout_start=0), compares
+
+
+def zero_input_cycles(pair=0, compares=2):
+    """Guard read, then compares of two writes of 0 over the stored 0: no cell flips.
+
+    The search reads the last compare: the first one after the presets read up to about 1 mV
+    lower than the compares that follow it (design notes).
+    """
+    cut, neighbor = 2 * pair, 2 * pair + 1
+
+    def write(row, tsel):
+        return Cycle(enable=1, write=1, address=row << 1 | SELECT, data=0, test=1, tsel=tsel, tcmp=tsel)
+
+    return ([Cycle(enable=1, write=0, address=cut << 1 | SELECT, test=1, note="zero-input guard read")]
+            + [write(cut, 0), write(neighbor, 1)] * compares)
+
+
+ZERO_COMPARE = 4
+FIRST_CODE = 7
+
+
+def code_search(vdd, settle_ns=19.0):
+    """Control lines after the first tran (at FIRST_CODE): bisect for the lowest code whose
+    zero-input compare reads 0, printing 'point code flag held' for every tran.
+
+    The search state lives in shell variables (set), since a vector made by let belongs to
+    the plot of one tran and is gone after the next.
+    """
+    flag_at = macro.edge_ns(ZERO_COMPARE) + settle_ns
+    close = f"when v(xdut.smpb)={0.9 * vdd:.4f} fall=1 td={macro.edge_ns(ZERO_COMPARE):.3f}n"
+    measure = [f"meas tran zflag find v(FLAG) at={flag_at:.3f}n",
+               f"meas tran zha find v(xdut.xsensor.holda) {close}",
+               f"meas tran zhb find v(xdut.xsensor.holdb) {close}",
+               "let zheld = zha - zhb",
+               "echo point $code $&zflag $&zheld",
+               f"if zflag > {0.5 * vdd:.4f}", "  set lo = $code", "else", "  set hi = $code", "end"]
+    bits = ["let b0 = $code - 2 * floor($code / 2)", "let b1 = floor($code / 2) - 2 * floor($code / 4)",
+            "let b2 = floor($code / 4) - 2 * floor($code / 8)", "let b3 = floor($code / 8)"]
+    alters = []
+    for bit in range(4):
+        alters += [f"let level = {vdd} * b{bit}", f"alter vtrim{bit} dc = $&level"]
+    stop = macro.edge_ns(len(zero_input_cycles()))
+    return (["set lo = -1", "set hi = 15", f"set code = {FIRST_CODE}"] + measure
+            + ["while $hi - $lo > 1", "  let mid = floor(($lo + $hi) / 2)", '  set code = "$&mid"']
+            + ["  " + line for line in bits + alters] + [f"  tran 10p {stop:.3f}n 0 0.5n uic"]
+            + ["  " + line for line in measure] + ["end"])
+
+
+POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+def parse_points(text):
+    """(code, flag volts, held difference volts) of every search tran; a garbled line raises."""
+    points = []
+    for match in POINT.finditer(text):
+        try:
+            code, flag, held = (float(value) for value in match.groups())
+        except ValueError as error:
+            raise RuntimeError(f"garbled search line: {match.group(0)!r}") from error
+        points.append((int(round(code)), flag, held))
+    if not points:
+        raise RuntimeError("the code search printed no point")
+    return points
+
+
+def lowest_clear_code(points, vdd):
+    """Lowest code whose zero-input compare read a clean 0, proven by a flag one code below.
+
+    A level between 20 % and 80 % of VDD counts as a flag. Raises unless the code below the
+    chosen one flagged (or the chosen one is 0), since then the crossing is not bracketed.
+    """
+    levels = {code: macro.logic_level(flag, vdd) for code, flag, _ in points}
+    clear = [code for code, level in levels.items() if level == 0]
+    if not clear:
+        raise ValueError("every code tried flagged the zero-input compare")
+    code = min(clear)
+    if code > 0 and (code - 1 not in levels or levels[code - 1] == 0):
+        raise ValueError(f"code {code} is clear but code {code - 1} was not seen to flag")
+    flagged_above = [other for other, level in levels.items() if other > code and level != 0]
+    if flagged_above:
+        raise ValueError(f"not monotonic: code {code} clear, codes {flagged_above} flag")
+    return code
+
+
+def macro_code(folder):
+    """Trim code chosen on the macro's own netlist and draw by zero-input compares."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    search_folder = folder / "code"
+    search_folder.mkdir(exist_ok=True)
+    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
+    text = macro.deck("zero-input trim search on the COMET macro", zero_input_cycles(), trim=FIRST_CODE,
+                      memory=memory, saves=["v(FLAG)"] + macro.HOLD_SAVES,
+                      extra=macro.sensor_presets() + macro.dout_presets(0, vdd), after=code_search(vdd))
+    macro.simulate(search_folder, "code", text, [])
+    points = parse_points((search_folder / "code.log").read_text())
+    for code, flag, held in points:
+        print(f"macro code {code}: FLAG {flag:.3f} V, zero-input held difference {held * 1e3:.3f} mV", flush=True)
+    code = lowest_clear_code(points, vdd)
+    return code, dict((point[0], point[2]) for point in points)[code]
 
 
 def margins(values, compares, threshold):
@@ -89,12 +198,18 @@ def main():
     folder = macro.work_folder()
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    code, seen = tt_code(folder, header, netlist)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        alone = pool.submit(tt_code, folder, header, netlist)
+        own = pool.submit(macro_code, folder)
+        (alone_code, seen), (code, zero_held) = alone.result(), own.result()
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda pair: run_pair(folder, pair, code, seen[code]), range(PAIRS)))
+        results = list(pool.map(lambda pair: run_pair(folder, pair, code, seen[alone_code]), range(PAIRS)))
     levels = [level for pair_levels, _ in results for level in pair_levels]
     print(f"code = {code}")
+    print(f"zero_input_held_mv = {zero_held * 1e3:.3f}")
+    print(f"sensor_alone_code = {alone_code}")
     print(f"flags = {false_flags(levels)}")
+    print("the worst margin is hierarchical: the sensor-alone threshold less the macro's held differences")
     print(f"worst_margin_mv = {worst_margin([m for _, pair_margins in results for m in pair_margins]) * 1e3:.3f}")
     print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 

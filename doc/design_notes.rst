@@ -217,6 +217,13 @@ changes 5 ns before each edge, about 300 a cycle. At that cost the pattern bench
 a corner) and the false-flag bench (72 cycles a sample) cannot join CI beside the other
 benches within its time limit, so both stay outside CI and on the pending list.
 
+Newton tolerances are not a lever. The first three cycles of a false-flag pair deck (tt,
+mismatch sample 1, run by hand with ngspice's ``rusage all`` beside other runs) took 2,161
+timepoints (662 rejected) and 7,948 iterations, 3.7 a timepoint, in 174 CPU seconds, of which
+the device load was 91 %. With ``abstol=1e-10`` the iterations fell by 0.5 % and with
+``vntol=1e-5`` added by 3 %; the held A and B values moved by 4 microvolts at most. The cost
+is the device count, not the iteration count, so the settings stay as they are.
+
 Ring cost in the detect bench
 -----------------------------
 
@@ -325,3 +332,47 @@ The lean deck is therefore not the row's bench; ``benches/falseflag.py`` still r
 macro. Finding what the lean deck misses is the next step; the sensor redesign, which stores the pair's
 offset in every compare and rejects common supply movement, is the other way. This is the
 first recorded attempt at bringing false_flags into CI.
+
+A trim code from the sensor alone does not trim the macro
+---------------------------------------------------------
+
+The false-flag bench ran with mismatch for the first time at tt on the whole macro (``signoff
+sim benches/long.toml falseflag --corner tt``, clean clones of commit 387bfa7, schematic):
+three samples of the row's draw (seeds 1 to 3) and three of another (``--seed 4``, seeds
+40001 to 40003). Its code was still chosen on the sensor alone. The macro's own FLAG rose at
+0, 32 and 17 of the 32 compares of seeds 1 to 3 and at 32, 0 and 29 of seeds 40001 to 40003,
+while the held differences of every compare lay between -0.88 and +1.52 mV at the hold nodes.
+The hierarchical margin, the sensor-alone threshold at its own code less the largest held
+difference of the macro, was +0.71 to +2.86 mV in all six samples, so the flags come from the
+threshold and not from the pairs. Cause: the sensor-alone deck draws mismatch of its own, and
+over these six draws its untrimmed threshold spread from -10.7 to +16.3 mV (codes 5 to 11
+chosen), so a code found there leaves the macro's threshold anywhere within about one such
+spread, below zero in four of the six samples. This is the failure that review finding R16
+predicted. A sample cost 71 to 74 CPU minutes, so 20 samples cost about 1,450 CPU minutes.
+
+Attempt 2 chose the code on the macro itself with compares that flip no cell: the cells hold
+0, both writes of a compare store 0 over 0, and TRIM is stepped by bisection in one ngspice
+process (``alter`` of the TRIM sources and repeated ``tran``), keeping the lowest code at
+which the compare leaves FLAG at 0; the pair decks then run the same netlist and seed at that
+code. On seeds 1 to 3 (same command, a clean clone of 387bfa7 with the new bench) the search
+chose codes 4, 9 and 9 where the sensor alone had chosen 6, 7 and 8, and the zero-input
+compare held 0.79 to 0.86 mV, the offset of the two sample paths. Seeds 2 and 3 then raised no
+flag; seed 1 raised 27 of 32. In seed 1 the first compare of a pair deck flagged in three of
+the eight pairs and every later compare flagged in all eight, at held differences of -0.28 to
++0.64 mV, below the 0.79 mV that the search's compare had held without a flag at the same
+code. The search's compare was the first after the presets, like the first compare of each
+pair deck, and a compare that follows another trips lower. The lowest clear code also puts
+the threshold just above the zero-input level by construction (anywhere within one step
+above it), which leaves no margin for that shift. A sample cost 81 CPU minutes with the
+search.
+
+Attempt 3 reads the second of two zero-input compares, so that the search sees a compare
+that follows another one, as every compare after the first does. On seeds 1 and 2 (same
+command, ``--samples 2``, schematic) the code of seed 1 moved from 4 to 5 (code 4 now flagged
+at the second compare) and that of seed 2 stayed at 9; the zero-input compare held 0.58 and
+0.77 mV. Both samples then raised no flag on the 32 compares (held differences -0.31 to +0.89
+mV; hierarchical margins +2.75 and +0.72 mV). Seed 3 and the other 17 samples of the row were
+not run with this search, which costs about 104 CPU minutes a sample (about 2,100 for the
+row), so the row stays pending. The procedure still places the threshold anywhere within one
+step above the sample paths' offset; a known calibration input is needed to place it within
+half a step of its target.

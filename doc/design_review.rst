@@ -123,12 +123,13 @@ says so and the case stands on the pending list.
      - The false-flag bench chooses its code on the sensor alone, whose mismatch draw is not the
        macro's, so a clean false-flag count shows nothing about the row.
      - serious
-     - Not fixed yet. The code must be chosen on the draw of the compares it serves. Two
-       threshold runs of the same netlist and seed in separate ngspice processes gave the same
-       figure to every digit, so the code search of the sensor alone does serve its own draw;
-       a hierarchical run on a lean pair deck was tried to reach the macro's compares at an
-       affordable cost, but its held differences lie 0.35 to 1.0 mV below the whole macro's
-       (design notes, "Lean pair deck").
+     - Partly fixed. The false-flag bench now chooses its code on the macro's own netlist and
+       seed, by bisection over compares that flip no cell in one ngspice process (alter of the
+       TRIM sources), and its pair decks run that netlist and seed. With the sensor-alone code
+       four of six samples flagged up to 32 compares; with the macro's own search seeds 1 and
+       2 raised none. Two runs of one netlist and seed in separate processes gave the same
+       figures to every digit. Open: the search places the threshold only within a step above
+       the sample paths' offset, and 18 of the 20 samples have not run.
      - false_flags (pending)
    * - R17
      - The pattern bench read in address order, so 30 of 64 reads in each pass changed no
@@ -163,8 +164,9 @@ says so and the case stands on the pending list.
    * - R21
      - The verdicts of detect, falseflag and opens were untested.
      - moderate
-     - Fixed for detect and opens, whose verdicts are small functions with known-answer tests in
-       both orders and with a level between the rails. The false-flag margin keeps its test.
+     - Fixed. The verdicts of detect, opens and falseflag are small functions with known-answer
+       tests in both orders and with a level between the rails counted as a flag; the false-flag
+       margin has its own test.
      - unit tests
    * - R22
      - The corner crossings were neither run nor listed.

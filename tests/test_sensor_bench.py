@@ -171,3 +171,53 @@ def test_worst_margin_is_the_smallest_in_either_order():
     assert falseflag.worst_margin([0.002, -0.001]) == pytest.approx(-0.001)
     with pytest.raises(ValueError):
         falseflag.worst_margin([])
+
+
+def test_lowest_clear_code_of_a_zero_input_search():
+    vdd = 1.2
+    print("bisection from code 7: low codes put the threshold below zero and flag")
+    points = [(7, 0.0, 0.0001), (3, 1.2, 0.0), (5, 1.19, 0.0), (6, 0.01, 0.0)]
+    assert falseflag.lowest_clear_code(points, vdd) == 6
+    print("the same points in the other order")
+    assert falseflag.lowest_clear_code(list(reversed(points)), vdd) == 6
+    print("a flag one code higher moves the choice up by one")
+    assert falseflag.lowest_clear_code([(7, 0.0, 0), (3, 1.2, 0), (5, 1.2, 0), (6, 1.2, 0)], vdd) == 7
+    assert falseflag.lowest_clear_code([(7, 0.0, 0), (3, 0.0, 0), (1, 0.0, 0), (0, 0.0, 0)], vdd) == 0
+
+
+def test_lowest_clear_code_counts_a_level_between_the_rails_as_a_flag():
+    points = [(7, 0.0, 0), (3, 1.2, 0), (5, 1.2, 0), (6, 0.6, 0)]
+    assert falseflag.lowest_clear_code(points, 1.2) == 7
+
+
+def test_lowest_clear_code_refuses_an_unbracketed_or_failed_search():
+    with pytest.raises(ValueError):
+        falseflag.lowest_clear_code([(7, 1.2, 0), (11, 1.2, 0), (13, 1.2, 0), (14, 1.2, 0)], 1.2)
+    with pytest.raises(ValueError):
+        falseflag.lowest_clear_code([(7, 0.0, 0), (5, 0.0, 0)], 1.2)
+    with pytest.raises(ValueError):
+        falseflag.lowest_clear_code([(3, 1.2, 0), (4, 0.0, 0), (7, 1.2, 0)], 1.2)
+
+
+def test_parse_points_of_the_zero_input_search():
+    text = "point 7 1.19 2.5e-04\nother\npoint 3 1.2e-06 -1.0e-04\n"
+    assert falseflag.parse_points(text) == [(7, 1.19, 2.5e-04), (3, 1.2e-06, -1.0e-04)]
+    with pytest.raises(RuntimeError):
+        falseflag.parse_points("no points here\n")
+    with pytest.raises(RuntimeError):
+        falseflag.parse_points("point 7 1.19 nan-x\n")
+
+
+def test_code_search_steps_every_trim_bit():
+    lines = falseflag.code_search(1.2)
+    for bit in range(4):
+        assert f"  alter vtrim{bit} dc = $&level" in lines
+    assert sum(1 for line in lines if line.strip().startswith("tran ")) == 1
+    assert lines[:3] == ["set lo = -1", "set hi = 15", f"set code = {falseflag.FIRST_CODE}"]
+
+
+def test_zero_input_search_reads_a_compare_of_writes_that_flip_nothing():
+    cycles = falseflag.zero_input_cycles()
+    assert len(cycles) == falseflag.ZERO_COMPARE + 1 and cycles[falseflag.ZERO_COMPARE].tcmp == 1
+    assert cycles[0].write == 0 and all(cycle.data == 0 for cycle in cycles)
+    assert [cycle.tsel for cycle in cycles[1:]] == [0, 1, 0, 1]

@@ -67,6 +67,15 @@ same line) with TSEL=1 and TCMP=1. Each write flips only the target bit. ctrl op
 window and clocks no compare in the cycle after TEST or the sensed line changes, so put a read
 there.
 
+Choosing the trim code, as the false-flag bench does it on the macro: with the cells of a
+line holding known data, run compares whose two writes store what the cells already hold, so
+that no cell flips and the pair input is only the offset of the two sample paths, and step
+TRIM by bisection over 0 to 15; keep the lowest code at which the compare leaves FLAG at 0,
+read at a compare that follows another one. This finds where the threshold crosses that
+offset, so it places the threshold anywhere within one step above it, not within half a step
+of its target. Placing the threshold needs a known calibration input as well, which the
+sensor does not have yet (pending list).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -99,9 +108,9 @@ last commits. Rows outside CI come from single `signoff sim` runs, named in the 
 | ripple_shift_mv (ripple, amplitude from 0 and 90 degrees) | at most 2 mV | 1.04 mV (ff_cold), 0.86 to 1.00 mV at the other corners | CI run | met on the schematic; the row asks for the extracted sensor |
 | threshold_error_mv (trim, 20 samples) | at most 4 mV | 8.50 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 4.59, ff_cold 5.28; 8 of 100 runs stopped | CI run | pending |
 | threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | CI run | reported |
-| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at tt and ss_cold; access 1.82 ns at tt, 3.10 ns at ss_cold; sf_hot, ff_cold and fs_hot not run | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac; the same at ss_cold on commit 6e461ed (208 CPU minutes) | pending (outside CI) |
+| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold), 2.38 ns (sf_hot), 1.82 ns (tt), 1.52 ns (fs_hot), 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac; the same at ss_cold on commit 6e461ed (208 CPU minutes) and at sf_hot, ff_cold and fs_hot on clean clones of commit 387bfa7 (106, 112 and 107 CPU minutes, run side by side with other runs) | met outside CI, pending because it does not run in CI |
 | access_typical_ns (pattern, stretch) | at most 3 ns | 1.82 ns | same run | met outside CI |
-| false_flags (falseflag) | 0 | not run with mismatch; without mismatch at tt the 32 compares held +0.14 to +0.46 mV at the hold nodes against a threshold of about 3.5 mV | whole-macro false-flag decks at tt, `signoff sim benches/long.toml` under the bench name falseflag_chain, during this stop | pending (outside CI) |
+| false_flags (falseflag) | 0 | 0 in the two samples run with the current bench (seeds 1 and 2, code chosen on the macro by compares that flip no cell); 27 in seed 1 with that search read at the first compare, and up to 32 with the code chosen on the sensor alone (six samples); 18 samples not run | `signoff sim benches/long.toml falseflag --corner tt` on clean clones of commit 387bfa7, the last with the bench of this commit (104 CPU minutes a sample) | pending (outside CI) |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18; missed g1_ground_contact, g1_pulldown_source_qb, g3_pulldown_drain_qb | `signoff sim benches/long.toml opens --corner tt` on the working tree just before commit aa499ac | met outside CI |
 | power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt; the sequencer is not built | CI run | pending |
 | model, logic and flow rows | | model and sequencer not built | | pending |
