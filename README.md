@@ -91,12 +91,11 @@ sensor does not have yet (pending list).
 
 Every figure comes from the schematic, since no layout is drawn yet. Rows judged in CI come
 from the whole `signoff run signoff/comet.toml` inside `.ci/run` on a clean clone of commit
-941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s). The commits after it change
-documents and the pending list, the benches outside CI, and measure lines that now come from
-the bench kit's own generators (the same measures: the droop bench rerun at tt gave the same
-figures, and on a clean clone of commit f96cc02 the unit tests, the generated-file check and
-`signoff sim` of the ripple and smoke benches at tt ran). The whole CI was not run on the
-last commits. Rows outside CI come from single `signoff sim` runs, named in the table.
+941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s). The same `.ci/run` on a clean clone
+of commit 8fa5228 with an empty HOME, later the same day, ended in SIGNOFF OPEN with the same 6
+of 17 rows met. Its figures for ripple (1.04 mV at ff_cold), droop (23.06 mV at fs_hot) and the
+smoke and detect verdicts were the same as in the table, and 8 of the 100 trim runs stopped as
+before. It took 2782 s. Rows outside CI come from single `signoff sim` runs, named in the table.
 
 | Row | Limit | Worst figure (corner) | Run | Status |
 |---|---|---|---|---|
@@ -123,28 +122,29 @@ the design notes explain. The 63-case opens sweep has not run.
 
 ## CPU time
 
-A macro cycle costs about 90 to 100 CPU seconds on the CI machine (Intel Xeon at 2.0 GHz)
-with KLU and gear at reltol 3e-4, about twice the figure that the plan measured elsewhere.
-CPU minutes of each bench in the CI run above, summed over its runs (ngspice children, from
+A macro cycle costs about 55 to 100 CPU seconds on the CI machine (Intel Xeon at 2.0 GHz)
+with KLU and gear at reltol 3e-4, up to twice the figure that the plan measured elsewhere.
+CPU minutes of each bench in the two CI runs above, summed over its runs (ngspice children, from
 the operating system), against the plan's targets:
 
-| Bench | Runs in CI | CPU minutes | Plan target |
+| Bench | Runs in CI | CPU minutes (941fdc1, 8fa5228) | Plan target |
 |---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 108.5 | 40 |
-| detect | 5 corners, two runs of 8 and 3 cycles | 138.8 | 50 |
-| ripple | 5 corners, three runs of 3 cycles | 78.4 | 30 |
-| droop | 5 corners, 3 cycles | 25.2 | part of 60 |
-| trim | 5 corners, 20 samples, sensor alone | 207.8 (92 runs that finished) | 60 |
-| power | tt, 9 cycles | 14.8 | part of 60 |
-| pattern | outside CI (203 at tt, one run) | | 220 |
-| falseflag | outside CI | | 100 |
+| smoke | 5 corners, 13 cycles each | 108.5, 61.6 | 40 |
+| detect | 5 corners, two runs of 8 and 3 cycles | 138.8, 82.4 | 50 |
+| ripple | 5 corners, three runs of 3 cycles | 78.4, 49.3 | 30 |
+| droop | 5 corners, 3 cycles | 25.2, 16.1 | part of 60 |
+| trim | 5 corners, 20 samples, sensor alone | 207.8, 109.2 (92 runs that finished, both times) | 60 |
+| power | tt, 9 cycles | 14.8, 9.6 | part of 60 |
+| pattern | outside CI, one run a corner (203 at tt, 208 at ss_cold, 106 at sf_hot, 112 at ff_cold, 107 at fs_hot; 736 in all) | | 220 |
+| falseflag | outside CI (about 104 a sample with the code search on the macro; 2 of 20 samples run) | | 100 |
 | opens | outside CI (185 at tt, one run) | | 40 |
-| total in CI | | 573.5 | 630 with every bench |
+| total in CI | | 573.5, 328.2 | 630 with every bench |
 
-The whole CI took 81 minutes on 8 cores. The benches that stay outside CI would add
-about 1,000 CPU minutes for the pattern bench at five corners (203 at tt, measured) and about
-2,300 for the false-flag bench's 20 samples (72 cycles a sample), so with every row inside CI
-a run would take about eight hours on 8 cores, some sixteen times the specification's
+The whole CI took 81 minutes on 8 cores in the first run and 46 minutes in the second, with the same benches and settings. The same work cost about 0.57 of the CPU the second time, so the host's speed varies from run to run. The benches that stay outside CI would add
+736 CPU minutes for the pattern bench at five corners (measured, one run a corner) and about
+2,100 for the false-flag bench's 20 samples (72 cycles and a code search of about 25 cycles a
+sample, 104 CPU minutes a sample measured), so with every row inside CI a run would take about
+seven hours on 8 cores, some fourteen times the specification's
 30-minute aim and well beyond CI's 120-minute limit. Two attempts to bring them in failed and
 are in the design notes: the pattern bench at reltol 1e-3 cost about half but stopped two of
 its eight decks on a too small time step, and a lean pair deck for the false-flag bench cost
