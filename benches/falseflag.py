@@ -9,8 +9,9 @@ The code is chosen as a tester can choose it through the pins: compares of two t
 that store what the cells already hold, so that no cell flips and the pair input is nearly
 zero, repeated with TRIM stepped by bisection in one ngspice process (alter of the TRIM
 sources and repeated tran); the code kept is the lowest at which that compare reads 0. Such
-compares find where the threshold crosses zero, so the code places the threshold anywhere
-within one trim step above zero, not within half a step of its target. The pair decks run
+compares find where the threshold crosses the small input that those writes leave (the
+offset of the two sample paths), so the code places the threshold anywhere within one trim
+step above it, not within half a step of its target. The pair decks run
 the same netlist with the same seed in processes of their own, so they draw the same mismatch
 (a repeated run of one netlist and seed gave identical figures, design notes).
 
@@ -49,20 +50,24 @@ def pair_cycles(pair):
             write(cut, 0, 0), write(neighbor, 0, 1)]
 
 
+def cleared_memory():
+    """Every cell of the array holding 0."""
+    return {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
+
+
 def program(pairs):
     cycles = []
     for pair in pairs:
         cycles += pair_cycles(pair)
     compares = [index for index, cycle in enumerate(cycles) if cycle.tcmp]
-    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
-    return macro.Program(cycles=cycles, memory=memory, flags={index: 0 for index in compares}, dout_start=0), compares
+    return macro.Program(cycles=cycles, memory=cleared_memory(), flags={index: 0 for index in compares}, dout_start=0), compares
 
 
 def zero_input_cycles(pair=0, compares=2):
     """Guard read, then compares of two writes of 0 over the stored 0: no cell flips.
 
-    The search reads the last compare: the first one after the presets read up to about 1 mV
-    lower than the compares that follow it (design notes).
+    The search reads the last compare, because a compare that follows another trips at a lower
+    held difference than the first one after the presets (design notes).
     """
     cut, neighbor = 2 * pair, 2 * pair + 1
 
@@ -145,9 +150,8 @@ def macro_code(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     search_folder = folder / "code"
     search_folder.mkdir(exist_ok=True)
-    memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     text = macro.deck("zero-input trim search on the COMET macro", zero_input_cycles(), trim=FIRST_CODE,
-                      memory=memory, saves=["v(FLAG)"] + macro.HOLD_SAVES,
+                      memory=cleared_memory(), saves=["v(FLAG)"] + macro.HOLD_SAVES,
                       extra=macro.sensor_presets() + macro.dout_presets(0, vdd), after=code_search(vdd))
     macro.simulate(search_folder, "code", text, [])
     points = parse_points((search_folder / "code.log").read_text())
