@@ -78,7 +78,7 @@ def zero_input_cycles(pair=0, compares=2):
             + [write(cut, 0), write(neighbor, 1)] * compares)
 
 
-ZERO_COMPARE = 4
+ZERO_COMPARE = len(zero_input_cycles()) - 1
 FIRST_CODE = 7
 
 
@@ -90,19 +90,19 @@ def code_search(vdd, settle_ns=19.0):
     the plot of one tran and is gone after the next.
     """
     flag_at = macro.edge_ns(ZERO_COMPARE) + settle_ns
-    close = f"when v(xdut.smpb)={0.9 * vdd:.4f} fall=1 td={macro.edge_ns(ZERO_COMPARE):.3f}n"
-    measure = [f"meas tran zflag find v(FLAG) at={flag_at:.3f}n",
-               f"meas tran zha find v(xdut.xsensor.holda) {close}",
-               f"meas tran zhb find v(xdut.xsensor.holdb) {close}",
-               "let zheld = zha - zhb",
-               "echo point $code $&zflag $&zheld",
-               f"if zflag > {0.5 * vdd:.4f}", "  set lo = $code", "else", "  set hi = $code", "end"]
+    # the held-difference measures of the other benches, as control commands after each tran
+    holds, _ = macro.held_difference_measures([ZERO_COMPARE])
+    measure = ([f"meas tran zflag find v(FLAG) at={flag_at:.3f}n"]
+               + [line.removeprefix(".") for line in holds if " hold" in line]
+               + [f"let zheld = hold{ZERO_COMPARE}a - hold{ZERO_COMPARE}b",
+                  "echo point $code $&zflag $&zheld",
+                  f"if zflag > {0.5 * vdd:.4f}", "  set lo = $code", "else", "  set hi = $code", "end"])
     bits = ["let b0 = $code - 2 * floor($code / 2)", "let b1 = floor($code / 2) - 2 * floor($code / 4)",
             "let b2 = floor($code / 4) - 2 * floor($code / 8)", "let b3 = floor($code / 8)"]
     alters = []
     for bit in range(4):
         alters += [f"let level = {vdd} * b{bit}", f"alter vtrim{bit} dc = $&level"]
-    stop = macro.edge_ns(len(zero_input_cycles()))
+    stop = macro.edge_ns(ZERO_COMPARE + 1)
     return (["set lo = -1", "set hi = 15", f"set code = {FIRST_CODE}"] + measure
             + ["while $hi - $lo > 1", "  let mid = floor(($lo + $hi) / 2)", '  set code = "$&mid"']
             + ["  " + line for line in bits + alters] + [f"  tran 10p {stop:.3f}n 0 0.5n uic"]

@@ -376,3 +376,9 @@ not run with this search, which costs about 104 CPU minutes a sample (about 2,10
 row), so the row stays pending. The procedure still places the threshold anywhere within one
 step above the sample paths' offset; a known calibration input is needed to place it within
 half a step of its target.
+
+The first version of the macro's code search kept its bisection state in vectors made by
+``let`` after the first ``tran``. Such a vector belongs to that run's plot and is gone after
+the next ``tran``, so the loop could not have read it (a small test deck showed this before
+any sample finished, and that run was stopped). The state now lives in shell variables
+(``set``), which a test deck with a stand-in FLAG showed to bisect correctly.
