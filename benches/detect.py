@@ -12,6 +12,7 @@ import os
 import sys
 
 import macro
+import smoke
 from macro import Cycle
 
 CUT_ROW, NEIGHBOR_ROW, BIT = 4, 5, 1
@@ -74,6 +75,10 @@ def main():
     folder = macro.work_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     windows = window_measures(vdd)
+    held = macro.held_difference_measures([2])
+    droops, droop_names = smoke.droop_measures([2])
+    more = (windows[0] + held[0], windows[1] + held[1] + droop_names)
+    saves = ["v(xdut.smpa)", "v(xdut.smpb)", "v(xdut.vs)"] + macro.HOLD_SAVES
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     march, reads = march_cycles()
     faulty = macro.Program(cycles=compare_cycles() + march, memory=memory, reads=reads,
@@ -81,11 +86,11 @@ def main():
     clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0x00)
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
     open_result, open_values = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
-                                                 extra=[".param ropen=500k"] + macro.sensor_presets(), more=windows,
-                                                 saves=["v(xdut.smpa)", "v(xdut.smpb)"])
+                                                 extra=[".param ropen=500k"] + macro.sensor_presets(), more=more,
+                                                 saves=saves, after=droops)
     clean_result, clean_values = macro.run_program(folder, "detect_clean", clean, with_ring=True,
-                                                   extra=macro.sensor_presets(), more=windows,
-                                                   saves=["v(xdut.smpa)", "v(xdut.smpb)"])
+                                                   extra=macro.sensor_presets(), more=more, saves=saves,
+                                                   after=droops)
     late = windows_inside_ring(open_values) + windows_inside_ring(clean_values)
     if late:
         raise RuntimeError("; ".join(late))
@@ -97,6 +102,8 @@ def main():
     print(f"flag_open = {-1 if flag_open is None else flag_open}")
     print(f"flag_clean = {-1 if flag_clean is None else flag_clean}")
     print(f"march_errors = {open_result['errors']}")
+    for name, value in smoke.gate_figures(open_values, 2, clean_values, 2).items():
+        print(f"{name} = {value:.3f}")
     print(f"cpu_s = {open_result['cpu_s'] + clean_result['cpu_s']:.1f}")
 
 

@@ -5,29 +5,25 @@ For one mismatch sample at typical: chooses the trim code on the macro itself, t
 eight fault-free neighbor pairs of one column through the macro, each in both orders and
 both write directions (one guard read and eight writes a pair), and prints the flags raised.
 
-The code is chosen as a tester can choose it through the pins: compares of two test writes
-that store what the cells already hold, so that no cell flips and the pair input is nearly
-zero, repeated with TRIM stepped by bisection in one ngspice process (alter of the TRIM
-sources and repeated tran); the code kept is the lowest at which that compare reads 0. Such
-compares find where the threshold crosses the small input that those writes leave (the
-offset of the two sample paths), so the code places the threshold anywhere within one trim
-step above it, not within half a step of its target. The pair decks run
+The code is chosen by the CAL procedure through the pins: compares of two test writes that
+store what the cells already hold, so that no cell flips and the pair input is nearly zero,
+with CAL high, which adds the known input q to B; TRIM is stepped by bisection in one ngspice
+process (alter of the TRIM sources and repeated tran), and the code kept is the lowest at
+which that compare reads 0. The threshold then lies between q and q plus one step above the
+zero-input level. The pair decks run
 the same netlist with the same seed in processes of their own, so they draw the same mismatch
 (a repeated run of one netlist and seed gave identical figures, design notes).
 
-The bench also chooses a code on the sensor alone at typical, on that deck's own draw, and
-prints the worst margin of a hierarchical figure: that threshold less the largest held
-difference seen at a compare (at the hold nodes, which reach the pair input through the
-transfer switches). The macro's own FLAG is the row's figure.
+The worst margin is the macro's own: at each compare, how far the pair-gate difference with the
+threshold kick included stays below zero as the compare clock rises (the latch offset is not in
+it, which the trim bench measures on the chain deck).
 """
 import concurrent.futures
 import os
-import pathlib
 import re
 import sys
 
 import macro
-import sensor_bench
 from macro import Cycle
 
 COLUMN_BIT, SELECT = 1, 0
@@ -64,7 +60,7 @@ def program(pairs):
 
 
 def zero_input_cycles(pair=0, compares=2):
-    """Guard read, then compares of two writes of 0 over the stored 0: no cell flips.
+    """Guard read, then compares of two writes of 0 over the stored 0 with CAL high: no cell flips.
 
     The search reads the last compare, because a compare that follows another trips at a lower
     held difference than the first one after the presets (design notes).
@@ -72,7 +68,7 @@ def zero_input_cycles(pair=0, compares=2):
     cut, neighbor = 2 * pair, 2 * pair + 1
 
     def write(row, tsel):
-        return Cycle(enable=1, write=1, address=row << 1 | SELECT, data=0, test=1, tsel=tsel, tcmp=tsel)
+        return Cycle(enable=1, write=1, address=row << 1 | SELECT, data=0, test=1, tsel=tsel, tcmp=tsel, cal=1)
 
     return ([Cycle(enable=1, write=0, address=cut << 1 | SELECT, test=1, note="zero-input guard read")]
             + [write(cut, 0), write(neighbor, 1)] * compares)
@@ -161,9 +157,9 @@ def macro_code(folder):
     return code, dict((point[0], point[2]) for point in points)[code]
 
 
-def margins(values, compares, threshold):
-    """Threshold less the held difference of each compare, in volts."""
-    return [threshold - macro.held_difference(values, index) for index in compares]
+def margins(values, compares):
+    """Pair-gate difference below zero at each compare clock, threshold kick included, in volts."""
+    return [-macro.net_difference(values, index) for index in compares]
 
 
 def false_flags(levels):
@@ -178,13 +174,7 @@ def worst_margin(values):
     return min(values)
 
 
-def tt_code(folder, header, netlist):
-    """Trim code chosen on the sensor alone at typical, and the thresholds seen on the way."""
-    return sensor_bench.choose_code(
-        lambda trim: sensor_bench.threshold(folder, header, netlist, trim, 1.2, "tt"))
-
-
-def run_pair(folder, pair, code, threshold):
+def run_pair(folder, pair, code):
     pair_folder = folder / f"pair{pair}"
     pair_folder.mkdir(exist_ok=True)
     run, compares = program([pair])
@@ -195,25 +185,18 @@ def run_pair(folder, pair, code, threshold):
         print(f"falseflag: pair {pair}: {line}", file=sys.stderr, flush=True)
     for index in compares:
         print(f"held_p{pair}_c{index}_mv = {macro.held_difference(values, index) * 1e3:.3f}", flush=True)
-    return [result["flags"][index] for index in compares], margins(values, compares, threshold)
+    return [result["flags"][index] for index in compares], margins(values, compares)
 
 
 def main():
     folder = macro.work_folder()
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        alone = pool.submit(tt_code, folder, header, netlist)
-        own = pool.submit(macro_code, folder)
-        (alone_code, seen), (code, zero_held) = alone.result(), own.result()
+    code, zero_held = macro_code(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda pair: run_pair(folder, pair, code, seen[alone_code]), range(PAIRS)))
+        results = list(pool.map(lambda pair: run_pair(folder, pair, code), range(PAIRS)))
     levels = [level for pair_levels, _ in results for level in pair_levels]
     print(f"code = {code}")
     print(f"zero_input_held_mv = {zero_held * 1e3:.3f}")
-    print(f"sensor_alone_code = {alone_code}")
     print(f"flags = {false_flags(levels)}")
-    print("the worst margin is hierarchical: the sensor-alone threshold less the macro's held differences")
     print(f"worst_margin_mv = {worst_margin([m for _, pair_margins in results for m in pair_margins]) * 1e3:.3f}")
     print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 

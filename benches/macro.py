@@ -36,6 +36,7 @@ class Cycle:
     test: int = 0
     tsel: int = 0
     tcmp: int = 0
+    cal: int = 0
     ring: int = 0
     note: str = ""
 
@@ -47,7 +48,7 @@ def edge_ns(index):
 
 def pin_values(cycle):
     values = {"CEN": cycle.enable, "WEN": cycle.write, "TEST": cycle.test,
-              "TSEL": cycle.tsel, "TCMP": cycle.tcmp}
+              "TSEL": cycle.tsel, "TCMP": cycle.tcmp, "CAL": cycle.cal}
     for bit in range(5):
         values[f"A{bit}"] = (cycle.address >> bit) & 1
     for bit in range(BITS):
@@ -131,7 +132,7 @@ def macro_instance(probe=False):
     """The macro and its output loads; with probe, its VDD pin is fed through an ammeter."""
     supply_pin = "vddmacro" if probe else "VDD"
     ports = (["CLK", "CEN", "WEN"] + [f"A{i}" for i in range(5)] + [f"D{b}" for b in range(BITS)]
-             + ["TEST", "TSEL", "TCMP"] + [f"TRIM{i}" for i in range(4)]
+             + ["TEST", "TSEL", "TCMP", "CAL"] + [f"TRIM{i}" for i in range(4)]
              + [f"DOUT{b}" for b in range(BITS)] + ["FLAG", supply_pin, "0"])
     lines = ["* macro and its output loads", "xdut " + " ".join(ports) + " comet"]
     if probe:
@@ -393,13 +394,22 @@ def dout_presets(word, vdd):
 
 
 def sensor_presets(flag=0, instance="xdut"):
-    """The flag latch and the hold and gate nodes start defined, as after a reset."""
+    """The flag latch, hold nodes, latch inputs, kick plates and the divider start defined, as
+    after a reset.
+
+    A transient from uic starts every other node at 0 V, and vcm, which holds 300 fF behind
+    about 100 kOhm, then takes about 30 ns to settle, so the pair gates and vcm start at half
+    VDD and every kick plate at VDD.
+    """
     vdd = "{vdd}"
     level = vdd if flag else 0
     sensor = f"{instance}.xsensor"
+    plates = [f"k{bank}{bit}" for bank in "ab" for bit in range(4)] + ["kth_a", "kcal_b"]
     return [f".ic v({sensor}.flagq)={level} v({sensor}.flagqb)={0 if flag else vdd}",
             f".ic v({sensor}.holda)={vdd} v({sensor}.holdb)={vdd}",
-            f".ic v({sensor}.gatea)={vdd} v({sensor}.gateb)={vdd}"]
+            f".ic v({sensor}.lata)={vdd} v({sensor}.latb)={vdd}",
+            f".ic v({sensor}.vcm)={{vdd/2}} v({sensor}.gatea)={{vdd/2}} v({sensor}.gateb)={{vdd/2}}",
+            ".ic " + " ".join(f"v({sensor}.{plate})={vdd}" for plate in plates)]
 
 
 def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
@@ -446,21 +456,44 @@ def read_wrdata(path, columns=2):
 
 
 def held_difference_measures(compares, instance="xdut"):
-    """Measures of both hold nodes and VDD as the B window starts to close, for held_difference."""
+    """Measures for held_difference, held_drop and net_difference at each compare.
+
+    The held nodes are read as KICK starts to rise, when both sample switches are off and the
+    threshold kick has not landed yet, and again as the compare clock starts to rise. Hold A is
+    also read as its switch starts to open in the cycle before the compare.
+    """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    sensor = f"{instance}.xsensor"
     lines, names = [], []
     for index in compares:
-        for name, node in ((f"hold{index}a", f"{instance}.xsensor.holda"),
-                           (f"hold{index}b", f"{instance}.xsensor.holdb"), (f"vdd{index}", "VDD")):
+        held = ((f"gate{index}a", f"{sensor}.gatea"), (f"gate{index}b", f"{sensor}.gateb"),
+                (f"hold{index}a", f"{sensor}.holda"), (f"hold{index}b", f"{sensor}.holdb"), (f"vdd{index}", "VDD"))
+        for name, node in held:
             lines.append(f".meas tran {name} find v({node}) "
-                         f"when v({instance}.smpb)={0.9 * vdd:.4f} fall=1 td={edge_ns(index):.3f}n")
+                         f"when v({instance}.kick)={0.1 * vdd:.4f} rise=1 td={edge_ns(index):.3f}n")
+            names.append(name)
+        lines.append(f".meas tran open{index}a find v({sensor}.holda) "
+                     f"when v({instance}.smpa)={0.1 * vdd:.4f} rise=1 td={edge_ns(index - 1):.3f}n")
+        names.append(f"open{index}a")
+        for side in "ab":
+            name = f"net{index}{side}"
+            lines.append(f".meas tran {name} find v({sensor}.gate{side}) "
+                         f"when v({instance}.cmpclk)={0.1 * vdd:.4f} rise=1 td={edge_ns(index):.3f}n")
             names.append(name)
     return lines, names
 
 
 def held_difference(values, index):
-    """Held drop of B less held drop of A, in volts; positive leans toward a flag."""
-    return values[f"hold{index}a"] - values[f"hold{index}b"]
+    """Held drop of B less held drop of A at the pair gates, in volts; positive leans toward a flag."""
+    return values[f"gate{index}a"] - values[f"gate{index}b"]
+
+
+def net_difference(values, index):
+    """Pair-gate difference as the compare clock rises, the threshold kick included, in volts.
+
+    Positive means the input stands beyond the threshold and the compare should flag.
+    """
+    return values[f"net{index}a"] - values[f"net{index}b"]
 
 
 def held_drop(values, index, side):
@@ -468,4 +501,11 @@ def held_drop(values, index, side):
     return values[f"vdd{index}"] - values[f"hold{index}{side}"]
 
 
-HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.smpb)", "v(VDD)"]
+def window_move(values, index):
+    """How far hold A moved through its window, from just before its switch opened (after the
+    reset let go) to the compare's KICK, in volts; positive for a drop."""
+    return values[f"open{index}a"] - values[f"hold{index}a"]
+
+
+HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.xsensor.gatea)", "v(xdut.xsensor.gateb)",
+              "v(xdut.kick)", "v(xdut.cmpclk)", "v(xdut.smpa)", "v(VDD)"]

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Sample-window margin testbench of the COMET macro
 
-Moves the close of both sample windows later and earlier than the replica sets it, in copies
-of the control block, and repeats the open compare and a fault-free compare with each. The
-late copy passes the replica detector through one more MIM delay stage. The early copy raises
-the replica's word line from the hold-reset tap tr through a delay stage like the one that
-makes tw, instead of through the word-line gates after tw, so the replica flips and closes the
-window sooner. The shifts are measured against the unmodified netlist and printed with
-the flags, because a delay stage cannot set them to exactly 0.2 ns at every corner.
+Sweeps the close of both sample windows from 0.5 ns earlier to 0.8 ns later than ctrl sets it,
+in 0.1 ns steps, and repeats the open compare and a fault-free compare with each. A first run
+of the unmodified netlist measures, at each window, how long after the test-write word-line
+tap tw the close signal detm falls. Each swept copy of ctrl then drives detm from tw through
+an ideal delay of that mean time plus the shift, in place of the replica detector's close
+stage, so the kick and the bypass, which follow detm, move with the close. The shifts reached
+are measured against the unmodified run and printed with the flags and held differences.
 """
 import concurrent.futures
 import os
@@ -20,33 +20,50 @@ from macro import Cycle
 
 CUT_ROW, NEIGHBOR_ROW, GOOD_ROWS, BIT = 4, 5, (6, 7), 1
 CASE = "g3_pullup_drain_q.spice"
-LATE_CW, EARLY_CW = "3.2u", "4.4u"
-WINDOW_NANDS = (re.compile(r"^(xsman twga tr2 )detn( clkt )", re.M), re.compile(r"^(xsmbn twgb tr2 )detn( clkt )", re.M))
-REPLICA_WORD_LINE = re.compile(r"^(xrwln )WLEN( twg rst rwln )", re.M)
+SHIFTS_NS = [round(0.1 * step, 1) for step in range(-5, 9)]
+WINDOWS = ((1, "xdut.smpa"), (2, "xdut.smpb"), (4, "xdut.smpa"), (5, "xdut.smpb"))
+CLOSE_STAGE = re.compile(r"^xclose detn detm VDD VSS ctrl_delay .*$", re.M)
+WORKERS = 7
 
 
-def moved_control(text, variant):
-    """Netlist text with ctrl's window close moved; variant is nominal, late or early."""
-    if variant == "nominal":
-        return text
+def variant_name(shift_ns):
+    return f"shift{'m' if shift_ns < 0 else 'p'}{abs(round(shift_ns * 10)):02d}"
+
+
+def moved_control(text, delay_ns):
+    """Netlist text whose ctrl closes the window delay_ns after tw, through an ideal delay.
+
+    An ideal buffer takes VDD less tw onto a matched lossless line, whose far end is detm.
+    """
+    if delay_ns <= 0:
+        raise ValueError(f"a delay of {delay_ns} ns cannot be built")
     start, end = text.index(".subckt ctrl "), text.index(".ends ctrl\n")
-    body = text[start:end]
-    if variant == "late":
-        for nand in WINDOW_NANDS:
-            body, count = nand.subn(r"\1detm\2", body)
-            if count != 1:
-                raise RuntimeError(f"window gate {nand.pattern} not found once in ctrl")
-        body += f"* window margin: close one delay stage after the detector\nxmargin detn detm VDD VSS ctrl_delay cw={LATE_CW}\n"
-    elif variant == "early":
-        # taking the close from the replica's own QB closed the window no sooner at tt, and tr
-        # alone on the replica word line closed it 0.53 ns early, so a stage sits after tr
-        body, count = REPLICA_WORD_LINE.subn(r"\1trm\2", body)
-        if count != 1:
-            raise RuntimeError("replica word-line gate not found once in ctrl")
-        body += f"* window margin: replica word line from tr\nxmargin tr trm VDD VSS ctrl_delay cw={EARLY_CW}\n"
-    else:
-        raise ValueError(f"unknown variant {variant}")
+    body, count = CLOSE_STAGE.subn(
+        "* window margin: detm from tw through an ideal delay, in place of the close stage\n"
+        "emargin twinv VSS VDD tw 1\n"
+        f"tmargin twinv VSS detm VSS z0=1k td={delay_ns:.4f}n\n"
+        "rmargin detm VSS 1k", text[start:end])
+    if count != 1:
+        raise RuntimeError("the close stage xclose was not found once in ctrl")
     return text[:start] + body + text[end:]
+
+
+def close_delay_measures(vdd):
+    """Measures of tw rising and detm falling at each window."""
+    lines, names = [], []
+    for index, _ in WINDOWS:
+        for name, node, edge in ((f"tw{index}", "xdut.xctrl.tw", "rise"), (f"detm{index}", "xdut.xctrl.detm", "fall")):
+            lines.append(macro.crossing(name, node, macro.edge_ns(index), vdd, edge))
+            names.append(name)
+    return lines, names
+
+
+def mean_close_delay(values):
+    """Mean time from tw rising to detm falling over the four windows, in ns."""
+    delays = [(values[f"detm{index}"] - values[f"tw{index}"]) * 1e9 for index, _ in WINDOWS]
+    if min(delays) <= 0:
+        raise ValueError(f"detm fell before tw rose: {delays}")
+    return sum(delays) / len(delays)
 
 
 def program():
@@ -64,46 +81,57 @@ def program():
 
 
 def close_measures(vdd):
-    windows = ((1, "xdut.smpa"), (2, "xdut.smpb"), (4, "xdut.smpa"), (5, "xdut.smpb"))
-    return ([macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall") for index, node in windows],
-            [f"close{index}" for index, _ in windows])
+    return ([macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall") for index, node in WINDOWS],
+            [f"close{index}" for index, _ in WINDOWS])
 
 
-def run_variant(folder, variant, netlist_text):
+def run_variant(folder, variant, netlist_text, extra_measures=((), ())):
     variant_folder = folder / variant
     variant_folder.mkdir(exist_ok=True)
     netlist = variant_folder / "cells.spice"
-    netlist.write_text(moved_control(netlist_text, variant))
+    netlist.write_text(netlist_text)
     replaced = macro.faulty_hierarchy(variant_folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     lines, names = macro.held_difference_measures([2, 5])
     closes = close_measures(vdd)
     result, values = macro.run_program(variant_folder, "window", program(), replaced=replaced,
                                        extra=[".param ropen=500k"] + macro.sensor_presets(),
-                                       more=(lines + closes[0], names + closes[1]),
-                                       saves=macro.HOLD_SAVES + ["v(xdut.smpa)"], netlist=netlist)
+                                       more=(lines + closes[0] + list(extra_measures[0]),
+                                             names + closes[1] + list(extra_measures[1])),
+                                       saves=macro.HOLD_SAVES + ["v(xdut.smpb)", "v(xdut.xctrl.tw)",
+                                                                 "v(xdut.xctrl.detm)"], netlist=netlist)
     return variant, result, values
+
+
+def report(variant, result, values, base):
+    shifts = [(values[f"close{index}"] - base[f"close{index}"]) * 1e9 for index, _ in WINDOWS]
+    flag_open, flag_good = result["flags"][2], result["flags"][5]
+    print(f"{variant}_shift_min_ns = {min(shifts):.3f}")
+    print(f"{variant}_shift_max_ns = {max(shifts):.3f}")
+    print(f"{variant}_flag_open = {-1 if flag_open is None else flag_open}")
+    print(f"{variant}_flag_good = {-1 if flag_good is None else flag_good}")
+    print(f"{variant}_open_gate_mv = {macro.held_difference(values, 2) * 1e3:.2f}")
+    print(f"{variant}_clean_gate_mv = {macro.held_difference(values, 5) * 1e3:.2f}")
+    print(f"{variant}_open_margin_mv = {macro.net_difference(values, 2) * 1e3:.2f}")
+    print(f"{variant}_clean_margin_mv = {-macro.net_difference(values, 5) * 1e3:.2f}")
+    for line in result["failures"]:
+        print(f"window: {variant}: {line}", file=sys.stderr)
 
 
 def main():
     folder = macro.work_folder()
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    variants = ["nominal"] + os.environ.get("WINDOW_VARIANTS", "late early").split()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(variants)) as pool:
-        runs = {variant: (result, values) for variant, result, values in
-                pool.map(lambda variant: run_variant(folder, variant, text), variants)}
-    base = runs["nominal"][1]
-    for variant, (result, values) in runs.items():
-        shifts = [(values[f"close{index}"] - base[f"close{index}"]) * 1e9 for index in (1, 2, 4, 5)]
-        flag_open, flag_good = result["flags"][2], result["flags"][5]
-        print(f"{variant}_shift_min_ns = {min(shifts):.3f}")
-        print(f"{variant}_shift_max_ns = {max(shifts):.3f}")
-        print(f"{variant}_flag_open = {-1 if flag_open is None else flag_open}")
-        print(f"{variant}_flag_good = {-1 if flag_good is None else flag_good}")
-        print(f"{variant}_held_open_mv = {macro.held_difference(values, 2) * 1e3:.2f}")
-        print(f"{variant}_held_good_mv = {macro.held_difference(values, 5) * 1e3:.2f}")
-        for line in result["failures"]:
-            print(f"window: {variant}: {line}", file=sys.stderr)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    _, base_result, base = run_variant(folder, "nominal", text, close_delay_measures(vdd))
+    delay = mean_close_delay(base)
+    print(f"close_after_tw_ns = {delay:.3f}")
+    shifts = [float(value) for value in os.environ.get("WINDOW_SHIFTS", " ".join(map(str, SHIFTS_NS))).split()]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda shift: run_variant(folder, variant_name(shift),
+                                                       moved_control(text, delay + shift)), shifts))
+    report("nominal", base_result, base, base)
+    for variant, result, values in runs:
+        report(variant, result, values, base)
     print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 
 

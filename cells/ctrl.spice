@@ -1,10 +1,10 @@
 * COMET control block
-.subckt ctrl CLK CENQ WENQ TESTQ TSELQ TCMPQ TESTP LQ0 LQ1 LQ2 LQ3 LP0 LP1 LP2 LP3 WLEN PREB WE SAE HRSTA HRSTB SMPA SMPB KICK XFER GRST CMPCLK VDD VSS
+.subckt ctrl CLK CENQ WENQ TESTQ TSELQ TCMPQ TESTP LQ0 LQ1 LQ2 LQ3 LP0 LP1 LP2 LP3 WLEN PREB WE SAE RST SMPA SMPB KICK SENSEN CMPCLK VDD VSS
 
 * buffer the clock, each copy drives about 10 fF of gates
 xclkb CLK clkb VDD VSS ctrl_inv wn=1u wp=2u
 xclkt clkb clkt VDD VSS ctrl_inv wn=1u wp=2u
-xrst CLK rst VDD VSS ctrl_inv wn=1u wp=2u
+xrrst CLK rrst VDD VSS ctrl_inv wn=1u wp=2u
 
 * build the delay line, one tap per timing edge (rise times after CLK at tt)
 * Each MIM stage is a small inverter into a MIM load, so the delay follows the drive current over
@@ -21,9 +21,9 @@ xd1c ta2 ta3 VDD VSS ctrl_inv wn=1u wp=2u
 xd1d ta3 ta VDD VSS ctrl_inv wn=2u wp=4u
 * tb 0.59 ns, after the guard decode has settled (about 0.3 ns after CLK at tt)
 xd2 ta tb VDD VSS ctrl_delay cw=1.14u
-* tc 0.75 ns, starts the hold capacitor reset
+* tc 0.75 ns
 xd3 tb tc VDD VSS ctrl_delay cw=1.6u
-* tr 1.15 ns, ends the hold capacitor reset, 0.4 ns (six time constants of the reset switch)
+* tr 1.15 ns, opens the sample window, 0.55 ns after the bypass has let go of the line
 xd3r tc tr VDD VSS ctrl_delay cw=5.4u
 * tw 1.45 ns, starts a test-write word line, after the hold node has settled onto VS
 xd3w tr tw VDD VSS ctrl_delay cw=4.4u
@@ -33,7 +33,7 @@ xd4b tcd td VDD VSS ctrl_delay cw=4u
 * te 1.4 ns, ends the read word line
 xd5a td tdb VDD VSS ctrl_inv wn=0.5u wp=1u
 xd5b tdb te VDD VSS ctrl_inv wn=1u wp=2u
-* tf 1.5 ns, earliest kick
+* tf 1.5 ns
 xd6 te tf VDD VSS ctrl_delay cw=1u
 * tg 2.66 ns, ends the write word line, 1.2 ns after a test write started it at tw
 xd7a tf tfg VDD VSS ctrl_delay cw=7u
@@ -42,16 +42,12 @@ xd7b tfg tg VDD VSS ctrl_delay cw=7u
 xd8 tg th VDD VSS ctrl_delay cw=1.7u
 * ti 2.94 ns, precharge resumes a stage after SAE has fallen
 xd9 th ti VDD VSS ctrl_delay cw=1.4u
-* tj 3.3 ns, starts the transfer
-xd10 ti tj VDD VSS ctrl_delay cw=5.3u
 
 * invert the taps that close windows
-xtrn tr trn VDD VSS ctrl_inv wn=1u wp=2u
-xtfn tf tfn VDD VSS ctrl_inv wn=0.5u wp=1u
 xthn th thn VDD VSS ctrl_inv wn=1u wp=2u
 xtin ti tin VDD VSS ctrl_inv wn=1u wp=2u
 
-* delay the sample start by two gates, so HRST is off before SMP turns on
+* delay the sample start by two gates
 xtr1 tr tr1 VDD VSS ctrl_inv wn=0.5u wp=1u
 xtr2 tr1 tr2 VDD VSS ctrl_inv wn=1u wp=2u
 
@@ -111,37 +107,48 @@ xsaen CENQ wenn td thn saen VDD VSS ctrl_nand4 wn=3u wp=1.5u
 * driver sized for 60 fF
 xsae saen SAE VDD VSS ctrl_inv wn=3u wp=6u
 
-* reset the hold capacitor from tc to tr, in a guarded test write only
+* sample from tr until the replica cell has flipped and the close delay has passed
 * sensor drivers sized for 50 ps into 15 fF
-xhran twg tseln tc trn hran VDD VSS ctrl_nand4 wn=1.5u wp=1u
-xhra hran HRSTA VDD VSS ctrl_inv wn=1u wp=2u
-xhrbn twg TSELQ tc trn hrbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
-xhrb hrbn HRSTB VDD VSS ctrl_inv wn=1u wp=2u
-
-* sample from tr until the replica cell has flipped
 xtwgn twg twgn VDD VSS ctrl_inv wn=1u wp=2u
 xtwga twgn TSELQ twga VDD VSS ctrl_nor2 wn=1u wp=2u
 xtwgb twgn tseln twgb VDD VSS ctrl_nor2 wn=1u wp=2u
-xsman twga tr2 detn clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xsman twga tr2 detm clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xsma sman SMPA VDD VSS ctrl_inv wn=1u wp=2u
-xsmbn twgb tr2 detn clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xsmbn twgb tr2 detm clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u
 xsmb smbn SMPB VDD VSS ctrl_inv wn=1u wp=2u
 
-* kick once SMPB has closed and tf has passed, and hold to the next rising edge
-xlate tfn clkt late VDD VSS ctrl_nand2 wn=1u wp=1u
-xkickn cmp late smbn kickn VDD VSS ctrl_nand3 wn=1u wp=1u
+* put the sensed line back on its bypass once the window has closed, until the falling edge
+* SENSEN rises at the kick's tap, after both sample switches are off, so whatever the line draws
+* later in the write never reaches the sense element, and falls at the falling edge, so the
+* sense element alone feeds the line again long before the next window. In every other cycle
+* of test mode the addressed line stays on the sense element.
+xsensen twg tb detkn clkt sensenint VDD VSS ctrl_nand4 wn=1.5u wp=1u
+xsense0 sensenint senseb VDD VSS ctrl_inv wn=0.5u wp=1u
+xsense1 senseb sense VDD VSS ctrl_inv wn=1u wp=2u
+* driver sized for the sixteen bypass gates' NOR inputs (est. 80 fF)
+xsense2 sense SENSEN VDD VSS ctrl_inv wn=2u wp=4u
+
+* kick once both sample switches are off, until the detector resets in the low phase
+xdetkn detk detkn VDD VSS ctrl_inv wn=0.5u wp=1u
+xkickn cmp detkn smbn kickn VDD VSS ctrl_nand3 wn=1u wp=1u
 xkick kickn KICK VDD VSS ctrl_inv wn=1u wp=2u
 
-* reset the comparator from tc to th
-xgrstn cmp tc thn grstn VDD VSS ctrl_nand3 wn=1u wp=1u
-xgrst grstn GRST VDD VSS ctrl_inv wn=1u wp=2u
+* reset the hold nodes, pair gates and latch inputs through the low phase
+* Every cycle but an A test write resets, from about 1 ns after the falling edge (after the
+* compare has decided and KICK has fallen) to the next rising edge. The preamp outputs then
+* settle for several time constants before the offset is stored.
+xlow clkb lowd VDD VSS ctrl_delay cw=7u
+xtwgan twga twgan VDD VSS ctrl_inv wn=0.5u wp=1u
+xresetn clkb lowd twgan resetn VDD VSS ctrl_nand3 wn=1u wp=1u
+xreset resetn RST VDD VSS ctrl_inv wn=1u wp=2u
 
-* transfer from tj to the falling clock edge
-xxfern cmp tj clkt xfern VDD VSS ctrl_nand3 wn=1u wp=1u
-xxfer xfern XFER VDD VSS ctrl_inv wn=1u wp=2u
-
-* clock the comparator while CLK is low
-xcmpclkn cmp clkb cmpclkn VDD VSS ctrl_nand2 wn=1u wp=1u
+* clock the comparator from the falling edge until the reset starts, about 1 ns
+* The latch precharges as CMPCLK falls, and its input devices' gate capacitance kicks the latch
+* inputs by about 0.45 V. Falling at the rising edge, as RST released the latch inputs, that
+* kick landed on the stored offset and moved the next compare by about 6 mV; falling as RST
+* rises, it lands while the latch inputs are still held. The latch has decided within 0.5 ns.
+xlowdn lowd lowdn VDD VSS ctrl_inv wn=0.5u wp=1u
+xcmpclkn cmp clkb lowdn cmpclkn VDD VSS ctrl_nand3 wn=1u wp=1u
 xcmpclk cmpclkn CMPCLK VDD VSS ctrl_inv wn=1u wp=2u
 
 * drive the replica bit line low from tb in a guarded test write, high while CLK is low
@@ -154,7 +161,7 @@ xrblp rbl rwe VDD VDD sg13_lv_pmos w=1u l=0.13u
 * drive the replica word line like an array row, plus a reset leg
 * The WLEN-and-select leg matches the array NAND2, so the replica word line rises with the array ones.
 * The reset leg holds the replica word line high while CLK is low, when BL high and BLB low write Q=1.
-xrwln WLEN twg rst rwln VDD VSS ctrl_aoi21 wn=2u wp=2u
+xrwln WLEN twg rrst rwln VDD VSS ctrl_aoi21 wn=2u wp=2u
 * sized for a 0.15 ns rise into the row load below
 xrwl rwln rwl VDD VSS ctrl_inv wn=3u wp=6u
 
@@ -197,7 +204,7 @@ xrowh15 VDD rwl VDD VSS sg13_lv_nmos w=0.8u l=0.2u
 * BLB is discharged while CLK is low. In the window a weak pull-up loses to the cell while QB is low
 * and takes BLB to VDD once QB has risen, so the detector swings fully even where VDD - VTN is small.
 * reset device, three times the keeper
-xrstn rblb rst VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrstn rblb rrst VSS VSS sg13_lv_nmos w=1u l=0.13u
 * weak pull-up, 25 uA class against about 100 uA of cell current, on only while the replica
 * word line is high in a test write
 xpull1 pull rwen VDD VDD sg13_lv_pmos w=0.5u l=0.3u
@@ -207,6 +214,13 @@ xdetn detn rblb VSS VSS sg13_lv_nmos w=2u l=0.13u
 xdetp detn rblb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * keeper, snaps BLB to VDD once the detector starts to trip and holds it after the word line falls
 xkeep rblb detn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* close the window one MIM stage after the detector, about 0.3 ns at tt
+* The open's deficit builds late in the write, so a close right at the replica flip has no
+* early margin. The stage scales with the corner as the replica does.
+xclose detn detm VDD VSS ctrl_delay cw=4u
+* wait for the sample switches to be fully off before the kick and the bypass edge
+xoff detm detk VDD VSS ctrl_delay cw=4u
 .ends ctrl
 
 .subckt ctrl_inv a y vdd vss wn=0.5u wp=1u

@@ -28,6 +28,13 @@ def inverter(name, out, inp, wn="0.5u", wp="1u"):
     return [nmos(name, out, inp, "VSS", wn), pmos(name, out, inp, "VDD", wp)]
 
 
+def nor2(name, out, inputs, wn="1u", wp="2u"):
+    """Parallel NMOS and a series PMOS pair, first input at the output end."""
+    first, second = inputs
+    return [nmos(f"{name}_0", out, first, "VSS", wn), nmos(f"{name}_1", out, second, "VSS", wn),
+            pmos(f"{name}_0", out, first, f"{name}_x0", wp), pmos(f"{name}_1", f"{name}_x0", second, "VDD", wp)]
+
+
 def nand(name, out, inputs, wn="1u", wp="1u"):
     """Series NMOS stack and parallel PMOS, first input at the output end."""
     nodes = [out] + [f"{name}_x{i}" for i in range(len(inputs) - 1)] + ["VSS"]
@@ -61,9 +68,10 @@ def cellsupply():
     lines_ports = " ".join(f"VDDA{k}" for k in range(LINES * PARITIES))
     out = ["* Cell supply switches", BANNER,
            "* Sixteen lines, one per row pair and column parity. In test mode the addressed line is fed",
-           "* from the sense node VS through its select PMOS and its bypass is off. Every other line",
-           "* stays on its bypass from VDD.",
-           f".subckt cellsupply TEST L0 L1 L2 P VS {lines_ports} VDD VSS", "", "* line address complements"]
+           "* from the sense node VS through its select PMOS, and its bypass is off while SENSEN is low:",
+           "* all through test mode but for the part of a test write from its window's close to the",
+           "* falling clock edge. Every other line stays on its bypass from VDD.",
+           f".subckt cellsupply TEST SENSEN L0 L1 L2 P VS {lines_ports} VDD VSS", "", "* line address complements"]
     for b in range(3):
         out += inverter(f"l{b}", f"l{b}b", f"L{b}")
     out += inverter("par", "pb", "P")
@@ -73,8 +81,8 @@ def cellsupply():
             bits = [f"L{b}" if (k >> b) & 1 else f"l{b}b" for b in range(3)]
             out += ["", f"* line {line}, row pair {k}, parity {parity}"]
             out += nand(f"d{line}", f"sb{line}", ["TEST", "P" if parity else "pb"] + bits, "1u", "0.5u")
-            # 1u/2u drives the 2u select and 6u bypass gates (est. 15 fF) in about 50 ps
-            out += inverter(f"s{line}", f"sel{line}", f"sb{line}", "1u", "2u")
+            out.append("* bypass off while addressed and SENSEN is low, back on through one 1u NMOS")
+            out += nor2(f"s{line}", f"sel{line}", [f"sb{line}", "SENSEN"], "1u", "2u")
             out.append("* bypass 6u, functional write droop about 10 mV on a 16-cell line")
             out.append(pmos(f"by{line}", f"VDDA{line}", f"sel{line}", "VDD", "6u"))
             out.append("* select 2u, small junction on VS, a small share of the sense resistance")
@@ -124,16 +132,16 @@ def comet():
     bls = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
     lines_ports = " ".join(f"VDDA{k}" for k in range(LINES * PARITIES))
     out = ["* COMET macro top", BANNER,
-           f".subckt comet CLK CEN WEN {address} {data} TEST TSEL TCMP {trim} {dout} FLAG VDD VSS", "",
+           f".subckt comet CLK CEN WEN {address} {data} TEST TSEL TCMP CAL {trim} {dout} FLAG VDD VSS", "",
            "* clock buffer, 2u/4u drives 21 flip-flop clock inputs and ctrl (est. 60 fF)"]
     out += inverter("ck1", "clkb", "CLK", "0.7u", "1.4u")
     out += inverter("ck2", "CK", "clkb", "2u", "4u")
     out += ["", "* input registers",
-            f"xinreg CK CEN WEN {address} {data} TEST TSEL TCMP CENQ WENQ A0Q A1Q A2Q A3Q A4Q {data_q} "
-            "TESTQ TSELQ TCMPQ TESTP LP0 LP1 LP2 LP3 VDD VSS inreg",
+            f"xinreg CK CEN WEN {address} {data} TEST TSEL TCMP CAL CENQ WENQ A0Q A1Q A2Q A3Q A4Q {data_q} "
+            "TESTQ TSELQ TCMPQ CALQ TESTP LP0 LP1 LP2 LP3 VDD VSS inreg",
             "", "* timing",
             "xctrl CK CENQ WENQ TESTQ TSELQ TCMPQ TESTP A2Q A3Q A4Q A0Q LP0 LP1 LP2 LP3 WLEN PREB WE SAE "
-            "HRSTA HRSTB SMPA SMPB KICK XFER GRST CMPCLK VDD VSS ctrl",
+            "RST SMPA SMPB KICK SENSEN CMPCLK VDD VSS ctrl",
             "", "* row path", f"xrowdec A1Q A2Q A3Q A4Q {rows} VDD VSS rowdec"]
     out += [f"xwl{r} RS{r} WLEN WL{r} VDD VSS wldrv" for r in range(ROWS)]
     out += ["", "* array", f"xarray {bls} {wls} {lines_ports} PREB VDD VSS array", "", "* bit slices"]
@@ -143,10 +151,10 @@ def comet():
                 f"xwd{b} D{b}Q WE wbl{b} wblb{b} VDD VSS wrdrv",
                 f"xsa{b} sbl{b} sblb{b} SAE PREB so{b} sob{b} VDD VSS senseamp",
                 f"xdo{b} so{b} sob{b} DOUT{b} VDD VSS dout"]
-    out += ["", "* sensor", f"xsupply TESTQ A2Q A3Q A4Q A0Q VS {lines_ports} VDD VSS cellsupply",
-            f"xsensor VDD VSS VS TESTQ HRSTA HRSTB SMPA SMPB KICK XFER GRST CMPCLK {trim} FLAG sensor",
+    out += ["", "* sensor", f"xsupply TESTQ SENSEN A2Q A3Q A4Q A0Q VS {lines_ports} VDD VSS cellsupply",
+            f"xsensor VDD VSS VS TESTQ RST SMPA SMPB KICK CMPCLK {trim} CALQ FLAG sensor",
             "", "* global control wires, est. 0.2 fF/um of Metal2",
-            "cwwlen WLEN VSS 30f", "cwpreb PREB VSS 30f", "cwwe WE VSS 20f", "cwsae SAE VSS 20f",
+            "cwwlen WLEN VSS 30f", "cwpreb PREB VSS 30f", "cwwe WE VSS 20f", "cwsae SAE VSS 20f", "cwsensen SENSEN VSS 20f",
             "cwvs VS VSS 10f"]
     return out + [".ends comet"]
 

@@ -32,8 +32,8 @@ xnt4 sf ckb s VSS sg13_lv_nmos w=0.3u l=0.13u
 xpt4 sf cki s VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends inreg_dff
 
-.subckt inreg CK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TEST TSEL TCMP
-+ CENQ WENQ A0Q A1Q A2Q A3Q A4Q D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q TESTQ TSELQ TCMPQ
+.subckt inreg CK CEN WEN A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 TEST TSEL TCMP CAL
++ CENQ WENQ A0Q A1Q A2Q A3Q A4Q D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q TESTQ TSELQ TCMPQ CALQ
 + TESTP LP0 LP1 LP2 LP3 VDD VSS
 
 * control
@@ -42,6 +42,7 @@ xwen WEN CK WENQ VDD VSS inreg_dff
 xtest TEST CK TESTQ VDD VSS inreg_dff
 xtsel TSEL CK TSELQ VDD VSS inreg_dff
 xtcmp TCMP CK TCMPQ VDD VSS inreg_dff
+xcal CAL CK CALQ VDD VSS inreg_dff
 
 * address
 xa0 A0 CK A0Q VDD VSS inreg_dff

@@ -382,3 +382,107 @@ The first version of the macro's code search kept its bisection state in vectors
 the next ``tran``, so the loop could not have read it (a small test deck showed this before
 any sample finished, and that run was stopped). The state now lives in shell variables
 (``set``), which a test deck with a stand-in FLAG showed to bisect correctly.
+
+Sensor chain rebuilt for the pair gates
+---------------------------------------
+
+The third review measured why the sensor could not carry the specification: the transfer
+switches shared the held charge onto about 89 fF of pair gate and kept 0.55 of it, the pair
+sat with its gates near VDD and fell into triode at fs_hot (gain 1.86), and the latch offset
+was stored nowhere. The sensor was rebuilt around the pair gates. The trim, threshold and
+CAL units are now the hold capacitance itself (their plates sit at VDD or at the tap), with
+no separate hold capacitor; a 320 fF series MIM couples each hold node onto its pair gate,
+which a reset NMOS sets to vcm (half VDD) in the low phase, so no transfer switch divides the
+charge; and the preamp outputs store the pair's offset on 40 fF MIMs onto latch inputs reset
+to VDD, so the latch compares only what changed after the reset. The trim bench (chain deck,
+nominal netlist at tt) measures a transfer of 0.915 from hold node to gate, a preamp gain of
+7.60 and 386 mV across the pair; over the 20 samples at tt the gain is 7.51 to 7.65 and the
+pair keeps 372 to 407 mV (``signoff sim signoff/comet.toml trim --corner tt``, schematic).
+
+This is attempt 1 at the open's 8 mV budget at the pair gates. The smoke bench at tt (same
+kind of run, schematic) holds 5.14 mV of open difference at the gates, against about 3 mV
+before, with the threshold 1.2 mV under it and the fault-free pair 5.8 mV clear. The open's
+deficit is about 2.5 fC on about 260 fF of window capacitance (120 fF of line, about 45 fF on
+VS, about 95 fF on the hold node with the series path to the gate), so the bound is about
+9.6 mV at the hold node and the close captures about 0.6 of it. Reaching 8 mV at the weakest
+corner needs both less hold capacitance (trim units of two MIMs in series with a larger tap,
+a smaller pair behind a smaller series MIM) and a later close; these are the next attempts.
+
+Reset net named like the replica's reset
+----------------------------------------
+
+With the sensor's new low-phase reset, ctrl got an output port ``RST``, while its replica
+cell already had an internal reset net ``rst``. SPICE names are not case sensitive, so both
+were one net, and the replica's reset drove the sensor's. The internal net is now ``rrst``.
+
+Compare clock falling on the stored offset
+------------------------------------------
+
+The chain deck showed the second of two identical compares 5.85 mV of gate difference away
+from the first. The comparator clock ran while CLK was low and fell at the rising edge, as
+the low-phase reset let go of the latch inputs. As it falls, the latch precharges its
+internal nodes, and the gate capacitance of its 4 um input devices kicked both latch inputs
+up by about 0.45 V, onto the offset just stored, which moved the preamp outputs too. CMPCLK
+now falls when the reset starts, about 1 ns after the falling edge, so the kick lands while
+the latch inputs are still held; the latch decides within 0.5 ns. The two compares now
+differ by 0.12 mV on the nominal netlist and by 0.01 to 0.47 mV over the 20 samples at tt.
+
+Trim plates following the hold node
+-----------------------------------
+
+The zero-input difference at the pair gates moved by 1.3 mV between codes 7 and 8 (chain
+deck, nominal, tt; 1.30 mV at reltol 3e-5 as well, so not a tolerance effect). A plate that
+the code selects was held at VDD through the window by one 1 um pull-up, one not selected by
+two, so selected plates followed the hold node a little, and A and B select complementary
+plates. The pull-ups gated by KICK are now 4 um, and the code moves the zero-input level by
+0.13 mV.
+
+Bypass edge lifted VS into the window
+-------------------------------------
+
+To take the event about 3.8 ns after CLK off the sense element (R24), the first change kept
+the sensed line on its bypass except from tb until the window closed. Turning the 6 um bypass
+off at tb then lifted VS about 9 to 11 mV above VDD, still settling through the sense element
+when the window opened 0.5 ns later, and the hold node read as KICK rose sat above VDD for
+the open's A write. The bypass of the sensed line is now off all through test mode except
+from the window's close (the kick's tap, after both sample switches are off) to the falling
+clock edge, so VS has the whole low phase to settle after the bypass lets go, and the line's
+later draw still goes to the bypass. The smoke bench's floor on hold A now checks how far
+hold A moved through its window rather than its drop below VDD, since hold A starts from the
+reset level and ends at VS.
+
+Included files lose their first line
+------------------------------------
+
+The chain deck's control block, written to a file that the deck includes, first started with
+``.control``; ngspice dropped that line, took the block for netlist lines and expanded every
+``$&`` to nothing, so the first run printed empty points. Both included files now start with a
+comment. Vectors made by ``let`` after a ``tran`` belong to its plot and vanish with the next
+one (see the false-flag note), so the chain deck's search state lives in the const plot, to
+which each compare returns after it has printed its point.
+
+Trim bench on the chain deck
+----------------------------
+
+The trim bench no longer runs the sensor alone with PWL timing (R31): ``benches/chain.spice``
+holds the sensor, ctrl with its replica, and the sensed line (its bypass, select and NOR as
+cellsupply draws them, 120 fF of cells, the other selects' junctions as 30 fF), with a write
+current on the line from the word line's rise until the replica flips. Each compare is one
+transient from the operating point, which is the low-phase reset. The CAL search, the
+bisection of the threshold and the reads at codes 8, 0 and 15 run in one ngspice process at
+tt. At another corner the search runs in a process of its own on the header rewritten to
+typical with the seed kept, since the process sections cannot change inside a run. A run
+costs about 130 CPU seconds at tt (15 transients) and a little less at the other corners, so
+the 100 runs cost about 210 CPU minutes against the plan's 100. At reltol 1e-3 a run cost 82
+seconds, but the zero-input level moved by 0.7 mV and the chosen code by one, so the bench
+stays at 3e-4.
+
+Lean pair deck leaves the product
+---------------------------------
+
+``benches/falseflag_lean.py`` and ``benches/lean_pair.spice`` were removed with the sensor
+rebuild: no row used them, they drove the old sensor's ports, and their held differences lay
+0.35 to 1.0 mV below the whole macro's ("Lean pair deck" above keeps the record). The third
+review traced that gap to the lean deck's idle bits of the written word and to hold B being
+read while its switch was still closing. The chain deck of the trim bench is the first part
+of the hierarchical false-flag route that takes their place.

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 the plan. Each finding below was worked by hand against the plan, fixed in the plan, and is
 kept here with the bench or run that covers it. A later review of the plan added case S1.
 A second round read the first landing's netlists, benches and CI logs and the revised plan,
-and added cases R11 to R24 and S2 to S6. Where the fix of a case is not built yet, its row
-says so and the case stands on the pending list.
+and added cases R11 to R24 and S2 to S6. A third round read the landings up to commit 0517123
+and added R25 to R33, and a last reviewer of the plan S7 to S11. Where the fix of a case is
+not built yet, its row says so and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -87,25 +88,27 @@ says so and the case stands on the pending list.
      - The open's held difference (6.4 mV at tt, 5.3 mV at sf_hot) is about one trim step, so
        the code chosen at tt can put the threshold anywhere within about 2 mV of its target.
      - serious
-     - Not fixed yet. The signal budget of the revised plan (at least 8 mV at the pair input
-       at the weakest corner, offset stored) needs the sensor redesign.
-     - smoke prints the open and fault-free held differences; false_flags and
-       threshold_error_mv stay pending
+     - Partly fixed. The sensor was rebuilt with offset storage and a transfer of 0.91 onto
+       the pair gates, and the CAL pin places the threshold within half a step of its target.
+       The open holds 5.1 mV at the gates at tt, short of the 8 mV budget (design notes).
+     - smoke and detect print open_gate_mv and clean_gate_mv with their margins; the budget
+       line is on the pending list
    * - R12
      - Gain from hold node to latch is 0.7 to 1.8 and moves 2.5 times over corners, so the
        latch offset referred to the input is largest at fs_hot, which matches the trimmed
        errors of the first CI run (7.06 mV at fs_hot).
      - serious
-     - Not fixed yet. Offset storage in every compare and a lower input common mode are part of
-       the sensor redesign.
-     - threshold_error_mv (pending)
+     - Fixed. The pair gates sit at half VDD behind series MIMs, the preamp stores the pair's
+       offset on MIMs onto the latch inputs in every compare, and the trim bench measures the
+       threshold through the latch itself. Gain 7.5 to 7.7 at tt over 20 samples.
+     - threshold_error_mv; trim bench prints gain and chain gain at every corner
    * - R13
      - Trim figures were taken at the hold nodes, where the span looks like -31 to +34 mV, but
        at the pair input the span is only about -17 to +18 mV at tt.
      - serious
-     - Not fixed yet. The trim bench still measures at the hold nodes and says so; the span at
-       the pair input needs the sensor redesign.
-     - trim bench (pending row threshold_error_mv)
+     - Fixed in the bench. The trim bench measures at the pair gates, end to end at codes 0
+       and 15; the span is short of -30 mV at code 0 in some samples (pending list).
+     - trim bench: span_low_mv, span_high_mv, step_mv
    * - R14
      - The tt rewrite of a mismatch header kept the corner's resistor, capacitor and bipolar
        mismatch sections, so most trim codes were not chosen at tt.
@@ -117,8 +120,10 @@ says so and the case stands on the pending list.
      - The trim bench trims an operating point that the macro never reaches (about 60 mV of
        drop against 4 to 11 mV, and 40 fF on VS against about 170 fF).
      - serious
-     - Not fixed yet. Trimming on the macro's own draw is part of the sensor redesign.
-     - threshold_error_mv, false_flags (both pending)
+     - Fixed for the trim bench: the chain deck has ctrl, the sensed line and a write current
+       of about 6 fC a write, so its drops and timing are the macro's. The false-flag route on
+       the sample's own draw is the next step.
+     - threshold_error_mv; false_flags (pending)
    * - R16
      - The false-flag bench chooses its code on the sensor alone, whose mismatch draw is not the
        macro's, so a clean false-flag count shows nothing about the row.
@@ -159,8 +164,9 @@ says so and the case stands on the pending list.
    * - R20
      - The hold, gate and kick-tap nodes carry no wire estimate.
      - serious
-     - Not fixed yet; waits for the sensor redesign and its layout.
-     - ripple_shift_mv (pending)
+     - Fixed on the schematic: hold wires 4 fF each to VDD (shielded), gate wires 2 fF, the
+       tap wire 5 fF, each with its length assumption in the sensor netlist, until layout.
+     - ripple_shift_mv, threshold_error_mv
    * - R21
      - The verdicts of detect, falseflag and opens were untested.
      - moderate
@@ -184,33 +190,123 @@ says so and the case stands on the pending list.
      - The largest drop in a test write comes about 3.8 ns after CLK, after the window, and
        is not the written cell's, so it sets the droop row without carrying signal.
      - serious
-     - Not fixed yet. The droop bench prints the in-window peak beside the whole-cycle peak
-       (14.96 against 17.90 mV at tt), but the event is neither identified nor removed.
-     - droop_mv
+     - Fixed. The sensed line goes back on its bypass from the window's close to the falling
+       edge, so whatever it draws later in the write never reaches the sense element.
+     - droop_mv; the droop bench prints the whole-cycle and the in-window peak
    * - S2
      - A 12 mV open difference cannot coexist with the 35 mV droop cap, by the charge bound.
      - serious
-     - Plan budget set from the charge bound (at least 8 mV at the pair input); the sensor is
-       not redesigned to it yet.
-     - open_flagged, droop_mv
+     - Plan budget set from the charge bound (at least 8 mV at the pair input); the rebuilt
+       sensor holds 5.1 mV at tt (attempt 1, design notes).
+     - open_flagged, droop_mv; pending list (open_gate_budget)
    * - S3
      - Trim units parked off the hold node divide the held signal when connected afterwards.
      - serious
-     - The units stay on the hold node through the window (as built).
-     - threshold_error_mv (pending)
+     - The units are the hold capacitance and stay on the hold node through the window; their
+       plates are held at VDD by 4 um pull-ups so that the code does not move the held signal.
+     - threshold_error_mv
    * - S4
      - A pair gain of 6 has no headroom with the gates near VDD at fs_hot.
      - serious
-     - Not fixed yet; part of the sensor redesign.
-     - trim bench (pending)
+     - Fixed. Gates at half VDD; the pair keeps 372 to 407 mV across it at tt (trim bench).
+     - trim bench prints pair_vds_mv and gain at every corner
    * - S5
      - The ripple budget counted too little lag per ns of time constant and left out the
        supply step that each hold node keeps through its VSS-referred capacitance.
      - serious
-     - Not fixed yet; part of the sensor redesign.
-     - ripple_shift_mv at every corner
+     - Hold nodes carry only the dummy switch's channel (about 1.6 fF) to VSS, their wires go to
+       VDD; the droop bench prints the sense time constant, which must stay at most 0.8 ns at
+       ss_cold.
+     - ripple_shift_mv at every corner; droop bench tau_ns
    * - S6
      - The revised CPU budget did not total.
      - serious
      - The README carries the measured CPU of each bench from the CI run.
      - CPU table in the README
+   * - R25
+     - The window closed on the rising edge of the open's signal; a close 0.17 to 0.36 ns early
+       missed the open at every corner.
+     - serious
+     - The close waits one MIM delay stage (about 0.3 ns at tt) after the replica detector, and
+       the kick and the bypass edge wait one more stage after it.
+     - window bench swept from -0.5 to +0.8 ns (make window-margin); open_flagged
+   * - R26
+     - The pin procedure could not place the threshold, only find where it crosses the
+       zero-input level.
+     - serious
+     - CAL pin: B's calibration unit kicks q onto B with KICK during the search; the lowest
+       clear code with CAL high leaves the threshold between q and q plus a step above the
+       zero-input level (README procedure).
+     - trim bench prints threshold_mv (the threshold less the zero-input level) per sample
+   * - R27
+     - Held figures were read at hold nodes while a switch was still closing, and the lean deck
+       left the idle bits of the word unwritten.
+     - serious
+     - Every held figure is read at the pair gates as KICK starts to rise, both sample switches
+       off; the lean deck left the product (design notes).
+     - smoke, detect, ripple, trim benches; the false-flag route's check (next step)
+   * - R28
+     - The pair was in triode at fs_hot with gain 1.86.
+     - serious
+     - As R12: gates at half VDD behind series MIMs, offset stored, loads raised.
+     - trim bench prints gain and pair_vds_mv at every corner
+   * - R29
+     - Trim figures were taken at the hold nodes, the span was never measured, transfer 0.55.
+     - serious
+     - Measured at the gates at codes 0, 8 and 15 end to end; transfer 0.91.
+     - trim bench; pending list (trim_span)
+   * - R30
+     - The CPU budget cannot hold every row inside CI.
+     - serious
+     - Not fixed yet; the hierarchical false-flag route is the next step. The trim bench's cost
+       on the chain deck is in the README's CPU table.
+     - CPU table in the README
+   * - R31
+     - The kick rose while B's switch was still closing, and the trim bench kicked at a timing
+       the macro never has.
+     - moderate
+     - The kick and the bypass edge wait one delay stage after the close; the trim bench drives
+       the sensor with ctrl's own timing on the chain deck.
+     - threshold_error_mv
+   * - R32
+     - Detection was judged at code 8, not at the code the procedure picks.
+     - moderate
+     - The CAL procedure picks code 8 on the nominal netlist at tt (trim bench), the code that
+       smoke and detect hold at every corner.
+     - open_flagged, function_corners
+   * - R33
+     - The open was flagged with about 1 mV to spare at the pair input.
+     - serious
+     - Smoke and detect print the margin at the gates beyond the threshold for the open and the
+       fault-free pair; the open's margin is still small (pending list, open_gate_budget).
+     - open_flagged; smoke and detect gate margins
+   * - S7
+     - A CAL input of target less half a step is only 2.2 sigma of the fault-free spread.
+     - serious
+     - q is 1.9 mV at the gates at tt; the zero-input level's sigma over 20 samples of the chain
+       deck is 0.48 mV, so q is about 4 sigma. The macro's fault-free spread over mismatch is the
+       false-flag route's figure.
+     - trim bench; false_flags (pending)
+   * - S8
+     - The hierarchical route had no write-timing mismatch.
+     - serious
+     - Not built yet (the column deck of the false-flag route).
+     - false_flags (pending)
+   * - S9
+     - The route's cross-check compared two statistical draws.
+     - serious
+     - Not built yet.
+     - pending list (false_flags)
+   * - S10
+     - The CPU table left out the CAL search and later parts.
+     - serious
+     - The trim bench's CAL search is measured in the CPU table; the other parts come with
+       their issues.
+     - CPU table in the README
+   * - S11
+     - KICK, CAL and the bypass edges could land while a sample switch still conducts.
+     - serious
+     - KICK and the bypass edge come from detk, one MIM delay stage after the close; CAL is a
+       registered input held for the whole cycle and acts only through the kick; the droop
+       bench's whole-cycle peak covers the bypass edge.
+     - threshold_error_mv, droop_mv; the window sweep's late shifts

@@ -292,45 +292,118 @@ def test_smoke_compares_fault_free_first_and_after_the_flag():
         assert (before.address >> 2, before.address & 1) == (compare.address >> 2, compare.address & 1)
 
 
-def test_short_hold_is_caught_on_either_compare():
-    values = {"vdd4": 1.2, "hold4a": 1.19, "vdd7": 1.2, "hold7a": 1.1996}
-    assert smoke.short_holds(values, [4]) == []
-    assert len(smoke.short_holds(values, [7])) == 1
-    values = {"vdd4": 1.2, "hold4a": 1.1996, "vdd7": 1.2, "hold7a": 1.19}
-    assert len(smoke.short_holds(values, [4, 7])) == 1
-    print("a drop that doubles from 0.6 to 1.2 mV crosses the floor")
-    assert len(smoke.short_holds({"vdd1": 1.2, "hold1a": 1.2 - 0.6e-3}, [1])) == 1
-    assert smoke.short_holds({"vdd1": 1.2, "hold1a": 1.2 - 1.2e-3}, [1]) == []
+def window_times(index, opened_ns, closed_ns):
+    edge = macro.edge_ns(index - 1)
+    return {f"aopen{index}": (edge + opened_ns) * 1e-9, f"aclose{index}": (edge + closed_ns) * 1e-9}
+
+
+def test_missing_window_is_caught_on_either_compare():
+    values = {**window_times(4, 1.3, 2.9), **window_times(7, 1.3, 2.9)}
+    assert smoke.missing_windows(values, [4, 7]) == []
+    print("an A window found a cycle late, or one that never closed in the high phase")
+    late = dict(values, **window_times(7, 21.3, 22.9))
+    assert len(smoke.missing_windows(late, [4, 7])) == 1
+    stuck = dict(values, **window_times(4, 1.3, 12.0))
+    assert len(smoke.missing_windows(stuck, [4, 7])) == 1
     with pytest.raises(KeyError):
-        smoke.short_holds({"hold1a": 1.19}, [1])
+        smoke.missing_windows({"aopen4": 1e-9}, [4])
+
+
+def test_window_measures_read_the_a_cycle():
+    lines, names = smoke.window_measures([7], 1.2)
+    assert names == ["aopen7", "aclose7"]
+    assert f"v(xdut.smpa)=1.0800 rise=1 td={macro.edge_ns(6):.3f}n" in lines[0]
+    assert f"v(xdut.smpa)=0.1200 fall=1 td={macro.edge_ns(6):.3f}n" in lines[1]
+
+
+def test_window_move_is_a_drop_from_the_open_level():
+    assert macro.window_move({"open3a": 1.2, "hold3a": 1.19}, 3) == pytest.approx(0.01)
+    assert macro.window_move({"open3a": 1.19, "hold3a": 1.2}, 3) == pytest.approx(-0.01)
 
 
 def window_netlist():
     return "\n".join([".subckt ctrl CLK VDD VSS",
-                      "xsman twga tr2 detn clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u",
-                      "xsmbn twgb tr2 detn clkt smbn VDD VSS ctrl_nand4 wn=1.5u wp=1u",
-                      "xrwln WLEN twg rst rwln VDD VSS ctrl_aoi21 wn=2u wp=2u",
-                      ".ends ctrl", ".subckt other a", ".ends other", ""])
+                      "xsman twga tr2 detm clkt sman VDD VSS ctrl_nand4 wn=1.5u wp=1u",
+                      "xclose detn detm VDD VSS ctrl_delay cw=4u",
+                      "xoff detm detk VDD VSS ctrl_delay cw=4u",
+                      ".ends ctrl", ".subckt other a", "xclose detn detm VDD VSS ctrl_delay cw=4u",
+                      ".ends other", ""])
 
 
-def test_window_copies_move_only_the_window_gates():
-    text = window_netlist()
-    assert window.moved_control(text, "nominal") == text
-    late = window.moved_control(text, "late")
-    assert "tr2 detm clkt sman" in late and "tr2 detm clkt smbn" in late
-    assert "xmargin detn detm VDD VSS ctrl_delay" in late
-    assert late.index("xmargin") < late.index(".ends ctrl")
-    print("the early copy starts the replica write at tr and leaves the window gates alone")
-    early = window.moved_control(text, "early")
-    assert "xrwln trm twg rst rwln" in early and "WLEN" not in early
-    assert "xmargin tr trm VDD VSS ctrl_delay" in early
-    assert "tr2 detn clkt sman" in early and "detm" not in early
+def test_window_copy_replaces_only_ctrls_close_stage():
+    moved = window.moved_control(window_netlist(), 1.25)
+    ctrl = moved[:moved.index(".ends ctrl")]
+    assert "xclose" not in ctrl and "tmargin twinv VSS detm VSS z0=1k td=1.2500n" in ctrl
+    assert "emargin twinv VSS VDD tw 1" in ctrl and "xoff detm detk" in ctrl
+    print("the other subcircuit keeps its own stage")
+    assert "xclose detn detm" in moved[moved.index(".subckt other"):]
 
 
-def test_window_copy_fails_where_the_gates_are_not_found():
+def test_window_copy_fails_where_the_stage_is_not_found_or_the_delay_is_not_positive():
     with pytest.raises(RuntimeError):
-        window.moved_control(window_netlist().replace("tr2 detn clkt sman", "tr2 detx clkt sman"), "late")
-    with pytest.raises(RuntimeError):
-        window.moved_control(window_netlist().replace("xrwln WLEN", "xrwln WLENX"), "early")
+        window.moved_control(window_netlist().replace("xclose detn detm", "xclose detx detm"), 1.0)
     with pytest.raises(ValueError):
-        window.moved_control(window_netlist(), "sideways")
+        window.moved_control(window_netlist(), -0.1)
+
+
+def test_window_sweep_steps_and_names():
+    assert window.SHIFTS_NS[0] == -0.5 and window.SHIFTS_NS[-1] == 0.8 and len(window.SHIFTS_NS) == 14
+    assert window.variant_name(-0.5) == "shiftm05" and window.variant_name(0.8) == "shiftp08"
+    assert window.variant_name(0.0) == "shiftp00"
+
+
+def test_mean_close_delay_of_four_windows():
+    values = {}
+    for number, index in enumerate((1, 2, 4, 5)):
+        values[f"tw{index}"] = 1e-9 * (20 * index + 1.5)
+        values[f"detm{index}"] = 1e-9 * (20 * index + 2.7 + 0.1 * number)
+    assert window.mean_close_delay(values) == pytest.approx(1.35)
+    values["detm5"] = values["tw5"] - 1e-10
+    with pytest.raises(ValueError):
+        window.mean_close_delay(values)
+
+
+def test_switch_off_spare_is_the_shortest_wait():
+    values = {"aoff": 3.0e-9, "abypass": 3.5e-9, "boff": 23.0e-9, "bkick": 23.3e-9, "bbypass": 23.4e-9}
+    assert smoke.switch_off_spare(values) == pytest.approx(0.3)
+    print("a bypass edge before the A switch is off gives a negative spare")
+    assert smoke.switch_off_spare(dict(values, abypass=2.9e-9)) == pytest.approx(-0.1)
+    with pytest.raises(KeyError):
+        smoke.switch_off_spare({"aoff": 3.0e-9})
+
+
+def test_spare_measures_name_the_switch_gates_and_edges():
+    lines, names = smoke.spare_measures(7, 1.2)
+    assert names == ["aoff", "abypass", "boff", "bkick", "bbypass"]
+    assert "v(xdut.xsensor.smpab)=1.0800 rise=1 td=122.000n" in lines[0]
+    assert "v(xdut.kick)=0.1200 rise=1 td=142.000n" in lines[3]
+
+
+def test_net_difference_leans_toward_a_flag_when_positive():
+    assert macro.net_difference({"net3a": 0.600, "net3b": 0.598}, 3) == pytest.approx(0.002)
+    assert macro.net_difference({"net3a": 0.598, "net3b": 0.600}, 3) == pytest.approx(-0.002)
+
+
+def gate_values(index, open_mv, net_mv, droop_mv):
+    return {f"gate{index}a": 0.6, f"gate{index}b": 0.6 - open_mv * 1e-3, f"net{index}a": 0.55,
+            f"net{index}b": 0.55 - net_mv * 1e-3, f"droop{index}": droop_mv * 1e-3}
+
+
+def test_gate_figures_of_an_open_and_a_clean_compare():
+    values = {**gate_values(7, 6.0, 1.5, 20.0), **gate_values(4, -1.0, -5.0, 18.0)}
+    figures = smoke.gate_figures(values, 7, values, 4)
+    assert figures["open_gate_mv"] == pytest.approx(6.0) and figures["clean_gate_mv"] == pytest.approx(-1.0)
+    print("margins stand on the side each compare must take")
+    assert figures["open_margin_mv"] == pytest.approx(1.5) and figures["clean_margin_mv"] == pytest.approx(5.0)
+    assert figures["open_over_droop"] == pytest.approx(0.3)
+    print("the two compares swapped give negative margins")
+    swapped = smoke.gate_figures(values, 4, values, 7)
+    assert swapped["open_margin_mv"] == pytest.approx(-5.0) and swapped["clean_margin_mv"] == pytest.approx(-1.5)
+    with pytest.raises(KeyError):
+        smoke.gate_figures({}, 7, values, 4)
+
+
+def test_droop_measures_cover_each_listed_cycle():
+    lines, names = smoke.droop_measures([4, 7])
+    assert names == ["droop4", "droop7"] and lines[0] == "let sensedrop = v(VDD) - v(xdut.vs)"
+    assert f"from={macro.edge_ns(7):.3f}n to={macro.edge_ns(8):.3f}n" in lines[2]

@@ -1,4 +1,4 @@
-"""Tests of the sensor threshold search and the ripple and margin measures"""
+"""Tests of the chain deck measures, the trim figures and the ripple and margin measures"""
 import math
 import pathlib
 import sys
@@ -8,65 +8,11 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 
 import falseflag  # noqa: E402
-import falseflag_lean  # noqa: E402
 import ripple  # noqa: E402
-import sensor_bench  # noqa: E402
+import chain  # noqa: E402
+import trim  # noqa: E402
 
 VDD = 1.2
-
-
-def test_trip_is_between_the_closest_points():
-    print("trip between clear at 4 mV and flagged at 6 mV")
-    points = [(0, 0.010, VDD), (0, 0.002, 0.0), (0, 0.006, VDD), (0, 0.004, 0.0)]
-    assert sensor_bench.trip_from_points(points, VDD) == pytest.approx(0.005)
-    assert sensor_bench.trip_from_points(list(reversed(points)), VDD) == pytest.approx(0.005)
-
-
-def test_trip_needs_both_outcomes():
-    with pytest.raises(ValueError):
-        sensor_bench.trip_from_points([(0, 0.01, VDD), (0, 0.02, VDD)], VDD)
-
-
-def test_trip_rejects_a_reversed_flag():
-    print("a flag that rises for smaller differences is a swapped sign, not a threshold")
-    with pytest.raises(ValueError):
-        sensor_bench.trip_from_points([(0, 0.002, VDD), (0, 0.008, 0.0)], VDD)
-
-
-def test_parse_points_counts_and_garbage():
-    text = "point 0 1.5E-05 0.0068 3.5E-06\npoint 1 2.2E-05 0.024 1.19\n"
-    assert len(sensor_bench.parse_points(text, steps=2)) == 2
-    with pytest.raises(RuntimeError):
-        sensor_bench.parse_points(text, steps=3)
-    with pytest.raises(RuntimeError):
-        sensor_bench.parse_points("point 0 1.5E-05 x 3.5E-06\n", steps=1)
-
-
-def linear(offset):
-    return lambda code: offset + (code - 8) * 0.0043
-
-
-def test_choose_code_lands_within_half_a_step():
-    target = sensor_bench.TARGET_MV * 1e-3
-    for offset in (0.005, 0.0, 0.012, -0.006, 0.019):
-        code, seen = sensor_bench.choose_code(linear(offset))
-        assert abs(seen[code] - target) <= 0.0043 / 2 + 1e-9, offset
-    print("a 7 mV high threshold needs a lower code, a 7 mV low one a higher code")
-    assert sensor_bench.choose_code(linear(0.012))[0] < 8
-    assert sensor_bench.choose_code(linear(-0.002))[0] > 8
-
-
-def test_choose_code_with_a_step_half_the_nominal():
-    code, seen = sensor_bench.choose_code(lambda code: 0.011 + (code - 8) * 0.00215)
-    assert code == 5 and seen[code] == pytest.approx(0.00455)
-
-
-def test_tt_header_rewrites_sections_and_keeps_seed():
-    text = (".lib x/cornerMOSlv.lib mos_ss_mismatch\n.lib x/cornerRES.lib res_wcs\n.lib x/cornerCAP.lib cap_bcs\n"
-            ".lib x/cornerDIO.lib dio_ff\n.option seed=7\n.temp 85\n.param vdd=1.08\n")
-    out = sensor_bench.tt_header(text)
-    assert "mos_tt_mismatch" in out and "res_typ" in out and "cap_typ" in out and "dio_tt" in out
-    assert ".temp 27" in out and ".param vdd=1.2" in out and "seed=7" in out
 
 
 def test_worst_shift_is_the_amplitude_over_phase():
@@ -90,9 +36,10 @@ def test_worst_shift_fails_on_a_missing_run():
         ripple.worst_shift(0.004, None, 0.0043)
 
 
-def test_margins_are_threshold_less_difference():
-    values = {"hold2a": 0.101, "hold2b": 0.100, "hold4a": 0.098, "hold4b": 0.100}
-    assert falseflag.margins(values, [2, 4], 0.005) == pytest.approx([0.004, 0.007])
+def test_margins_are_the_net_gate_difference_below_zero():
+    print("net gate differences at the compare clock: 1 mV toward a flag, then 2 mV away")
+    values = {"net2a": 0.601, "net2b": 0.600, "net4a": 0.598, "net4b": 0.600}
+    assert falseflag.margins(values, [2, 4]) == pytest.approx([-0.001, 0.002])
 
 
 FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
@@ -101,7 +48,7 @@ FIXTURES = pathlib.Path(__file__).resolve().parent / "fixtures"
 def test_tt_header_of_a_signoff_mismatch_header():
     print("header of ss_cold sample 1, as signoff wrote it")
     text = (FIXTURES / "header_ss_cold_sample1.spice").read_text()
-    out = sensor_bench.tt_header(text)
+    out = chain.tt_header(text)
     sections = [line.split()[2] for line in out.splitlines() if line.startswith(".lib ")]
     assert sections == ["mos_tt_mismatch", "mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch",
                         "hbt_typ_mismatch", "dio_tt"]
@@ -113,9 +60,9 @@ def test_tt_header_of_a_signoff_mismatch_header():
 def test_tt_header_fails_on_a_section_it_cannot_rewrite():
     text = (FIXTURES / "header_ss_cold_sample1.spice").read_text().replace("res_wcs_mismatch", "res_xcs_mismatch")
     with pytest.raises(ValueError):
-        sensor_bench.tt_header(text)
+        chain.tt_header(text)
     with pytest.raises(ValueError):
-        sensor_bench.tt_header(text.replace(".temp 0\n", ""))
+        chain.tt_header(text.replace(".temp 0\n", ""))
 
 
 def test_false_flags_count_every_level_but_a_clean_zero():
@@ -124,45 +71,6 @@ def test_false_flags_count_every_level_but_a_clean_zero():
     assert falseflag.false_flags([1, 0, 0, 0]) == 1
     print("a level between the rails counts as a flag")
     assert falseflag.false_flags([0, None, 0, 1]) == 2
-
-
-def test_lean_false_flags_count_held_differences_that_reach_the_threshold():
-    assert falseflag_lean.false_flags([0.001, -0.002, 0.0034], 0.0035) == 0
-    assert falseflag_lean.false_flags([0.004, 0.001], 0.0035) == 1
-    assert falseflag_lean.false_flags([0.001, 0.004], 0.0035) == 1
-    print("a difference equal to the threshold, or a missing one, counts as a flag")
-    assert falseflag_lean.false_flags([0.0035, None, 0.0], 0.0035) == 2
-    print("a threshold taken twice too large hides the flag")
-    assert falseflag_lean.false_flags([0.004], 0.007) == 0
-
-
-def test_pair_seed_header_keeps_the_rest():
-    text = (FIXTURES / "header_ss_cold_sample1.spice").read_text()
-    out = falseflag_lean.pair_seed_header(text, 3)
-    assert ".option seed=103 method=gear" in out
-    assert out.replace("seed=103", "seed=1") == text
-    with pytest.raises(ValueError):
-        falseflag_lean.pair_seed_header(text.replace("seed=1 ", ""), 3)
-
-
-def test_register_levels_hold_the_previous_test_and_line():
-    levels = falseflag_lean.register_levels(falseflag.pair_cycles(2), 2)
-    assert levels["TESTQ"] == [1] * 9
-    assert levels["TESTP"] == [0] + [1] * 8
-    assert levels["LQ0"] == [0] * 9 and levels["LQ1"] == [1] * 9 and levels["LP1"] == [1] * 9
-    assert levels["RSA"] == [1, 1, 0, 0, 1, 0, 1, 1, 0]
-    assert levels["RSB"] == [1 - level for level in levels["RSA"]]
-    assert levels["DQ"] == [0, 1, 1, 0, 0, 1, 1, 0, 0]
-    assert levels["TCMPQ"] == [0, 0, 1, 0, 1, 0, 1, 0, 1]
-
-
-def test_register_pwl_switches_after_the_edge():
-    points = falseflag_lean.register_pwl([0, 1, 1, 0])
-    start = falseflag_lean.macro.edge_ns(1) + falseflag_lean.REGISTER_DELAY_NS
-    assert points[0] == (0.0, 0)
-    assert points[1] == pytest.approx((start, 0)) and points[2] == pytest.approx((start + 0.05, 1))
-    assert points[3][0] == pytest.approx(falseflag_lean.macro.edge_ns(3) + falseflag_lean.REGISTER_DELAY_NS)
-    assert len(points) == 5
 
 
 def test_worst_margin_is_the_smallest_in_either_order():
@@ -221,3 +129,121 @@ def test_zero_input_search_reads_a_compare_of_writes_that_flip_nothing():
     assert len(cycles) == falseflag.ZERO_COMPARE + 1 and cycles[falseflag.ZERO_COMPARE].tcmp == 1
     assert cycles[0].write == 0 and all(cycle.data == 0 for cycle in cycles)
     assert [cycle.tsel for cycle in cycles[1:]] == [0, 1, 0, 1]
+    print("the search compares are CAL compares")
+    assert all(cycle.cal == 1 for cycle in cycles[1:])
+
+
+def chain_point(tag, gd, flag, code=8, ld=0.0, gp=0.0, od=0.0, hd=0.0, vda=0.4, vdb=0.35):
+    return {"tag": tag, "code": code, "cal": 0.0, "base": 20.0, "delta": 0.0, "gd": gd, "hd": hd, "gp": gp,
+            "ld": ld, "od": od, "vda": vda, "vdb": vdb, "flag": flag}
+
+
+def test_chain_trip_is_between_the_closest_points_in_either_order():
+    print("trip between clear at 4 mV and flagged at 5 mV")
+    points = [chain_point("b", 0.002, 0.0), chain_point("b", 0.006, VDD), chain_point("b", 0.004, 0.0),
+              chain_point("b", 0.005, VDD)]
+    assert chain.trip(points, VDD) == pytest.approx(0.0045)
+    assert chain.trip(list(reversed(points)), VDD) == pytest.approx(0.0045)
+
+
+def test_chain_trip_needs_both_outcomes_and_a_rising_flag():
+    with pytest.raises(ValueError):
+        chain.trip([chain_point("b", 0.01, VDD), chain_point("b", 0.02, VDD)], VDD)
+    print("a flag that rises for smaller differences is a swapped sign, not a threshold")
+    with pytest.raises(ValueError):
+        chain.trip([chain_point("b", 0.002, VDD), chain_point("b", 0.008, 0.0)], VDD)
+
+
+def test_chain_slope_and_value_at():
+    points = [chain_point("b", 0.001, 0, ld=0.005), chain_point("b", 0.003, 0, ld=0.015),
+              chain_point("b", 0.002, 0, ld=0.010)]
+    assert chain.slope(points, "gd", "ld") == pytest.approx(5.0)
+    assert chain.slope(list(reversed(points)), "gd", "ld") == pytest.approx(5.0)
+    assert chain.value_at(points, "gd", "ld", 0.004) == pytest.approx(0.020)
+    with pytest.raises(ValueError):
+        chain.slope(points[:1], "gd", "ld")
+
+
+def test_chain_parse_points_counts_tags_and_garbage():
+    line = "point search 7 1.2 20 0 0.00029 -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 1.2\n"
+    points = chain.parse_points(line + "other line\n" + line.replace("search", "bisect"), {"search": 1, "bisect": 1})
+    assert [point["tag"] for point in points] == ["search", "bisect"]
+    assert points[0]["code"] == 7 and points[0]["gd"] == pytest.approx(0.00029) and points[0]["flag"] == 1.2
+    with pytest.raises(RuntimeError):
+        chain.parse_points(line, {"search": 2})
+    with pytest.raises(RuntimeError):
+        chain.parse_points(line, {"bisect": 1})
+    with pytest.raises(RuntimeError):
+        chain.parse_points(line.replace("0.00029", "x"), {"search": 1})
+    with pytest.raises(RuntimeError):
+        chain.parse_points(line.replace(" 1.2\n", "\n"), {"search": 1})
+
+
+def test_chosen_code_is_one_whole_code():
+    assert chain.chosen_code("a\nchosen 9\n") == 9
+    for text in ("no code\n", "chosen 9\nchosen 8\n", "chosen 8.5\n", "chosen 16\n"):
+        with pytest.raises(RuntimeError):
+            chain.chosen_code(text)
+
+
+def test_search_lines_step_every_trim_bit_with_cal_high():
+    lines = chain.search_lines(1.2)
+    for bit in range(4):
+        assert f"alter vtrim{bit} dc = $&level" in lines
+    assert "let calv = 1.2" in lines and "let delta = 0" in lines
+    assert sum(1 for line in lines if line.startswith("tran ")) == 1
+
+
+def emulate_search(flags_at):
+    """The search's bisection, as its nutmeg lines run it, over a code -> flagged function."""
+    found, step = 0, 8
+    while step > 0.5:
+        if flags_at(found + step - 1):
+            found += step
+        step //= 2
+    return found
+
+
+def test_search_finds_the_lowest_clear_code():
+    lines = chain.search_lines(1.2)
+    assert "let trial = found + step - 1" in lines and "let found = found + step" in lines
+    for lowest in range(16):
+        assert emulate_search(lambda code, lowest=lowest: code < lowest) == lowest
+
+
+def trim_case():
+    zero = 0.0005
+    search = [chain_point("search", zero, VDD, code=7), chain_point("search", zero, 0.0, code=11)]
+
+    def bisect(gd):
+        return chain_point("bisect", gd, VDD if gd > 0.0045 else 0.0, ld=5 * (gd - 0.0045) + 0.01,
+                           gp=gd - 0.004, od=7 * (gd - 0.004), hd=gd / 0.9)
+    bisects = [bisect(gd) for gd in (0.002, 0.006, 0.004, 0.005)]
+
+    def read(code, gd, threshold):
+        return chain_point(f"read{code}", gd, 0.0, code=code, ld=5 * (gd - threshold) + 0.01)
+    reads = [read(8, 0.005, 0.0065), read(0, -0.028, -0.030), read(15, 0.034, 0.036)]
+    return search, bisects, reads
+
+
+def test_trim_figures_of_a_known_chain():
+    search, bisects, reads = trim_case()
+    result = trim.figures(search, bisects, reads, VDD)
+    print("threshold 4.5 mV over a zero-input level of 0.5 mV, on target")
+    assert result["threshold_mv"] == pytest.approx(4.0)
+    assert result["error_mv"] == pytest.approx(abs(4.0 - trim.TARGET_MV))
+    assert result["untrimmed_mv"] == pytest.approx(abs(6.0 - trim.TARGET_MV))
+    assert result["span_low_mv"] == pytest.approx(-30.5) and result["span_high_mv"] == pytest.approx(35.5)
+    assert result["step_mv"] == pytest.approx(4.4)
+    assert result["gain"] == pytest.approx(7.0) and result["chain_gain"] == pytest.approx(5.0)
+    assert result["transfer"] == pytest.approx(0.9) and result["pair_vds_mv"] == pytest.approx(350.0)
+    assert result["zero_mv"] == pytest.approx(0.5)
+    print("the same points in the other order")
+    again = trim.figures(list(reversed(search)), list(reversed(bisects)), list(reversed(reads)), VDD)
+    assert again == pytest.approx(result)
+
+
+def test_trim_figures_fail_on_a_missing_read():
+    search, bisects, reads = trim_case()
+    with pytest.raises(KeyError):
+        trim.figures(search, bisects, reads[:2], VDD)

@@ -31,18 +31,21 @@ every corner.
 ## Block diagram
 
 ```
- CLK CEN WEN ADDR[4:0] DIN[7:0] TEST TSEL TCMP                            TRIM[3:0]
+ CLK CEN WEN ADDR[4:0] DIN[7:0] TEST TSEL TCMP CAL                        TRIM[3:0]
    |                                                                         |
- inreg --> ctrl: WL pulse, PRE, SAE, WE, sample window closed by a replica,  |
-   |       hold reset, kick, transfer, CMPCLK, guard after a line change     |
+ inreg --> ctrl: WL pulse, PRE, SAE, WE, sample window closed 0.3 ns after   |
+   |       a replica flips, low-phase reset, kick, bypass edge, CMPCLK,      |
+   |       guard after a line change                                         |
  rowdec --> wldrv --> array 16 x 16 bitcell on 16 lines VDDA0..15            |
                         |   |               (row pair x column parity)       |
      precharge, colmux, wrdrv, senseamp, dout     cellsupply: per line a bypass PMOS from VDD
                         |                          and a select PMOS from VS
                      DOUT[7:0]                    sensor: grounded-gate sense PMOS VDD->VS,
-                                                  sample switches, MIM hold caps to VDD,
-                                                  kick, transfer, NMOS pair with rppd loads,
-                                                  latch comparator --> FLAG
+                                                  sample switches onto hold nodes made of
+                                                  the trim, threshold and CAL MIM units,
+                                                  series MIM onto pair gates reset to VDD/2,
+                                                  NMOS pair with rppd loads, offset stored
+                                                  on MIMs to the latch --> FLAG
 ```
 
 ## Pins
@@ -58,7 +61,8 @@ every corner.
 | TEST | input | feeds the addressed line through the sense element |
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
-| TRIM[3:0] | input | threshold trim, about 4.3 mV a step; code 8 is aimed at 3.5 mV of held drop difference at tt before mismatch, so the codes span about -31 to +34 mV (worked from the nominal step, not measured end to end) |
+| TRIM[3:0] | input | threshold trim, about 4.7 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
+| CAL | input | 1 during the trim search only: adds a known input q (about 1.9 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
 | FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -67,21 +71,30 @@ same line) with TSEL=1 and TCMP=1. Each write flips only the target bit. ctrl op
 window and clocks no compare in the cycle after TEST or the sensed line changes, so put a read
 there.
 
-Choosing the trim code, as the false-flag bench does it on the macro: with the cells of a
-line holding known data, run compares whose two writes store what the cells already hold, so
-that no cell flips and the pair input is only the offset of the two sample paths, and step
-TRIM by bisection over 0 to 15; keep the lowest code at which the compare leaves FLAG at 0,
-read at a compare that follows another one. This finds where the threshold crosses that
-offset, so it places the threshold anywhere within one step above it, not within half a step
-of its target. Placing the threshold needs a known calibration input as well, which the
-sensor does not have yet (pending list).
+Choosing the trim code (the CAL procedure), once per part at tt:
+
+1. Write a background into the cells of one line, for example all 0.
+2. For four codes, by bisection from 7 (then 3 or 11, and so on): set TRIM, and run two
+   compares with CAL high whose two writes store what the cells already hold, so that no cell
+   flips and the pair input is only the offset of the two sample paths, z. The first compare
+   primes, the second is read: FLAG at 0 means the code clears.
+3. Keep the lowest code that clears (the bisection ends on it; code 15 if none of those tried
+   did). With CAL low the threshold then lies between z + q and z + q + one step, within half
+   a step of its target q + step/2 (about 4.3 mV at tt).
+4. Set CAL low for every compare after the search; a compare with CAL high flags fault-free
+   pairs.
+
+The trim bench runs this procedure on the chain deck for each mismatch sample (one compare
+per code from the low-phase reset, with a primed compare shown once to give the same
+reading), and the smoke and detect benches hold code 8, the code it picks on the nominal
+netlist at tt.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `generate.py` writes the regular ones (rowdec, cellsupply) and the hierarchy (column, array, comet) |
-| `benches/` | the testbenches and their measurement code; `long.toml` holds the benches too long for CI, and `lean_pair.spice` a lean deck of one row pair that does not yet agree with the whole macro (design notes) |
+| `benches/` | the testbenches and their measurement code; `chain.spice` is the sensor chain deck (sensor, ctrl and the sensed line) that the trim bench runs, `long.toml` holds the benches too long for CI |
 | `tables/` | gm/ID and delay tables of sg13_lv at the corners and their generator |
 | `tests/` | unit tests; `tests/cases/opens/` holds the open-defect cells and their generator, `tests/fixtures/` a corner header that signoff wrote |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
