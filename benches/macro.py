@@ -24,6 +24,9 @@ RING_START_NS = 0.3
 RING_STOP_NS = 6.0
 ROWS = 16
 BITS = 8
+# the code that the CAL procedure picks on the nominal netlist at tt (trim bench on the chain
+# deck, tt header without mismatch), which the macro benches hold at every corner
+NOMINAL_CODE = 7
 
 
 @dataclasses.dataclass
@@ -196,7 +199,7 @@ def faulty_hierarchy(folder, case, row, column):
     return {"array": path}
 
 
-def deck(title, cycles, trim=8, memory=None, measures=(), saves=(), extra=(), replaced=None,
+def deck(title, cycles, trim=NOMINAL_CODE, memory=None, measures=(), saves=(), extra=(), replaced=None,
          with_ring=False, step_ns=0.5, stop_ns=None, after=(), ripple_phase=None, probe=False, netlist=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
@@ -394,13 +397,8 @@ def dout_presets(word, vdd):
 
 
 def sensor_presets(flag=0, instance="xdut"):
-    """The flag latch, hold nodes, latch inputs, kick plates and the divider start defined, as
-    after a reset.
-
-    A transient from uic starts every other node at 0 V, and vcm, which holds 300 fF behind
-    about 100 kOhm, then takes about 30 ns to settle, so the pair gates and vcm start at half
-    VDD and every kick plate at VDD.
-    """
+    """Initial levels for the flag latch, hold nodes, latch inputs, kick plates, vcm and the pair
+    gates, as after a reset. The first low-phase reset sets the gates and latch inputs again."""
     vdd = "{vdd}"
     level = vdd if flag else 0
     sensor = f"{instance}.xsensor"
@@ -412,7 +410,7 @@ def sensor_presets(flag=0, instance="xdut"):
             ".ic " + " ".join(f"v({sensor}.{plate})={vdd}" for plate in plates)]
 
 
-def run_program(folder, name, program, trim=8, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
+def run_program(folder, name, program, trim=NOMINAL_CODE, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
                 after=(), ripple_phase=None, probe=False, netlist=None):
     """Simulates a program on the macro and returns its evaluation and raw values.
 

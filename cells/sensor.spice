@@ -61,14 +61,15 @@ xrstb holdb rstb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 cwholda holda VDD 4f
 cwholdb holdb VDD 4f
 
-* reference divider, off with TEN low
+* reference divider, always on (11 uA, 13 uW)
+* Switched off with TEN, vcm floated toward VDD outside test mode and took several of its 16 ns
+* time constants to come back after TEST rose, while the first compares reset the gates onto it.
 * tap sits about 0.058 VDD below VDD for the kick plates, vcm at half VDD for the pair gates
 * 0.055 VDD gave a step of 4.50 mV per code at the gates at tt (trim bench, nominal) and left
 * code 0 at -29.3 mV; 0.058 VDD aims at 4.7 mV, the top of the plan's step budget.
 xrdiv_top VDD tap VSS rppd w=0.5u l=23u b=0
 xrdiv_mid tap vcm VSS rppd w=0.5u l=176u b=0
-xrdiv_bot vcm divn VSS rppd w=0.5u l=199u b=0
-xdiv_en divn TEN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrdiv_bot vcm VSS VSS rppd w=0.5u l=199u b=0
 * vcm decoupling, holds the level while both gates are reset onto it
 xcvcm vcm VSS cap_cmim w=14u l=14u
 * tap wire, est. 5 fF
@@ -166,9 +167,13 @@ xcb3_7 holdb kb3 cap_cmim w=1.35u l=1.35u
 xcsa holda gatea cap_cmim w=14.5u l=14.5u
 xcsb holdb gateb cap_cmim w=14.5u l=14.5u
 
-* gate reset to vcm
+* gate reset to vcm, a transmission gate
+* An NMOS alone could not pull a gate down from above VDD - VTN, where the series MIM leaves
+* it when the hold node rises at power-up, so the gates stayed near 1.4 V in the macro.
 xgrsta gatea rstg vcm VSS sg13_lv_nmos w=1u l=0.13u
 xgrstb gateb rstg vcm VSS sg13_lv_nmos w=1u l=0.13u
+xgrsta_p gatea rstd1 vcm VDD sg13_lv_pmos w=1u l=0.13u
+xgrstb_p gateb rstd1 vcm VDD sg13_lv_pmos w=1u l=0.13u
 * gate wire, est. 2 fF each
 cwgatea gatea VSS 2f
 cwgateb gateb VSS 2f

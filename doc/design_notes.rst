@@ -399,14 +399,19 @@ nominal netlist at tt) measures a transfer of 0.915 from hold node to gate, a pr
 7.60 and 386 mV across the pair; over the 20 samples at tt the gain is 7.51 to 7.65 and the
 pair keeps 372 to 407 mV (``signoff sim signoff/comet.toml trim --corner tt``, schematic).
 
-This is attempt 1 at the open's 8 mV budget at the pair gates. The smoke bench at tt (same
-kind of run, schematic) holds 5.14 mV of open difference at the gates, against about 3 mV
-before, with the threshold 1.2 mV under it and the fault-free pair 5.8 mV clear. The open's
-deficit is about 2.5 fC on about 260 fF of window capacitance (120 fF of line, about 45 fF on
-VS, about 95 fF on the hold node with the series path to the gate), so the bound is about
-9.6 mV at the hold node and the close captures about 0.6 of it. Reaching 8 mV at the weakest
-corner needs both less hold capacitance (trim units of two MIMs in series with a larger tap,
-a smaller pair behind a smaller series MIM) and a later close; these are the next attempts.
+This is attempt 1 at the open's 8 mV budget at the pair gates. The smoke bench (``signoff sim
+signoff/comet.toml smoke`` at each corner, final netlist, code 7) holds 5.06 mV of open
+difference at the gates at tt and 3.41 mV at sf_hot, against about 3 mV at tt before, and the
+open clears the threshold by 2.76 to 5.18 mV. The open's deficit is about 2.5 fC on about
+260 fF of window capacitance (120 fF of line, about 45 fF on VS, about 95 fF on the hold node
+with the series path to the gate), so the bound is about 9.6 mV at the hold node at tt and
+the close keeps about 0.55 of it. Attempt 2 halved the trim units (two MIMs in series, tap
+doubled) on the chain deck at tt: the gate signal per uA of write current fell from 0.678 to
+0.640 mV, because the smaller node recovers faster through the sense element between the
+write's end and the close, so less capacitance alone does not help; the held signal follows
+the close's place on the droop and the sense node's time constant, which is already over its
+0.8 ns budget at ss_cold. The next attempts are a later close (the window sweep) and a
+sense element whose recovery is slower only inside the window.
 
 Reset net named like the replica's reset
 ----------------------------------------
@@ -425,7 +430,7 @@ internal nodes, and the gate capacitance of its 4 um input devices kicked both l
 up by about 0.45 V, onto the offset just stored, which moved the preamp outputs too. CMPCLK
 now falls when the reset starts, about 1 ns after the falling edge, so the kick lands while
 the latch inputs are still held; the latch decides within 0.5 ns. The two compares now
-differ by 0.12 mV on the nominal netlist and by 0.01 to 0.47 mV over the 20 samples at tt.
+differ by 0.13 mV on the nominal netlist at tt (trim bench, final netlist).
 
 Trim plates following the hold node
 -----------------------------------
@@ -486,3 +491,17 @@ rebuild: no row used them, they drove the old sensor's ports, and their held dif
 review traced that gap to the lean deck's idle bits of the written word and to hold B being
 read while its switch was still closing. The chain deck of the trim bench is the first part
 of the hierarchical false-flag route that takes their place.
+
+Pair gates stuck above VDD in the macro
+---------------------------------------
+
+The first macro runs of the rebuilt sensor read the pair gates at 0.8 to 1.4 V instead of half
+VDD, and once the bench preset vcm, FLAG came out inverted at every corner. The macro benches
+start from given node levels (uic), and the hold nodes rising to VDD in the first nanoseconds
+pushed the gates up through the series MIMs. The gate reset was an NMOS alone, which cannot
+pull a node down from above VDD less its threshold, and vcm itself was off with TEN: outside
+test mode the divider let it float toward VDD, and after TEST rose it came back with a 16 ns
+time constant while the first compares reset the gates onto it. The chain deck, which starts
+from an operating point with TEST high, never showed it. The gate reset is now a transmission
+gate, and the divider stays on (11 uA). On the nominal netlist at tt the CAL procedure then
+picks code 7 (code 8 before), which the macro benches now hold.

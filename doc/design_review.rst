@@ -271,7 +271,7 @@ not built yet, its row says so and the case stands on the pending list.
    * - R32
      - Detection was judged at code 8, not at the code the procedure picks.
      - moderate
-     - The CAL procedure picks code 8 on the nominal netlist at tt (trim bench), the code that
+     - The CAL procedure picks code 7 on the nominal netlist at tt (trim bench), the code that
        smoke and detect hold at every corner.
      - open_flagged, function_corners
    * - R33
@@ -309,4 +309,5 @@ not built yet, its row says so and the case stands on the pending list.
      - KICK and the bypass edge come from detk, one MIM delay stage after the close; CAL is a
        registered input held for the whole cycle and acts only through the kick; the droop
        bench's whole-cycle peak covers the bypass edge.
-     - threshold_error_mv, droop_mv; the window sweep's late shifts
+     - smoke prints switch_off_spare_ns: 0.42 ns at ss_cold, 0.13 ns at ff_cold (single smoke
+       runs, final netlist); threshold_error_mv, droop_mv

@@ -86,7 +86,7 @@ Choosing the trim code (the CAL procedure), once per part at tt:
 
 The trim bench runs this procedure on the chain deck for each mismatch sample (one compare
 per code from the low-phase reset, with a primed compare shown once to give the same
-reading), and the smoke and detect benches hold code 8, the code it picks on the nominal
+reading), and the smoke and detect benches hold code 7, the code it picks on the nominal
 netlist at tt.
 
 ## Layout of the repository
@@ -102,67 +102,59 @@ netlist at tt.
 
 ## Results
 
-Every figure comes from the schematic, since no layout is drawn yet. Rows judged in CI come
-from the whole `signoff run signoff/comet.toml` inside `.ci/run` on a clean clone of commit
-941fdc1 with an empty HOME on 2026-12-23 (8 cores, 4833 s). The same `.ci/run` on a clean clone
-of commit 8fa5228 with an empty HOME, later the same day, ended in SIGNOFF OPEN with the same 6
-of 17 rows met. Its figures for ripple (1.04 mV at ff_cold), droop (23.06 mV at fs_hot) and the
-smoke and detect verdicts were the same as in the table, and 8 of the 100 trim runs stopped as
-before. It took 2782 s. Rows outside CI come from single `signoff sim` runs, named in the table.
+Every figure comes from the schematic, since no layout is drawn yet. The sensor chain was
+rebuilt in this landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
+after it), so the figures of earlier CI runs no longer hold for the sensor rows; the whole CI
+of this landing is recorded below once it has run. Until then the figures come from single
+`signoff sim signoff/comet.toml BENCH --corner C` runs on the working tree of the rebuild,
+schematic, each named with the state of the netlist it ran:
 
-| Row | Limit | Worst figure (corner) | Run | Status |
+| Row or figure | Limit or budget | Figures (corner) | Run | Status |
 |---|---|---|---|---|
-| function_typical (smoke) | pass | 1 at tt, read access 1.83 ns | CI run | met |
-| function_corners (smoke) | pass at every corner | 1 at all five; held open difference 5.24 mV (sf_hot) to 7.41 mV (ff_cold), fault-free 0.45 mV at most; read access 3.12 ns at ss_cold | CI run | met |
-| open_flagged (detect, ring around the windows, clean pair also run) | 1 | 1 at all five corners, clean pair 0 | CI run | met |
-| open_cell_march_errors (detect) | 0 | 0 at all five corners | CI run | met |
-| droop_mv (droop) | at most 40 mV | 23.06 mV (fs_hot) over the whole cycle, 17.72 mV inside the window; time constant 0.47 (ff_cold) to 1.07 ns (ss_cold), node 182 to 192 fF | CI run | met |
-| ripple_shift_mv (ripple, amplitude from 0 and 90 degrees) | at most 2 mV | 1.04 mV (ff_cold), 0.86 to 1.00 mV at the other corners | CI run | met on the schematic; the row asks for the extracted sensor |
-| threshold_error_mv (trim, 20 samples) | at most 4 mV | 8.50 mV (fs_hot); tt 2.16, ss_cold 3.31, sf_hot 4.59, ff_cold 5.28; 8 of 100 runs stopped | CI run | pending |
-| threshold_error_untrimmed_mv (reported) | none | 22.6 mV (fs_hot), 14.8 mV at tt | CI run | reported |
-| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold), 2.38 ns (sf_hot), 1.82 ns (tt), 1.52 ns (fs_hot), 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern --corner tt` on the working tree just before commit aa499ac; the same at ss_cold on commit 6e461ed (208 CPU minutes) and at sf_hot, ff_cold and fs_hot on clean clones of commit 387bfa7 (106, 112 and 107 CPU minutes, run side by side with other runs) | met outside CI, pending because it does not run in CI |
-| access_typical_ns (pattern, stretch) | at most 3 ns | 1.82 ns | same run | met outside CI |
-| false_flags (falseflag) | 0 | 0 in the two samples run with the current bench (seeds 1 and 2, code chosen on the macro by compares that flip no cell); 27 in seed 1 with that search read at the first compare, and up to 32 with the code chosen on the sensor alone (six samples); 18 samples not run | `signoff sim benches/long.toml falseflag --corner tt` on clean clones of commit 387bfa7, the last with the bench of this commit (104 CPU minutes a sample) | pending (outside CI) |
-| opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18; missed g1_ground_contact, g1_pulldown_source_qb, g3_pulldown_drain_qb | `signoff sim benches/long.toml opens --corner tt` on the working tree just before commit aa499ac | met outside CI |
-| power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt; the sequencer is not built | CI run | pending |
-| model, logic and flow rows | | model and sequencer not built | | pending |
+| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares after the open clear; read access 3.09 ns (ss_cold) to 1.18 ns (ff_cold) | smoke at each corner, final netlist (code 7) | met |
+| open_gate_mv (smoke), the open's held difference at the pair gates | at least 8 mV (plan) | 3.41 (sf_hot), 3.99 (ss_cold), 5.06 (tt), 6.05 (ff_cold), 6.63 (fs_hot); over the B write's whole-cycle peak droop 0.25 to 0.29 | same runs | pending (open_gate_budget) |
+| clean_gate_mv and the margins at the gates (smoke) | | fault-free pair -0.78 (ss_cold) to -2.86 mV (fs_hot); margin beyond the threshold at code 7: open 2.76 (sf_hot) to 5.18 mV, fault-free 0.85 (ss_cold) to 3.53 mV, the compare right after the open 0.74 (ss_cold) to 2.22 mV | same runs | reported |
+| switch_off_spare_ns (smoke): sample switch fully off to KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | same runs | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 2.15 (tt), 1.96 (ss_cold), 2.94 (sf_hot), 2.57 (ff_cold), 2.91 (fs_hot) | trim at each corner before the gate transmission gate and the always-on divider; tt also before the tap went from 0.055 to 0.058 VDD | met on the schematic |
+| threshold_error_untrimmed_mv (trim, reported) | none | at most 3.5 (tt), 3.0 (ss_cold), 4.8 (sf_hot), 3.6 (ff_cold), 4.8 (fs_hot) | same runs | reported |
+| preamp gain (trim) | at least 6 (plan) | 7.5 to 7.7 (tt), 7.5 to 7.7 (ss_cold), 6.06 to 6.20 (sf_hot), 8.5 (ff_cold), 6.70 to 6.77 (fs_hot) | same runs | met |
+| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.906 to 0.931 | same runs | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 287 to 320 mV at fs_hot, 356 to 521 mV elsewhere | same runs | met |
+| trim span at codes 0 and 15 (trim) | -30 to +30 mV (plan) | code 0 at -25.9 mV in the worst sample (ss_cold); code 15 at +31.4 mV or more | same runs | pending (trim_span) |
+| step per code (trim) | 4.3 to 4.7 mV (plan) | 4.11 (ss_cold) to 5.01 mV (fs_hot) | same runs | pending (trim_step) |
+| zero-input level over mismatch (trim) | q at least 3.5 sigma (plan) | sigma 0.48 mV over 20 samples, q = 1.92 mV at tt | same runs; q by a bisection with CAL high and low on the chain deck, nominal, final netlist | reported |
+| droop_mv, ripple_shift_mv, open_flagged, open_cell_march_errors | | not run singly on the rebuilt sensor | whole CI of this landing | see the CI record |
+| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
+| false_flags (falseflag) | 0 | not run on the rebuilt sensor | | pending |
+| opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18 on the netlists before the rebuild | `signoff sim benches/long.toml opens --corner tt` before commit aa499ac | met outside CI, not rerun |
+| power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt before the rebuild; the sequencer is not built | | pending |
+| model, logic and flow rows | | not built | | pending |
 
-The window-margin bench moves the sample close in copies of the control block. Its runs at
-all five corners (those of `make window-margin`, with the bench code of commit 941fdc1) show
-that a close moved 0.12 to 0.35 ns late still flags the open at every corner and passes the
-fault-free pair, but one moved 0.17 to 0.36 ns early misses the open at every corner, which
-the design notes explain. The 63-case opens sweep has not run.
+The window-margin bench now sweeps the close from -0.5 to +0.8 ns in 0.1 ns steps through an
+ideal delay from the word-line tap (`make window-margin`); it has not run the sweep on the
+rebuilt chain (pending list, window_margin).
 
 ## CPU time
 
-A macro cycle costs about 55 to 100 CPU seconds on the CI machine (Intel Xeon at 2.0 GHz)
-with KLU and gear at reltol 3e-4, up to twice the figure that the plan measured elsewhere.
-CPU minutes of each bench in the two CI runs above, summed over its runs (ngspice children, from
-the operating system), against the plan's targets:
+CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
+against the plan's priced targets. The last whole CI run, of commit 8fa5228 before the
+rebuild, took 46 minutes on 8 cores for 328 CPU minutes; an earlier one of commit 941fdc1 took
+81 minutes for 574, so the host's speed varies by about a factor of two between runs.
 
-| Bench | Runs in CI | CPU minutes (941fdc1, 8fa5228) | Plan target |
+| Bench | Runs in CI | CPU minutes measured | Plan target |
 |---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 108.5, 61.6 | 40 |
-| detect | 5 corners, two runs of 8 and 3 cycles | 138.8, 82.4 | 50 |
-| ripple | 5 corners, three runs of 3 cycles | 78.4, 49.3 | 30 |
-| droop | 5 corners, 3 cycles | 25.2, 16.1 | part of 60 |
-| trim | 5 corners, 20 samples, sensor alone | 207.8, 109.2 (92 runs that finished, both times) | 60 |
-| power | tt, 9 cycles | 14.8, 9.6 | part of 60 |
-| pattern | outside CI, one run a corner (203 at tt, 208 at ss_cold, 106 at sf_hot, 112 at ff_cold, 107 at fs_hot; 736 in all) | | 220 |
-| falseflag | outside CI (about 104 a sample with the code search on the macro; 2 of 20 samples run) | | 100 |
-| opens | outside CI (185 at tt, one run) | | 40 |
-| total in CI | | 573.5, 328.2 | 630 with every bench |
+| smoke | 5 corners, 13 cycles each | 61.6 (8fa5228); about 11.5 a corner in the single runs of the rebuild | 65 |
+| detect | 5 corners, two runs of 8 and 3 cycles | 82.4 (8fa5228) | 80 |
+| ripple | 5 corners, three runs of 3 cycles | 49.3 (8fa5228) | 50 |
+| droop | 5 corners, 3 cycles | 16.1 (8fa5228) | 16 |
+| trim | 5 corners, 20 samples, chain deck with the CAL search | about 200: 1.7 to 2.7 a run in the single runs of the rebuild (2.1 to 2.6 at tt, 1.8 to 2.4 at ss_cold, 1.8 to 2.0 at sf_hot and ff_cold, 1.7 to 1.9 at fs_hot), about twice the target | 100 |
+| power | tt, 9 cycles | 9.6 (8fa5228) | 40 |
+| pattern | outside CI, one run a corner (736 in all, before the rebuild) | | |
+| falseflag | outside CI | | 150 |
 
-The whole CI took 81 minutes on 8 cores in the first run and 46 minutes in the second, with the same benches and settings. The same work cost about 0.57 of the CPU the second time, so the host's speed varies from run to run. The benches that stay outside CI would add
-736 CPU minutes for the pattern bench at five corners (measured, one run a corner) and about
-2,100 for the false-flag bench's 20 samples (72 cycles and a code search of about 25 cycles a
-sample, 104 CPU minutes a sample measured), so with every row inside CI a run would take about
-seven hours on 8 cores, some fourteen times the specification's
-30-minute aim and well beyond CI's 120-minute limit. Two attempts to bring them in failed and
-are in the design notes: the pattern bench at reltol 1e-3 cost about half but stopped two of
-its eight decks on a too small time step, and a lean pair deck for the false-flag bench cost
-about a third of the macro a cycle (about 700 CPU minutes for 20 samples) while its held
-differences lay 0.35 to 1.0 mV below the whole macro's. Both rows stay on the pending list.
+The trim bench overruns its target by about 100 CPU minutes: each of its 13 to 15 compares is
+a transient of about 34 ns on a deck of about 300 devices, and a looser tolerance moved its
+figures (design notes, "Trim bench on the chain deck").
 
 ## Open items
 
