@@ -17,6 +17,10 @@ from macro import Cycle
 
 CUT_ROW, NEIGHBOR_ROW, BIT = 4, 5, 1
 CASE = "g3_pullup_drain_q.spice"
+# two reads in test mode come first, so that the low-phase resets have set the pair gates, vcm
+# and the stored offset before the first compare, as in every compare after power-up
+WARMUP = 2
+COMPARE = WARMUP + 2
 
 
 def address(row):
@@ -25,7 +29,7 @@ def address(row):
 
 def compare_cycles():
     flipped = 1 << BIT
-    return [
+    return [Cycle(enable=1, write=0, address=address(CUT_ROW), test=1, note="warm-up read")] * WARMUP + [
         Cycle(enable=1, write=0, address=address(CUT_ROW), test=1, note="line select, guard cycle"),
         Cycle(enable=1, write=1, address=address(CUT_ROW), data=flipped, test=1, tsel=0, ring=1),
         Cycle(enable=1, write=1, address=address(NEIGHBOR_ROW), data=flipped, test=1, tsel=1, tcmp=1, ring=1),
@@ -38,7 +42,7 @@ def march_cycles():
     cycles, reads = [], {}
     for word, write in ((flipped, None), (0x00, 0x00), (0x00, None), (flipped, flipped), (flipped, None)):
         if write is None:
-            reads[3 + len(cycles)] = word
+            reads[COMPARE + 1 + len(cycles)] = word
             cycles.append(Cycle(enable=1, write=0, address=cut))
         else:
             cycles.append(Cycle(enable=1, write=1, address=cut, data=write))
@@ -54,16 +58,16 @@ def open_flagged(flag_open, flag_clean):
 
 
 def window_measures(vdd):
-    """Close of the A window in cycle 1 and of the B window in cycle 2."""
-    lines = [macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall")
-             for index, node in ((1, "xdut.smpa"), (2, "xdut.smpb"))]
-    return lines, ["close1", "close2"]
+    """Close of the A window in the cycle before the compare and of the B window in the compare."""
+    windows = ((COMPARE - 1, "xdut.smpa"), (COMPARE, "xdut.smpb"))
+    lines = [macro.crossing(f"close{index}", node, macro.edge_ns(index), vdd, "fall") for index, node in windows]
+    return lines, [f"close{index}" for index, _ in windows]
 
 
 def windows_inside_ring(values):
     """Closes that came after the ring had stopped, as messages; the ring must cover each window."""
     late = []
-    for index in (1, 2):
+    for index in (COMPARE - 1, COMPARE):
         after_ns = values[f"close{index}"] * 1e9 - macro.edge_ns(index)
         if not 0 < after_ns < macro.RING_STOP_NS:
             late.append(f"cycle {index}: window closed {after_ns:.2f} ns after CLK, ring stops at "
@@ -75,15 +79,15 @@ def main():
     folder = macro.work_folder()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     windows = window_measures(vdd)
-    held = macro.held_difference_measures([2])
-    droops, droop_names = smoke.droop_measures([2])
+    held = macro.held_difference_measures([COMPARE])
+    droops, droop_names = smoke.droop_measures([COMPARE])
     more = (windows[0] + held[0], windows[1] + held[1] + droop_names)
     saves = ["v(xdut.smpa)", "v(xdut.smpb)", "v(xdut.vs)"] + macro.HOLD_SAVES
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
     march, reads = march_cycles()
     faulty = macro.Program(cycles=compare_cycles() + march, memory=memory, reads=reads,
-                           flags={2: 1}, dout_start=0x00)
-    clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={2: 0}, dout_start=0x00)
+                           flags={COMPARE: 1}, dout_start=0x00)
+    clean = macro.Program(cycles=compare_cycles(), memory=memory, flags={COMPARE: 0}, dout_start=0x00)
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
     open_result, open_values = macro.run_program(folder, "detect_open", faulty, replaced=replaced, with_ring=True,
                                                  extra=[".param ropen=500k"] + macro.sensor_presets(), more=more,
@@ -96,13 +100,13 @@ def main():
         raise RuntimeError("; ".join(late))
     for line in open_result["failures"] + clean_result["failures"]:
         print(f"detect: {line}", file=sys.stderr)
-    flag_open = open_result["flags"][2]
-    flag_clean = clean_result["flags"][2]
+    flag_open = open_result["flags"][COMPARE]
+    flag_clean = clean_result["flags"][COMPARE]
     print(f"flagged = {open_flagged(flag_open, flag_clean)}")
     print(f"flag_open = {-1 if flag_open is None else flag_open}")
     print(f"flag_clean = {-1 if flag_clean is None else flag_clean}")
     print(f"march_errors = {open_result['errors']}")
-    for name, value in smoke.gate_figures(open_values, 2, clean_values, 2).items():
+    for name, value in smoke.gate_figures(open_values, COMPARE, clean_values, COMPARE).items():
         print(f"{name} = {value:.3f}")
     print(f"cpu_s = {open_result['cpu_s'] + clean_result['cpu_s']:.1f}")
 

@@ -505,3 +505,22 @@ time constant while the first compares reset the gates onto it. The chain deck, 
 from an operating point with TEST high, never showed it. The gate reset is now a transmission
 gate, and the divider stays on (11 uA). On the nominal netlist at tt the CAL procedure then
 picks code 7 (code 8 before), which the macro benches now hold.
+
+Detect and ripple after the rebuild
+-----------------------------------
+
+The whole CI of commit 566724f (clean clone, schematic, 4105 s) failed two rows that the
+single runs of the rebuild had not covered. The detect bench flagged the fault-free compare
+at every corner and missed the open at tt, ff_cold and fs_hot, although the open's gates stood
+5.5 to 8.9 mV beyond the threshold; the ripple bench measured 3.4 to 4.8 mV against 2 mV. Both
+benches compared in the third cycle from the start, after one low-phase reset, while smoke
+compares in the fifth. The macro benches start from given node levels, and the series MIMs
+carry the hold nodes' start-up into the pair gates, so one reset left the gates, vcm and the
+offset stored on the latch inputs short of their settled levels. Both benches now read twice
+in test mode first. The detect bench then flags the open and passes the fault-free pair at tt
+(margins 4.39 and 1.16 mV) and sf_hot (3.14 and 0.64 mV) in single runs (``signoff sim
+signoff/comet.toml detect --corner tt`` and ``sf_hot``, schematic, working tree after commit
+566724f). The ripple shift fell to 2.67 mV at ff_cold (same kind of run), still over the row:
+the series MIM refers about 40 of the hold node's 95 fF to the gate side rather than to VDD,
+so each hold node keeps part of the supply's move between the A and B samples. That is
+attempt 1 at the ripple row on the rebuilt sensor, on the pending list.

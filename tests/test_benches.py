@@ -210,15 +210,26 @@ def test_open_flagged_needs_the_clean_compare_low():
 
 
 def test_window_close_must_fall_inside_the_ring():
-    inside = {"close1": (macro.edge_ns(1) + 2.5) * 1e-9, "close2": (macro.edge_ns(2) + 3.0) * 1e-9}
+    a_cycle, b_cycle = detect.COMPARE - 1, detect.COMPARE
+    inside = {f"close{a_cycle}": (macro.edge_ns(a_cycle) + 2.5) * 1e-9,
+              f"close{b_cycle}": (macro.edge_ns(b_cycle) + 3.0) * 1e-9}
     assert detect.windows_inside_ring(inside) == []
-    late = dict(inside, close2=(macro.edge_ns(2) + macro.RING_STOP_NS + 0.5) * 1e-9)
+    late = dict(inside, **{f"close{b_cycle}": (macro.edge_ns(b_cycle) + macro.RING_STOP_NS + 0.5) * 1e-9})
     assert len(detect.windows_inside_ring(late)) == 1
     print("a close taken from the wrong cycle is caught too")
-    early = dict(inside, close1=(macro.edge_ns(0) + 2.5) * 1e-9)
+    early = dict(inside, **{f"close{a_cycle}": (macro.edge_ns(a_cycle - 1) + 2.5) * 1e-9})
     assert len(detect.windows_inside_ring(early)) == 1
     with pytest.raises(KeyError):
-        detect.windows_inside_ring({"close1": inside["close1"]})
+        detect.windows_inside_ring({f"close{a_cycle}": inside[f"close{a_cycle}"]})
+
+
+def test_detect_compares_after_its_warm_up():
+    cycles = detect.compare_cycles()
+    assert len(cycles) == detect.COMPARE + 1 and cycles[detect.COMPARE].tcmp == 1
+    assert cycles[detect.COMPARE - 1].tsel == 0 and cycles[detect.COMPARE - 1].write == 1
+    assert all(cycle.test and not cycle.write for cycle in cycles[:detect.COMPARE - 1])
+    _, reads = detect.march_cycles()
+    assert min(reads) == detect.COMPARE + 1
 
 
 def test_power_from_the_macro_ammeter():

@@ -104,30 +104,34 @@ netlist at tt.
 
 Every figure comes from the schematic, since no layout is drawn yet. The sensor chain was
 rebuilt in this landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
-after it), so the figures of earlier CI runs no longer hold for the sensor rows; the whole CI
-of this landing is recorded below once it has run. Until then the figures come from single
-`signoff sim signoff/comet.toml BENCH --corner C` runs on the working tree of the rebuild,
-schematic, each named with the state of the netlist it ran:
+after it). Figures marked CI come from the whole `.ci/run` of commit 566724f on a clean clone
+with an empty HOME (2026-12-24, 8 cores, 4105 s, SIGNOFF FAIL on open_flagged and
+ripple_shift_mv, see below); the smoke figures are the same in that run and in single
+`signoff sim signoff/comet.toml smoke --corner C` runs of the same netlist.
 
 | Row or figure | Limit or budget | Figures (corner) | Run | Status |
 |---|---|---|---|---|
-| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares after the open clear; read access 3.09 ns (ss_cold) to 1.18 ns (ff_cold) | smoke at each corner, final netlist (code 7) | met |
-| open_gate_mv (smoke), the open's held difference at the pair gates | at least 8 mV (plan) | 3.41 (sf_hot), 3.99 (ss_cold), 5.06 (tt), 6.05 (ff_cold), 6.63 (fs_hot); over the B write's whole-cycle peak droop 0.25 to 0.29 | same runs | pending (open_gate_budget) |
-| clean_gate_mv and the margins at the gates (smoke) | | fault-free pair -0.78 (ss_cold) to -2.86 mV (fs_hot); margin beyond the threshold at code 7: open 2.76 (sf_hot) to 5.18 mV, fault-free 0.85 (ss_cold) to 3.53 mV, the compare right after the open 0.74 (ss_cold) to 2.22 mV | same runs | reported |
-| switch_off_spare_ns (smoke): sample switch fully off to KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | same runs | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
-| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 2.15 (tt), 1.96 (ss_cold), 2.94 (sf_hot), 2.57 (ff_cold), 2.91 (fs_hot) | trim at each corner before the gate transmission gate and the always-on divider; tt also before the tap went from 0.055 to 0.058 VDD | met on the schematic |
-| threshold_error_untrimmed_mv (trim, reported) | none | at most 3.5 (tt), 3.0 (ss_cold), 4.8 (sf_hot), 3.6 (ff_cold), 4.8 (fs_hot) | same runs | reported |
-| preamp gain (trim) | at least 6 (plan) | 7.5 to 7.7 (tt), 7.5 to 7.7 (ss_cold), 6.06 to 6.20 (sf_hot), 8.5 (ff_cold), 6.70 to 6.77 (fs_hot) | same runs | met |
-| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.906 to 0.931 | same runs | met |
-| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 287 to 320 mV at fs_hot, 356 to 521 mV elsewhere | same runs | met |
-| trim span at codes 0 and 15 (trim) | -30 to +30 mV (plan) | code 0 at -25.9 mV in the worst sample (ss_cold); code 15 at +31.4 mV or more | same runs | pending (trim_span) |
-| step per code (trim) | 4.3 to 4.7 mV (plan) | 4.11 (ss_cold) to 5.01 mV (fs_hot) | same runs | pending (trim_step) |
-| zero-input level over mismatch (trim) | q at least 3.5 sigma (plan) | sigma 0.48 mV over 20 samples, q = 1.92 mV at tt | same runs; q by a bisection with CAL high and low on the chain deck, nominal, final netlist | reported |
-| droop_mv, ripple_shift_mv, open_flagged, open_cell_march_errors | | not run singly on the rebuilt sensor | whole CI of this landing | see the CI record |
+| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear; read access 3.09 ns (ss_cold) to 1.18 ns (ff_cold) | CI | met |
+| open_gate_mv (smoke), the open's held difference at the pair gates | at least 8 mV (plan) | 3.41 (sf_hot), 3.99 (ss_cold), 5.06 (tt), 6.05 (ff_cold), 6.63 (fs_hot); over the B write's whole-cycle peak droop 0.25 to 0.29 | CI | pending (open_gate_budget) |
+| clean_gate_mv and the margins at the gates (smoke, code 7) | | fault-free pair -0.78 (ss_cold) to -2.86 mV (fs_hot); beyond the threshold: open 2.76 (sf_hot) to 5.18 mV, fault-free 0.85 (ss_cold) to 3.53 mV, the compare right after the open 0.74 (ss_cold) to 2.22 mV | CI | reported |
+| switch_off_spare_ns (smoke): sample switch fully off to the next KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
+| open_flagged, open_cell_march_errors (detect) | 1, 0 | with the compare two cycles after the start: FLAG wrong at every corner (the fault-free compare flagged everywhere), march errors 0 | CI | failed; the bench now reads twice first |
+| open_flagged (detect, two warm-up reads) | 1 | 1 at tt and sf_hot; margins beyond the threshold: open 4.39 (tt) and 3.14 mV (sf_hot), fault-free 1.16 and 0.64 mV | `signoff sim signoff/comet.toml detect --corner tt` and `sf_hot`, working tree after 566724f | met in the runs made; ss_cold, ff_cold and fs_hot not yet run with the warm-up |
+| ripple_shift_mv (ripple) | at most 2 mV | 4.81 (ff_cold), 3.4 to 4.4 at the other corners, compare two cycles after the start; 2.67 at ff_cold with two warm-up reads | CI; `signoff sim signoff/comet.toml ripple --corner ff_cold`, working tree after 566724f | pending |
+| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 24.80 mV (fs_hot) over the whole cycle, 19.02 inside the window; 13.8 to 22.7 elsewhere | CI | met |
+| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 1.07 ns (ss_cold), 0.49 to 0.78 ns elsewhere; node 185 to 192 fF | CI | pending (sense_tau) |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 3.49 (sf_hot), 3.47 (fs_hot), 2.84 (ss_cold), 2.33 (tt), 2.11 (ff_cold) | CI | met on the schematic |
+| threshold_error_untrimmed_mv (trim, reported) | none | 9.09 (fs_hot), 7.3 to 7.9 at tt, sf_hot and ff_cold, 5.5 (ss_cold) | CI | reported |
+| preamp gain (trim) | at least 6 (plan) | 6.05 to 6.25 (sf_hot), 6.69 to 6.81 (fs_hot), 7.5 to 7.8 (tt, ss_cold), 8.5 to 8.6 (ff_cold) | CI | met |
+| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 (ff_cold) to 0.928 (sf_hot) | CI | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 261 to 329 mV at fs_hot, 275 mV or more elsewhere | CI | met |
+| trim span at codes 0 and 15 (trim) | -30 to +30 mV (plan) | code 0 at -22.7 mV in the worst sample (ss_cold); code 15 at +31.5 mV or more | CI | pending (trim_span) |
+| step per code (trim) | 4.3 to 4.7 mV (plan) | 4.04 (ss_cold) to 4.95 mV (fs_hot) | CI | pending (trim_step) |
+| zero-input level over mismatch (trim) | q at least 3.5 sigma (plan) | -1.83 to -0.08 mV over 20 samples (sigma about 0.5 mV); q = 1.92 mV at tt | CI; q by a bisection with CAL high and low on the chain deck, nominal netlist | reported |
 | pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
 | false_flags (falseflag) | 0 | not run on the rebuilt sensor | | pending |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18 on the netlists before the rebuild | `signoff sim benches/long.toml opens --corner tt` before commit aa499ac | met outside CI, not rerun |
-| power_mw (power) | at most 0.6 mW with the sequencer | macro alone 0.243 mW at tt before the rebuild; the sequencer is not built | | pending |
+| power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built | | pending |
 | model, logic and flow rows | | not built | | pending |
 
 The window-margin bench now sweeps the close from -0.5 to +0.8 ns in 0.1 ns steps through an
@@ -137,22 +141,25 @@ rebuilt chain (pending list, window_margin).
 ## CPU time
 
 CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
-against the plan's priced targets. The last whole CI run, of commit 8fa5228 before the
-rebuild, took 46 minutes on 8 cores for 328 CPU minutes; an earlier one of commit 941fdc1 took
+against the plan's priced targets. The whole CI of commit 566724f took 68 minutes for 503 CPU minutes;
+before the rebuild, that of commit 8fa5228 took 46 minutes for 328 and that of 941fdc1
 81 minutes for 574, so the host's speed varies by about a factor of two between runs.
 
-| Bench | Runs in CI | CPU minutes measured | Plan target |
+| Bench | Runs in CI | CPU minutes, CI of 566724f | Plan target |
 |---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 61.6 (8fa5228); about 11.5 a corner in the single runs of the rebuild | 65 |
-| detect | 5 corners, two runs of 8 and 3 cycles | 82.4 (8fa5228) | 80 |
-| ripple | 5 corners, three runs of 3 cycles | 49.3 (8fa5228) | 50 |
-| droop | 5 corners, 3 cycles | 16.1 (8fa5228) | 16 |
-| trim | 5 corners, 20 samples, chain deck with the CAL search | about 200: 1.7 to 2.7 a run in the single runs of the rebuild (2.1 to 2.6 at tt, 1.8 to 2.4 at ss_cold, 1.8 to 2.0 at sf_hot and ff_cold, 1.7 to 1.9 at fs_hot), about twice the target | 100 |
-| power | tt, 9 cycles | 9.6 (8fa5228) | 40 |
-| pattern | outside CI, one run a corner (736 in all, before the rebuild) | | |
-| falseflag | outside CI | | 150 |
+| smoke | 5 corners, 13 cycles each | 69.7 | 65 |
+| detect | 5 corners, two runs of 8 and 3 cycles | 89.8 | 80 |
+| ripple | 5 corners, three runs of 3 cycles | 58.5 | 50 |
+| droop | 5 corners, 3 cycles | 19.1 | 16 |
+| trim | 5 corners, 20 samples, chain deck with the CAL search | 255.4 | 100 |
+| power | tt, 9 cycles, macro alone | 10.6 | 40 with the sequencer |
+| total | | 503.1 (68 minutes on 8 cores) | 591 with every bench |
 
-The trim bench overruns its target by about 100 CPU minutes: each of its 13 to 15 compares is
+The detect and ripple benches now run two more cycles each (after that CI run), about 20 CPU
+minutes more at five corners. Pattern (736 CPU minutes at five corners, before the rebuild) and
+false flags stay outside CI.
+
+The trim bench overruns its target by about 155 CPU minutes: each of its 13 to 15 compares is
 a transient of about 34 ns on a deck of about 300 devices, and a looser tolerance moved its
 figures (design notes, "Trim bench on the chain deck").
 
