@@ -518,9 +518,10 @@ compares in the fifth. The macro benches start from given node levels, and the s
 carry the hold nodes' start-up into the pair gates, so one reset left the gates, vcm and the
 offset stored on the latch inputs short of their settled levels. Both benches now read twice
 in test mode first. The detect bench then flags the open and passes the fault-free pair at tt
-(margins 4.39 and 1.16 mV) and sf_hot (3.14 and 0.64 mV) in single runs (``signoff sim
-signoff/comet.toml detect --corner tt`` and ``sf_hot``, schematic, working tree after commit
-566724f). The ripple shift fell to 2.67 mV at ff_cold (same kind of run), still over the row:
+(margins 4.39 and 1.16 mV), sf_hot (3.14 and 0.64 mV), ss_cold (3.84 and 0.31 mV), ff_cold
+(4.09 and 2.09 mV) and fs_hot (6.12 and 1.35 mV) in single runs (``signoff sim
+signoff/comet.toml detect --corner C``, schematic, working tree of commit 12e3657); the
+fault-free pair's margin at ss_cold is thin. The ripple shift fell to 2.67 mV at ff_cold (same kind of run), still over the row:
 the series MIM refers about 40 of the hold node's 95 fF to the gate side rather than to VDD,
 so each hold node keeps part of the supply's move between the A and B samples. That is
 attempt 1 at the ripple row on the rebuilt sensor, on the pending list.

@@ -116,7 +116,7 @@ ripple_shift_mv, see below); the smoke figures are the same in that run and in s
 | clean_gate_mv and the margins at the gates (smoke, code 7) | | fault-free pair -0.78 (ss_cold) to -2.86 mV (fs_hot); beyond the threshold: open 2.76 (sf_hot) to 5.18 mV, fault-free 0.85 (ss_cold) to 3.53 mV, the compare right after the open 0.74 (ss_cold) to 2.22 mV | CI | reported |
 | switch_off_spare_ns (smoke): sample switch fully off to the next KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
 | open_flagged, open_cell_march_errors (detect) | 1, 0 | with the compare two cycles after the start: FLAG wrong at every corner (the fault-free compare flagged everywhere), march errors 0 | CI | failed; the bench now reads twice first |
-| open_flagged (detect, two warm-up reads) | 1 | 1 at tt and sf_hot; margins beyond the threshold: open 4.39 (tt) and 3.14 mV (sf_hot), fault-free 1.16 and 0.64 mV | `signoff sim signoff/comet.toml detect --corner tt` and `sf_hot`, working tree after 566724f | met in the runs made; ss_cold, ff_cold and fs_hot not yet run with the warm-up |
+| open_flagged, open_cell_march_errors (detect, two warm-up reads) | 1, 0 | 1 and 0 at all five corners; margins beyond the threshold: open 3.14 (sf_hot) to 6.12 mV (fs_hot), fault-free 0.31 (ss_cold), 0.64 (sf_hot), 1.16 (tt), 1.35 (fs_hot), 2.09 mV (ff_cold) | `signoff sim signoff/comet.toml detect --corner C` at each corner, working tree of commit 12e3657 | met in single runs, not yet in a whole CI run |
 | ripple_shift_mv (ripple) | at most 2 mV | 4.81 (ff_cold), 3.4 to 4.4 at the other corners, compare two cycles after the start; 2.67 at ff_cold with two warm-up reads | CI; `signoff sim signoff/comet.toml ripple --corner ff_cold`, working tree after 566724f | pending |
 | droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 24.80 mV (fs_hot) over the whole cycle, 19.02 inside the window; 13.8 to 22.7 elsewhere | CI | met |
 | sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 1.07 ns (ss_cold), 0.49 to 0.78 ns elsewhere; node 185 to 192 fF | CI | pending (sense_tau) |
