@@ -454,7 +454,7 @@ def read_wrdata(path, columns=2):
 
 
 def held_difference_measures(compares, instance="xdut"):
-    """Measures for held_difference, held_drop and net_difference at each compare.
+    """Measures for held_difference, net_difference and window_move at each compare.
 
     The held nodes are read as KICK starts to rise, when both sample switches are off and the
     threshold kick has not landed yet, and again as the compare clock starts to rise. Hold A is
@@ -465,7 +465,7 @@ def held_difference_measures(compares, instance="xdut"):
     lines, names = [], []
     for index in compares:
         held = ((f"gate{index}a", f"{sensor}.gatea"), (f"gate{index}b", f"{sensor}.gateb"),
-                (f"hold{index}a", f"{sensor}.holda"), (f"hold{index}b", f"{sensor}.holdb"), (f"vdd{index}", "VDD"))
+                (f"hold{index}a", f"{sensor}.holda"), (f"hold{index}b", f"{sensor}.holdb"))
         for name, node in held:
             lines.append(f".meas tran {name} find v({node}) "
                          f"when v({instance}.kick)={0.1 * vdd:.4f} rise=1 td={edge_ns(index):.3f}n")
@@ -492,11 +492,6 @@ def net_difference(values, index):
     Positive means the input stands beyond the threshold and the compare should flag.
     """
     return values[f"net{index}a"] - values[f"net{index}b"]
-
-
-def held_drop(values, index, side):
-    """Drop below VDD that one hold node keeps at compare index, in volts."""
-    return values[f"vdd{index}"] - values[f"hold{index}{side}"]
 
 
 def window_move(values, index):

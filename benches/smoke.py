@@ -136,8 +136,9 @@ def main():
     replaced = macro.faulty_hierarchy(folder, CASE, CUT_ROW, column)
     lines, names = macro.held_difference_measures(sorted(COMPARES))
     droops, droop_names = droop_measures(sorted(COMPARES))
-    spares, spare_names = spare_measures(7, float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    windows = window_measures(sorted(COMPARES), float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    spares, spare_names = spare_measures(7, vdd)
+    windows = window_measures(sorted(COMPARES), vdd)
     lines, names = lines + spares + windows[0], names + spare_names + windows[1]
     saves = macro.HOLD_SAVES + ["v(xdut.vs)", "v(xdut.sensen)", "v(xdut.xsensor.smpab)", "v(xdut.xsensor.smpbb)"]
     result, values = macro.run_program(folder, "smoke", program(), replaced=replaced,

@@ -16,8 +16,8 @@ ctrl's own timing) and measures at the pair gates, as the macro's compares see t
 At typical every compare runs in one ngspice process on one mismatch draw. At another corner
 the procedure runs in a process of its own on the corner's header rewritten to typical with the
 seed kept, since the process sections cannot change inside one run, and the thresholds in the
-corner's process; a compare repeated from the first process in the second shows whether both
-drew the same mismatch.
+corner's process, relying on the same seed drawing the same mismatch in both; no compare is
+repeated across the two processes to show it.
 """
 import os
 import pathlib
