@@ -21,7 +21,12 @@ from macro import Cycle
 CUT_ROW, NEIGHBOR_ROW, GOOD_ROWS, BIT = 4, 5, (6, 7), 1
 CASE = "g3_pullup_drain_q.spice"
 SHIFTS_NS = [round(0.1 * step, 1) for step in range(-5, 9)]
-WINDOWS = ((1, "xdut.smpa"), (2, "xdut.smpb"), (4, "xdut.smpa"), (5, "xdut.smpb"))
+# two reads in test mode come first, so that the low-phase resets have set the pair gates, vcm
+# and the stored offset before the first compare, as in detect
+WARMUP = 2
+OPEN_COMPARE, CLEAN_COMPARE = WARMUP + 2, WARMUP + 5
+WINDOWS = ((OPEN_COMPARE - 1, "xdut.smpa"), (OPEN_COMPARE, "xdut.smpb"),
+           (CLEAN_COMPARE - 1, "xdut.smpa"), (CLEAN_COMPARE, "xdut.smpb"))
 CLOSE_STAGE = re.compile(r"^xclose detn detm VDD VSS ctrl_delay .*$", re.M)
 WORKERS = 7
 
@@ -68,7 +73,7 @@ def mean_close_delay(values):
 
 def program():
     flipped = 1 << BIT
-    cycles = [
+    cycles = [Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="warm-up read")] * WARMUP + [
         Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="line select, guard cycle"),
         Cycle(enable=1, write=1, address=CUT_ROW << 1, data=flipped, test=1, tsel=0),
         Cycle(enable=1, write=1, address=NEIGHBOR_ROW << 1, data=flipped, test=1, tsel=1, tcmp=1),
@@ -77,7 +82,7 @@ def program():
         Cycle(enable=1, write=1, address=GOOD_ROWS[1] << 1, data=flipped, test=1, tsel=1, tcmp=1),
     ]
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
-    return macro.Program(cycles=cycles, memory=memory, flags={2: 1, 5: 0}, dout_start=0)
+    return macro.Program(cycles=cycles, memory=memory, flags={OPEN_COMPARE: 1, CLEAN_COMPARE: 0}, dout_start=0)
 
 
 def close_measures(vdd):
@@ -92,7 +97,7 @@ def run_variant(folder, variant, netlist_text, extra_measures=((), ())):
     netlist.write_text(netlist_text)
     replaced = macro.faulty_hierarchy(variant_folder, CASE, CUT_ROW, macro.column_of(BIT, 0))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    lines, names = macro.held_difference_measures([2, 5])
+    lines, names = macro.held_difference_measures([OPEN_COMPARE, CLEAN_COMPARE])
     closes = close_measures(vdd)
     result, values = macro.run_program(variant_folder, "window", program(), replaced=replaced,
                                        extra=[".param ropen=500k"] + macro.sensor_presets(),
@@ -105,15 +110,15 @@ def run_variant(folder, variant, netlist_text, extra_measures=((), ())):
 
 def report(variant, result, values, base):
     shifts = [(values[f"close{index}"] - base[f"close{index}"]) * 1e9 for index, _ in WINDOWS]
-    flag_open, flag_good = result["flags"][2], result["flags"][5]
+    flag_open, flag_good = result["flags"][OPEN_COMPARE], result["flags"][CLEAN_COMPARE]
     print(f"{variant}_shift_min_ns = {min(shifts):.3f}")
     print(f"{variant}_shift_max_ns = {max(shifts):.3f}")
     print(f"{variant}_flag_open = {-1 if flag_open is None else flag_open}")
     print(f"{variant}_flag_good = {-1 if flag_good is None else flag_good}")
-    print(f"{variant}_open_gate_mv = {macro.held_difference(values, 2) * 1e3:.2f}")
-    print(f"{variant}_clean_gate_mv = {macro.held_difference(values, 5) * 1e3:.2f}")
-    print(f"{variant}_open_margin_mv = {macro.net_difference(values, 2) * 1e3:.2f}")
-    print(f"{variant}_clean_margin_mv = {-macro.net_difference(values, 5) * 1e3:.2f}")
+    print(f"{variant}_open_gate_mv = {macro.held_difference(values, OPEN_COMPARE) * 1e3:.2f}")
+    print(f"{variant}_clean_gate_mv = {macro.held_difference(values, CLEAN_COMPARE) * 1e3:.2f}")
+    print(f"{variant}_open_margin_mv = {macro.net_difference(values, OPEN_COMPARE) * 1e3:.2f}")
+    print(f"{variant}_clean_margin_mv = {-macro.net_difference(values, CLEAN_COMPARE) * 1e3:.2f}")
     for line in result["failures"]:
         print(f"window: {variant}: {line}", file=sys.stderr)
 

@@ -365,11 +365,12 @@ def test_window_sweep_steps_and_names():
 
 def test_mean_close_delay_of_four_windows():
     values = {}
-    for number, index in enumerate((1, 2, 4, 5)):
+    indices = [index for index, _ in window.WINDOWS]
+    for number, index in enumerate(indices):
         values[f"tw{index}"] = 1e-9 * (20 * index + 1.5)
         values[f"detm{index}"] = 1e-9 * (20 * index + 2.7 + 0.1 * number)
     assert window.mean_close_delay(values) == pytest.approx(1.35)
-    values["detm5"] = values["tw5"] - 1e-10
+    values[f"detm{indices[-1]}"] = values[f"tw{indices[-1]}"] - 1e-10
     with pytest.raises(ValueError):
         window.mean_close_delay(values)
 
