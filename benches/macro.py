@@ -26,7 +26,7 @@ ROWS = 16
 BITS = 8
 # the code that the CAL procedure picks on the nominal netlist at tt (trim bench on the chain
 # deck, tt header without mismatch), which the macro benches hold at every corner
-NOMINAL_CODE = 7
+NOMINAL_CODE = 8
 
 
 @dataclasses.dataclass

@@ -60,28 +60,43 @@ xrstb holdb rstb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * hold node wire, est. 4 fF each, shielded to VDD
 cwholda holda VDD 4f
 cwholdb holdb VDD 4f
+* supply reference of the hold nodes, 40 fF each to VDD
+* Between A's close and B's, a 20 mV peak, 10 MHz ripple moves VDD by up to 23 mV. Without
+* these, each hold node followed VDD by only about 0.81 (the series MIM ties it to gates that
+* follow the supply less), and the held difference moved by 2.5 mV at ff_cold. With them the
+* chain deck gives 1.3 to 1.5 mV at four corners and the same gate signal per write current,
+* since the held drop follows the sense node's recovery, not the hold capacitance.
+xcvdda holda VDD cap_cmim w=5.1u l=5.1u
+xcvddb holdb VDD cap_cmim w=5.1u l=5.1u
 
 * reference divider, always on (11 uA, 13 uW)
 * Switched off with TEN, vcm floated toward VDD outside test mode and took several of its 16 ns
 * time constants to come back after TEST rose, while the first compares reset the gates onto it.
-* tap sits about 0.058 VDD below VDD for the kick plates, vcm at half VDD for the pair gates
+* tap sits about 0.083 VDD below VDD for the kick plates, vcm at half VDD for the pair gates
 * 0.055 VDD gave a step of 4.50 mV per code at the gates at tt (trim bench, nominal) and left
-* code 0 at -29.3 mV; 0.058 VDD aims at 4.7 mV, the top of the plan's step budget.
-xrdiv_top VDD tap VSS rppd w=0.5u l=23u b=0
-xrdiv_mid tap vcm VSS rppd w=0.5u l=176u b=0
+* code 0 at -29.3 mV; 0.058 VDD aimed at 4.7 mV, the top of the plan's step budget. The 40 fF
+* supply references on the hold nodes cut every kick to 0.70 of that (chain deck, tt), so the
+* tap moved from 0.058 to 0.083 VDD to keep the step.
+xrdiv_top VDD tap VSS rppd w=0.5u l=33u b=0
+xrdiv_mid tap vcm VSS rppd w=0.5u l=166u b=0
 xrdiv_bot vcm VSS VSS rppd w=0.5u l=199u b=0
 * vcm decoupling, holds the level while both gates are reset onto it
 xcvcm vcm VSS cap_cmim w=14u l=14u
 * tap wire, est. 5 fF
 cwtap tap VSS 5f
 
-* threshold kick on A, calibration kick on B, one unit each
-* The plates idle at VDD and step down to the tap when KICK rises, which adds to that side's
-* held drop. CAL switches B's unit only during the trim search. 1.22 um is just over the
-* 1.14 um MIM minimum and makes the unit about 0.8 of a trim unit.
+* calibration kick on B, one unit, and its match on A, never kicked
+* B's plate idles at VDD and steps down to the tap when KICK rises while CAL is high, which
+* adds q to B's held drop during the trim search only. 1.22 um is just over the 1.14 um MIM
+* minimum and makes the unit about 0.8 of a trim unit. A's unit is B's with CAL held low, so
+* both hold nodes carry the same capacitance and switch junctions. It once kicked A at every
+* compare, which set the threshold about q higher at every code and left the trim range
+* centred near +4.4 mV at the pair input (trim_span) rather than at zero.
 xcth_a holda kth_a cap_cmim w=1.22u l=1.22u
-xkth_a_dn kth_a kickb tap VDD sg13_lv_pmos w=1u l=0.13u
-xkth_a_up kth_a KICK VDD VDD sg13_lv_pmos w=4u l=0.13u
+xkth_a_dn1 kth_a kickb kth_as VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_dn2 kth_as VDD tap VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_up1 kth_a KICK VDD VDD sg13_lv_pmos w=4u l=0.13u
+xkth_a_up2 kth_a VSS VDD VDD sg13_lv_pmos w=1u l=0.13u
 xccal_b holdb kcal_b cap_cmim w=1.22u l=1.22u
 xkcal_b_dn1 kcal_b kickb kcal_bs VDD sg13_lv_pmos w=1u l=0.13u
 xkcal_b_dn2 kcal_bs calb tap VDD sg13_lv_pmos w=1u l=0.13u
@@ -174,9 +189,10 @@ xgrsta gatea rstg vcm VSS sg13_lv_nmos w=1u l=0.13u
 xgrstb gateb rstg vcm VSS sg13_lv_nmos w=1u l=0.13u
 xgrsta_p gatea rstd1 vcm VDD sg13_lv_pmos w=1u l=0.13u
 xgrstb_p gateb rstd1 vcm VDD sg13_lv_pmos w=1u l=0.13u
-* gate wire, est. 2 fF each
-cwgatea gatea VSS 2f
-cwgateb gateb VSS 2f
+* gate wire, est. 2 fF each, shielded to VDD like the hold nodes, so that the gates follow
+* the supply with them (to VSS, the same 2 fF moved the ripple shift by 0.5 mV at ff_cold)
+cwgatea gatea VDD 2f
+cwgateb gateb VDD 2f
 
 * bias, 5 uA reference, off with TEN low
 xbias_en rtop tenb VDD VDD sg13_lv_pmos w=1u l=0.13u
