@@ -85,8 +85,10 @@ def cellsupply():
             out += nor2(f"s{line}", f"sel{line}", [f"sb{line}", "SENSEN"], "1u", "2u")
             out.append("* bypass 6u, functional write droop about 10 mV on a 16-cell line")
             out.append(pmos(f"by{line}", f"VDDA{line}", f"sel{line}", "VDD", "6u"))
-            out.append("* select 2u, small junction on VS, a small share of the sense resistance")
-            out.append(pmos(f"se{line}", f"VDDA{line}", f"sb{line}", "VS", "2u"))
+            out.append("* select 0.5u: the line's 120 fF sits behind it, off the sense node, and the fifteen")
+            out.append("* idle selects put about 7.5 fF of junction on VS (30 fF at 2u), which brings the")
+            out.append("* sense time constant under 0.8 ns at ss_cold at the same held signal")
+            out.append(pmos(f"se{line}", f"VDDA{line}", f"sb{line}", "VS", "0.5u"))
     return out + [".ends cellsupply"]
 
 
