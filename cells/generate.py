@@ -87,7 +87,8 @@ def cellsupply():
             out.append(pmos(f"by{line}", f"VDDA{line}", f"sel{line}", "VDD", "6u"))
             out.append("* select 0.5u: the line's 120 fF sits behind it, off the sense node, and the fifteen")
             out.append("* idle selects put about 7.5 fF of junction on VS (30 fF at 2u), which brings the")
-            out.append("* sense time constant under 0.8 ns at ss_cold at the same held signal")
+            out.append("* sense time constant from 1.07 to 0.69 ns at ss_cold; the open's held difference")
+            out.append("* at the pair gates fell by about 6 % at sf_hot and 14 % at ss_cold (detect, smoke)")
             out.append(pmos(f"se{line}", f"VDDA{line}", f"sb{line}", "VS", "0.5u"))
     return out + [".ends cellsupply"]
 
