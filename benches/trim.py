@@ -25,9 +25,11 @@ import pathlib
 import chain
 import macro
 
-# the threshold that the procedure aims at: q, the CAL input, plus half a step; on the nominal
-# netlist at tt q is 1.92 mV at the pair gates (the threshold's shift with CAL high, by bisection
-# on this deck) and the step 4.70 mV (this bench), so the target is 4.27 mV
+# the threshold that the procedure aims at: q, the CAL input, plus half a step. On the nominal
+# netlist at tt q was 1.92 mV at the pair gates (the threshold's shift with CAL high, by bisection
+# on this deck) and the step 4.70 mV, a target of 4.27 mV; since the hold nodes' supply
+# references, q is 1.86 mV and the step 4.33 to 4.46 mV around code 8 (same bisections), a target
+# of about 4.1 mV. The bench keeps 4.3 mV, the figure that the README's procedure states.
 TARGET_MV = 4.3
 # the nominal step per code at the pair gates (two trim units), for placing the one-compare
 # threshold reads near their trip; the reads themselves do not depend on it

@@ -3,7 +3,8 @@
 
 * sense element
 * About 3.7 kOhm at tt and 5 kOhm at ss_cold. The written cell draws about 6 fC and the
-* line, VS and hold node carry about 260 fF, so the drop follows charge rather than current.
+* line, VS and hold node carry about 280 fF (the line behind its 0.5u select), so the drop
+* follows charge rather than current.
 xsense VS VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * control complements

@@ -525,3 +525,82 @@ fault-free pair's margin at ss_cold is thin. The ripple shift fell to 2.67 mV at
 the series MIM refers about 40 of the hold node's 95 fF to the gate side rather than to VDD,
 so each hold node keeps part of the supply's move between the A and B samples. That is
 attempt 1 at the ripple row on the rebuilt sensor, on the pending list.
+
+Hold nodes following the supply ripple
+--------------------------------------
+
+After the warm-up reads the ripple shift was still 2.67 mV at ff_cold (attempt 1 above). The
+chain deck reproduces it: with VDD carrying the bench's 20 mV, 10 MHz ripple at 0 and 90
+degrees, the held difference at the pair gates moved by 2.54 mV at ff_cold and 2.45 mV at tt.
+Logging each hold node less VDD through the run showed why: between A's close and B's, each
+hold node followed the supply by only about 0.81, because the 320 fF series MIM ties it to a
+pair gate whose own capacitance (pair, reset switches, wire) follows the supply much less. So
+A, held for a cycle, kept about a fifth of the supply's move, and B did not. Moving the 2 fF
+gate wire from VSS to VDD gave 2.06 mV; 10 fF from each gate to VDD gave 1.85 to 2.20 mV and
+cut the transfer to 0.88; 20 and 40 fF from each hold node to VDD gave 2.00 and 1.58 mV. Attempt 2
+adds a 40 fF MIM from each hold node to VDD and shields the gate wires to VDD, as the layout
+will (R20): the chain deck gives 1.38 to 1.60 mV at the five corners, and the gate signal per
+uA of write current moved by less than 1 % (0.669 mV/uA at tt), since the held drop follows
+the sense node's recovery rather than the hold capacitance. The macro's ripple bench then gave
+1.44 mV at ff_cold and 1.38 mV at sf_hot (``signoff sim signoff/comet.toml ripple --corner C``,
+schematic, commits 755f943 and 6bb5620), and the row is met. The chain runs were exploratory,
+in a run folder outside the repository, on the nominal netlist.
+
+The larger hold nodes divide every kick by more: the step per code at the gates fell to 0.70
+of its value (3.97 to 2.77 mV at tt, chain deck), so the tap moved from 0.058 to 0.083 VDD,
+which brought it back to 3.96 mV on the same measure and 4.42 to 4.53 mV over the trim bench's
+20 samples at tt (``signoff sim signoff/comet.toml trim --corner tt``, commit 755f943).
+
+Threshold unit on A centred the trim range off zero
+---------------------------------------------------
+
+The trim span at the pair input reached +31.5 mV at code 15 but only -22.7 mV at code 0 in the
+whole CI of commit 566724f: the range was centred near +4.4 mV. A's threshold unit kicked A at
+every compare and raised the threshold at every code by about q, while the CAL procedure
+already places the threshold between q and q plus a step above the zero-input level at
+whatever code it picks, so the fixed kick only moved the range. Attempt 2 at the span keeps
+A's unit as a match of B's CAL unit (B's devices with CAL held low), so both hold nodes still
+carry the same capacitance, and never kicks it. On the nominal netlist at tt the procedure now
+picks code 8 and leaves the threshold 1.9 mV above q, about the middle of a step (code 7 left
+it 0.6 mV above q before); the macro benches hold code 8. Over the 20 samples at tt the span
+is -35.8 to -26.2 mV at code 0 and +30.8 to +40.6 mV at code 15 (trim bench at tt, commit
+755f943): each sample's comparator offset, which its code takes out, moves both ends together
+by up to about 4 mV, so the range of about 67 mV is just short of covering -30 to +30 mV in
+every sample. Attempt 3 raised the tap to 0.097 VDD on the chain deck (exploratory, nominal):
+the step at the gates rose by 15 % at ss_cold and fs_hot, which would cover the span but puts
+the step above the 4.7 mV budget at every corner but ss_cold, so it was not kept. With four
+trim bits, the span and the step budgets meet only if the step stays near 4.6 mV at every
+corner and the offsets stay near their tt spread.
+
+With the threshold higher in its step, the detect bench's margins moved toward each other: at
+sf_hot the open clears the threshold by 1.57 mV and the fault-free pair by 2.19 mV, at ss_cold
+by 2.26 and 1.86 mV (``signoff sim signoff/comet.toml detect --corner C``, commit 755f943),
+against 3.14 and 0.64, 3.84 and 0.31 mV at code 7 before.
+
+Sense time constant and the line selects
+----------------------------------------
+
+The sense node's time constant was 1.07 ns at ss_cold against the plan's 0.8 ns. On the chain
+deck (exploratory, nominal, ss_cold) a wider sense element gave 0.82 ns at 0.6 um (attempt 1)
+and 0.68 ns at 0.7 um (attempt 2), but cut the gate signal per uA of write current by 10 and
+19 %. The line's select PMOS sits between the line's 120 fF and VS, and the fifteen idle
+selects hang about 30 fF of junction on VS. A 1 um select gave 0.88 ns at 2 % more signal on
+the chain deck, a 0.5 um one 0.71 ns at 4 % less (attempt 3). The selects are now 0.5 um; the
+droop bench measures 0.69 ns and 123 fF at ss_cold (``signoff sim signoff/comet.toml droop
+--corner ss_cold``, commit 6bb5620), and the whole-cycle peak droop fell to 24.3 mV there. In
+the macro the open's held difference at the pair gates fell more than on the chain deck, whose
+write is an ideal current: 3.43 mV at ss_cold in smoke (3.99 before) and 3.38 mV at sf_hot in
+detect (3.59 with the 2 um selects), where the open still clears the threshold by 1.50 and
+1.47 mV (same kind of runs, commit 6bb5620).
+
+The open's signal against the sense resistance
+----------------------------------------------
+
+Attempt 3 at the 8 mV budget for the open at the pair gates raised the sense element's
+resistance on the chain deck (exploratory, nominal netlist of commit 755f943): 0.4 um wide
+gave 12 % more gate signal per uA of write current at ss_cold and 9 % at tt, 0.5 by 0.16 um 9
+and 10 %, for 31 and 22 % more time constant at ss_cold. The held signal grows about a third as fast as
+the time constant, so no sense element reaches 8 mV from about 3.4 mV at the weakest corner;
+the open's charge deficit on the window's capacitance bounds it (attempt 1). A shorter line
+(fewer cells behind each select) would raise the bound and is a change of the array's
+partition, not of the sensor.

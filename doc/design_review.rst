@@ -164,8 +164,10 @@ not built yet, its row says so and the case stands on the pending list.
    * - R20
      - The hold, gate and kick-tap nodes carry no wire estimate.
      - serious
-     - Fixed on the schematic: hold wires 4 fF each to VDD (shielded), gate wires 2 fF, the
-       tap wire 5 fF, each with its length assumption in the sensor netlist, until layout.
+     - Fixed on the schematic: hold wires 4 fF each and gate wires 2 fF each, both shielded to
+       VDD, the tap wire 5 fF, each with its length assumption in the sensor netlist, until
+       layout. The gate wires went from VSS to VDD with the ripple fix (design notes, "Hold
+       nodes following the supply ripple").
      - ripple_shift_mv, threshold_error_mv
    * - R21
      - The verdicts of detect, falseflag and opens were untested.
@@ -214,9 +216,12 @@ not built yet, its row says so and the case stands on the pending list.
      - The ripple budget counted too little lag per ns of time constant and left out the
        supply step that each hold node keeps through its VSS-referred capacitance.
      - serious
-     - Hold nodes carry only the dummy switch's channel (about 1.6 fF) to VSS, their wires go to
-       VDD; the droop bench prints the sense time constant, which must stay at most 0.8 ns at
-       ss_cold.
+     - Hold nodes carry only the dummy switch's channel (about 1.6 fF) to VSS; their wires and a
+       40 fF MIM each go to VDD, and the gate wires too, so each hold node follows the supply
+       between its close and the compare (design notes, "Hold nodes following the supply
+       ripple"). The line selects are 0.5 um, and the droop bench measures a sense time constant
+       of 0.69 ns at ss_cold (single run, commit 6bb5620; design notes, "Sense time constant and
+       the line selects").
      - ripple_shift_mv at every corner; droop bench tau_ns
    * - S6
      - The revised CPU budget did not total.
@@ -271,8 +276,10 @@ not built yet, its row says so and the case stands on the pending list.
    * - R32
      - Detection was judged at code 8, not at the code the procedure picks.
      - moderate
-     - The CAL procedure picks code 7 on the nominal netlist at tt (trim bench), the code that
-       smoke and detect hold at every corner.
+     - The CAL procedure picks code 8 on the nominal netlist at tt (chain deck, the trim bench's
+       search), the code that smoke and detect hold at every corner; it was code 7 until A's
+       threshold unit stopped kicking (design notes, "Threshold unit on A centred the trim range
+       off zero").
      - open_flagged, function_corners
    * - R33
      - The open was flagged with about 1 mV to spare at the pair input.
@@ -284,8 +291,9 @@ not built yet, its row says so and the case stands on the pending list.
      - A CAL input of target less half a step is only 2.2 sigma of the fault-free spread.
      - serious
      - q is 1.9 mV at the gates at tt; the zero-input level's sigma over 20 samples of the chain
-       deck is 0.48 mV, so q is about 4 sigma. The macro's fault-free spread over mismatch is the
-       false-flag route's figure.
+       deck is 0.30 mV (trim bench at tt, commit 755f943; 0.48 mV before the hold nodes got
+       their supply references), so q is about 6 sigma. The macro's fault-free spread over
+       mismatch is the false-flag route's figure.
      - trim bench; false_flags (pending)
    * - S8
      - The hierarchical route had no write-timing mismatch.

@@ -42,8 +42,8 @@ every corner.
                         |                          and a select PMOS from VS
                      DOUT[7:0]                    sensor: grounded-gate sense PMOS VDD->VS,
                                                   sample switches onto hold nodes made of
-                                                  the trim, threshold and CAL MIM units,
-                                                  series MIM onto pair gates reset to VDD/2,
+                                                  the trim and CAL MIM units and a MIM to
+                                                  VDD, series MIM onto pair gates reset to VDD/2,
                                                   NMOS pair with rppd loads, offset stored
                                                   on MIMs to the latch --> FLAG
 ```
@@ -61,8 +61,8 @@ every corner.
 | TEST | input | feeds the addressed line through the sense element |
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
-| TRIM[3:0] | input | threshold trim, about 4.7 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
-| CAL | input | 1 during the trim search only: adds a known input q (about 1.9 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
+| TRIM[3:0] | input | threshold trim, about 4.5 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
+| CAL | input | 1 during the trim search only: adds a known input q (about 1.86 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
 | FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -86,7 +86,7 @@ Choosing the trim code (the CAL procedure), once per part at tt:
 
 The trim bench runs this procedure on the chain deck for each mismatch sample (one compare
 per code from the low-phase reset, with a primed compare shown once to give the same
-reading), and the smoke and detect benches hold code 7, the code it picks on the nominal
+reading), and the smoke and detect benches hold code 8, the code it picks on the nominal
 netlist at tt.
 
 ## Layout of the repository
