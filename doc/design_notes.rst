@@ -604,3 +604,20 @@ the time constant, so no sense element reaches 8 mV from about 3.4 mV at the wea
 the open's charge deficit on the window's capacitance bounds it (attempt 1). A shorter line
 (fewer cells behind each select) would raise the bound and is a change of the array's
 partition, not of the sensor.
+
+Window sweep stopped unfinished
+-------------------------------
+
+The window bench (``make window-margin``) was started on the netlists of commit 6bb5620 at the
+five corners side by side, seven swept runs per corner at a time. After 80 minutes its first
+seven runs per corner had not ended, and with seven more per corner to follow it could not
+finish inside the bench's 120 minutes, so it was stopped. A reduced sweep of four shifts
+(-0.3, -0.2, +0.2 and +0.3 ns, through WINDOW_SHIFTS) was stopped too, after 55 minutes, to
+leave the machine to CI: its unswept runs had ended in about 7 CPU minutes for 8 macro cycles,
+but each swept run had used 22 CPU minutes without ending, with twenty runs on eight cores.
+The only difference in a swept run is the close taken from tw through an ideal lossless line,
+and ngspice limits its time step at such a line's delay; that cause is likely but was not
+measured. The unswept runs give the close 1.49 ns after tw at ss_cold, 1.16 at sf_hot, 0.91 at
+tt, 0.77 at fs_hot and 0.60 at ff_cold. The next step is a delay that does not hold the time
+step down (a lossy line, or the close stage with a trimmed load), timed on one swept run
+before the whole sweep, and the sweep run one or two corners at a time.

@@ -102,6 +102,14 @@ netlist at tt.
 
 ## Results
 
+The whole `.ci/run` of commit 49da30e on a clean clone with an empty HOME (2026-12-24, 8 cores,
+3764 s) ended SIGNOFF OPEN: every failure is on the pending list. In it the ripple shift was
+1.38 to 1.79 mV (fs_hot) against 2 mV, the threshold error after trim at most 3.32 mV (fs_hot),
+the whole-cycle peak droop at most 31.96 mV (fs_hot), and the open was flagged at all five
+corners. The table below still gives the figures of the earlier CI of commit 566724f where it
+says CI; the other figures of commits 755f943 to 49da30e are in the design notes and the
+pending list with the runs that made them. Its per-bench CPU minutes are not yet copied here.
+
 Every figure comes from the schematic, since no layout is drawn yet. The sensor chain was
 rebuilt in this landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
 after it). Figures marked CI come from the whole `.ci/run` of commit 566724f on a clean clone
