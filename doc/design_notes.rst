@@ -615,9 +615,8 @@ finish inside the bench's 120 minutes, so it was stopped. A reduced sweep of fou
 (-0.3, -0.2, +0.2 and +0.3 ns, through WINDOW_SHIFTS) was stopped too, after 55 minutes, to
 leave the machine to CI: its unswept runs had ended in about 7 CPU minutes for 8 macro cycles,
 but each swept run had used 22 CPU minutes without ending, with twenty runs on eight cores.
-The only difference in a swept run is the close taken from tw through an ideal lossless line,
-and ngspice limits its time step at such a line's delay; that cause is likely but was not
-measured. The unswept runs give the close 1.49 ns after tw at ss_cold, 1.16 at sf_hot, 0.91 at
+The only difference in a swept run is the close taken from tw through an ideal lossless line;
+that the line holds ngspice's time step down is a guess, not measured. The unswept runs give the close 1.49 ns after tw at ss_cold, 1.16 at sf_hot, 0.91 at
 tt, 0.77 at fs_hot and 0.60 at ff_cold. The next step is a delay that does not hold the time
 step down (a lossy line, or the close stage with a trimmed load), timed on one swept run
 before the whole sweep, and the sweep run one or two corners at a time.

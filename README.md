@@ -108,7 +108,7 @@ The whole `.ci/run` of commit 49da30e on a clean clone with an empty HOME (2026-
 the whole-cycle peak droop at most 31.96 mV (fs_hot), and the open was flagged at all five
 corners. The table below still gives the figures of the earlier CI of commit 566724f where it
 says CI; the other figures of commits 755f943 to 49da30e are in the design notes and the
-pending list with the runs that made them. Its per-bench CPU minutes are not yet copied here.
+pending list with the runs that made them. Its per-bench CPU minutes are in the CPU table.
 
 Every figure comes from the schematic, since no layout is drawn yet. The sensor chain was
 rebuilt in this landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
@@ -149,25 +149,29 @@ rebuilt chain (pending list, window_margin).
 ## CPU time
 
 CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
-against the plan's priced targets. The whole CI of commit 566724f took 68 minutes for 503 CPU minutes;
+against the plan's priced targets. The whole CI of commit 49da30e took 63 minutes for 483 CPU
+minutes, that of commit 566724f 68 minutes for 503;
 before the rebuild, that of commit 8fa5228 took 46 minutes for 328 and that of 941fdc1
 81 minutes for 574, so the host's speed varies by about a factor of two between runs.
 
-| Bench | Runs in CI | CPU minutes, CI of 566724f | Plan target |
-|---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 69.7 | 65 |
-| detect | 5 corners, two runs of 8 and 3 cycles | 89.8 | 80 |
-| ripple | 5 corners, three runs of 3 cycles | 58.5 | 50 |
-| droop | 5 corners, 3 cycles | 19.1 | 16 |
-| trim | 5 corners, 20 samples, chain deck with the CAL search | 255.4 | 100 |
-| power | tt, 9 cycles, macro alone | 10.6 | 40 with the sequencer |
-| total | | 503.1 (68 minutes on 8 cores) | 591 with every bench |
+| Bench | Runs in CI | CPU minutes, CI of 49da30e | CPU minutes, CI of 566724f | Plan target |
+|---|---|---|---|---|
+| smoke | 5 corners, 13 cycles each | 62.3 | 69.7 | 65 |
+| detect | 5 corners, two runs of 10 and 3 cycles | 99.1 | 89.8 | 80 |
+| ripple | 5 corners, three runs of 5 cycles | 71.5 | 58.5 | 50 |
+| droop | 5 corners, 3 cycles | 15.8 | 19.1 | 16 |
+| trim | 5 corners, 20 samples, chain deck with the CAL search | 224.9 | 255.4 | 100 |
+| power | tt, 9 cycles, macro alone | 8.9 | 10.6 | 40 with the sequencer |
+| total | | 482.5 (63 minutes on 8 cores) | 503.1 (68 minutes on 8 cores) | 591 with every bench |
 
-The detect and ripple benches now run two more cycles each (after that CI run), about 20 CPU
-minutes more at five corners. Pattern (736 CPU minutes at five corners, before the rebuild) and
-false flags stay outside CI.
+The CI of 49da30e's figures are the sums of the cpu_s lines that each bench printed in that
+run (ngspice children, from the operating system).
 
-The trim bench overruns its target by about 155 CPU minutes: each of its 13 to 15 compares is
+The detect and ripple benches run two more cycles each since the CI of 566724f, and overrun
+their targets by about 19 and 22 CPU minutes; smoke and droop stay inside theirs. Pattern (736
+CPU minutes at five corners, before the rebuild) and false flags stay outside CI.
+
+The trim bench overruns its target by about 125 CPU minutes in the CI of 49da30e: each of its 13 to 15 compares is
 a transient of about 34 ns on a deck of about 300 devices, and a looser tolerance moved its
 figures (design notes, "Trim bench on the chain deck").
 
