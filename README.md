@@ -106,36 +106,31 @@ The whole `.ci/run` of commit 49da30e on a clean clone with an empty HOME (2026-
 3764 s) ended SIGNOFF OPEN: every failure is on the pending list. In it the ripple shift was
 1.38 to 1.79 mV (fs_hot) against 2 mV, the threshold error after trim at most 3.32 mV (fs_hot),
 the whole-cycle peak droop at most 31.96 mV (fs_hot), and the open was flagged at all five
-corners. The table below still gives the figures of the earlier CI of commit 566724f where it
-says CI; the other figures of commits 755f943 to 49da30e are in the design notes and the
-pending list with the runs that made them. Its per-bench CPU minutes are in the CPU table.
+corners. The table gives the figures of that run where it says so; single runs are named where they
+are used. Its per-bench CPU minutes are in the CPU table.
 
 Every figure comes from the schematic, since no layout is drawn yet. The sensor chain was
-rebuilt in this landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
-after it). Figures marked CI come from the whole `.ci/run` of commit 566724f on a clean clone
-with an empty HOME (2026-12-24, 8 cores, 4105 s, SIGNOFF FAIL on open_flagged and
-ripple_shift_mv, see below); the smoke figures are the same in that run and in single
-`signoff sim signoff/comet.toml smoke --corner C` runs of the same netlist.
+rebuilt in an earlier landing (design notes, "Sensor chain rebuilt for the pair gates" and the notes
+after it). The CI of commit 566724f before it (4105 s) ended SIGNOFF FAIL on open_flagged and
+ripple_shift_mv; both benches now read twice before their compare, and both rows are met.
 
 | Row or figure | Limit or budget | Figures (corner) | Run | Status |
 |---|---|---|---|---|
-| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear; read access 3.09 ns (ss_cold) to 1.18 ns (ff_cold) | CI | met |
-| open_gate_mv (smoke), the open's held difference at the pair gates | at least 8 mV (plan) | 3.41 (sf_hot), 3.99 (ss_cold), 5.06 (tt), 6.05 (ff_cold), 6.63 (fs_hot); over the B write's whole-cycle peak droop 0.25 to 0.29 | CI | pending (open_gate_budget) |
-| clean_gate_mv and the margins at the gates (smoke, code 7) | | fault-free pair -0.78 (ss_cold) to -2.86 mV (fs_hot); beyond the threshold: open 2.76 (sf_hot) to 5.18 mV, fault-free 0.85 (ss_cold) to 3.53 mV, the compare right after the open 0.74 (ss_cold) to 2.22 mV | CI | reported |
-| switch_off_spare_ns (smoke): sample switch fully off to the next KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
-| open_flagged, open_cell_march_errors (detect) | 1, 0 | with the compare two cycles after the start: FLAG wrong at every corner (the fault-free compare flagged everywhere), march errors 0 | CI | failed; the bench now reads twice first |
-| open_flagged, open_cell_march_errors (detect, two warm-up reads) | 1, 0 | 1 and 0 at all five corners; margins beyond the threshold: open 3.14 (sf_hot) to 6.12 mV (fs_hot), fault-free 0.31 (ss_cold), 0.64 (sf_hot), 1.16 (tt), 1.35 (fs_hot), 2.09 mV (ff_cold) | `signoff sim signoff/comet.toml detect --corner C` at each corner, working tree of commit 12e3657 | met in single runs, not yet in a whole CI run |
-| ripple_shift_mv (ripple) | at most 2 mV | 4.81 (ff_cold), 3.4 to 4.4 at the other corners, compare two cycles after the start; 2.67 at ff_cold with two warm-up reads | CI; `signoff sim signoff/comet.toml ripple --corner ff_cold`, working tree after 566724f | pending |
-| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 24.80 mV (fs_hot) over the whole cycle, 19.02 inside the window; 13.8 to 22.7 elsewhere | CI | met |
-| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 1.07 ns (ss_cold), 0.49 to 0.78 ns elsewhere; node 185 to 192 fF | CI | pending (sense_tau) |
-| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 3.49 (sf_hot), 3.47 (fs_hot), 2.84 (ss_cold), 2.33 (tt), 2.11 (ff_cold) | CI | met on the schematic |
-| threshold_error_untrimmed_mv (trim, reported) | none | 9.09 (fs_hot), 7.3 to 7.9 at tt, sf_hot and ff_cold, 5.5 (ss_cold) | CI | reported |
-| preamp gain (trim) | at least 6 (plan) | 6.05 to 6.25 (sf_hot), 6.69 to 6.81 (fs_hot), 7.5 to 7.8 (tt, ss_cold), 8.5 to 8.6 (ff_cold) | CI | met |
-| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 (ff_cold) to 0.928 (sf_hot) | CI | met |
-| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 261 to 329 mV at fs_hot, 275 mV or more elsewhere | CI | met |
-| trim span at codes 0 and 15 (trim) | -30 to +30 mV (plan) | code 0 at -22.7 mV in the worst sample (ss_cold); code 15 at +31.5 mV or more | CI | pending (trim_span) |
-| step per code (trim) | 4.3 to 4.7 mV (plan) | 4.04 (ss_cold) to 4.95 mV (fs_hot) | CI | pending (trim_step) |
-| zero-input level over mismatch (trim) | q at least 3.5 sigma (plan) | -1.83 to -0.08 mV over 20 samples (sigma about 0.5 mV); q = 1.92 mV at tt | CI; q by a bisection with CAL high and low on the chain deck, nominal netlist | reported |
+| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear | CI of 49da30e | met |
+| open_gate_mv (smoke), the open's held difference at the pair gates | at least 8 mV (plan) | 3.14 (sf_hot), 3.43 (ss_cold), 4.38 (tt), 4.84 (ff_cold), 4.98 (fs_hot) | CI of 49da30e | pending (open_gate_budget) |
+| margins at the gates beyond the threshold (smoke, code 8) | | open 0.95 (sf_hot) to 2.09 mV (fs_hot); fault-free 2.11 (ss_cold) to 4.24 mV (fs_hot) | CI of 49da30e | reported |
+| switch_off_spare_ns (smoke): sample switch fully off to the next KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.30 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of 49da30e | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
+| open_flagged, open_cell_march_errors (detect, two warm-up reads) | 1, 0 | 1 and 0 at all five corners; margins beyond the threshold: open 1.47 (sf_hot) to 2.66 mV (fs_hot), fault-free 1.70 (ss_cold) to 2.97 mV (ff_cold) | CI of 49da30e | met |
+| ripple_shift_mv (ripple) | at most 2 mV | 1.38 (sf_hot), 1.38 (ss_cold), 1.41 (ff_cold), 1.46 (tt), 1.79 (fs_hot) | CI of 49da30e | met on the schematic |
+| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 31.96 mV (fs_hot), 31.59 (ff_cold), 26.12 (tt), 24.31 (ss_cold), 20.40 (sf_hot); the in-window peak is the same at every corner | CI of 49da30e | met |
+| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 ns (ss_cold), 0.28 to 0.48 ns elsewhere | CI of 49da30e | met |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 3.32 (fs_hot), 2.97 (sf_hot), 2.75 (ss_cold), 2.54 (ff_cold), 2.41 (tt) | CI of 49da30e | met on the schematic |
+| preamp gain (trim) | at least 6 (plan) | 6.01 to 6.16 (sf_hot), 6.65 to 6.73 (fs_hot), 7.4 to 7.7 (tt, ss_cold), 8.4 to 8.5 (ff_cold) | CI of 49da30e | met |
+| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.905 (ff_cold) to 0.933 (sf_hot) | CI of 49da30e | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 263 to 316 mV at fs_hot, 284 mV or more elsewhere | CI of 49da30e | met |
+| trim span at codes 0 and 15 (trim) | -30 to +30 mV (plan) | code 0 at -22.4 mV and code 15 at +26.3 mV in the worst samples (ss_cold) | CI of 49da30e | pending (trim_span) |
+| step per code (trim) | 4.3 to 4.7 mV (plan) | 3.79 (ss_cold) to 4.89 mV (fs_hot); 4.47 to 4.58 at tt | CI of 49da30e | pending (trim_step) |
+| zero-input level over mismatch (trim) | q at least 3.5 sigma (plan) | sigma 0.30 mV over 20 samples at tt against q = 1.86 mV | trim at tt, `signoff sim signoff/comet.toml trim --corner tt`, commit 755f943; q by bisections on the chain deck, nominal netlist, run outside the repository | reported |
 | pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
 | false_flags (falseflag) | 0 | not run on the rebuilt sensor | | pending |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18 on the netlists before the rebuild | `signoff sim benches/long.toml opens --corner tt` before commit aa499ac | met outside CI, not rerun |
