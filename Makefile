@@ -48,9 +48,9 @@ opens-sweep:
 	OPEN_VALUES="10k 100k 1meg" signoff sim benches/long.toml opens --corner tt
 
 # the sample close moved later and earlier at every corner, with the open and a fault-free compare
-CORNERS := tt ss_cold sf_hot ff_cold fs_hot
+# the five corners side by side in one signoff run (one report folder), two swept copies each
 window-margin:
-	for corner in $(CORNERS); do signoff sim benches/long.toml window --corner $$corner || exit 1; done
+	WINDOW_WORKERS=2 signoff sim benches/long.toml window -j 5 --corner ss_cold,sf_hot,tt,ff_cold,fs_hot
 
 clean:
 	rm -rf build

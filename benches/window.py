@@ -3,11 +3,16 @@
 
 Sweeps the close of both sample windows from 0.5 ns earlier to 0.8 ns later than ctrl sets it,
 in 0.1 ns steps, and repeats the open compare and a fault-free compare with each. A first run
-of the unmodified netlist measures, at each window, how long after the test-write word-line
-tap tw the close signal detm falls. Each swept copy of ctrl then drives detm from tw through
-an ideal delay of that mean time plus the shift, in place of the replica detector's close
-stage, so the kick and the bypass, which follow detm, move with the close. The shifts reached
-are measured against the unmodified run and printed with the flags and held differences.
+of the unmodified netlist records the close signal detm, which falls one stage after the
+replica detector in each test write. Each swept copy of ctrl then drives detm from a
+piecewise-linear source that repeats those edges, each moved by the shift, in place of the close
+stage, so the kick and the bypass, which follow detm, move with the close. Nothing before detm
+depends on it, so the repeated edges are those the copy's own detector would give. The shifts
+reached at the sample switches are measured against the unmodified run and printed with the
+flags and held differences.
+
+A lossless line and an XSPICE digital delay were tried for the move first; each doubled the
+time points of the whole deck (design notes, "Window sweep").
 """
 import concurrent.futures
 import os
@@ -28,29 +33,74 @@ OPEN_COMPARE, CLEAN_COMPARE = WARMUP + 2, WARMUP + 5
 WINDOWS = ((OPEN_COMPARE - 1, "xdut.smpa"), (OPEN_COMPARE, "xdut.smpb"),
            (CLEAN_COMPARE - 1, "xdut.smpa"), (CLEAN_COMPARE, "xdut.smpb"))
 CLOSE_STAGE = re.compile(r"^xclose detn detm VDD VSS ctrl_delay .*$", re.M)
-WORKERS = 7
+# the swept copies run side by side, a thread each; WINDOW_WORKERS sets how many
+WORKERS = int(os.environ.get("WINDOW_WORKERS", "7"))
 
 
 def variant_name(shift_ns):
     return f"shift{'m' if shift_ns < 0 else 'p'}{abs(round(shift_ns * 10)):02d}"
 
 
-def moved_control(text, delay_ns):
-    """Netlist text whose ctrl closes the window delay_ns after tw, through an ideal delay.
-
-    An ideal buffer takes VDD less tw onto a matched lossless line, whose far end is detm.
-    """
-    if delay_ns <= 0:
-        raise ValueError(f"a delay of {delay_ns} ns cannot be built")
+def moved_control(text, points):
+    """Netlist text whose ctrl drives detm from a source of normalised points (ns, 0 to 1),
+    scaled by the local VDD, in place of the close stage."""
+    if len(points) < 2 or points[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError(f"the close points do not start at 0 and rise in time: {points}")
     start, end = text.index(".subckt ctrl "), text.index(".ends ctrl\n")
+    pwl = " ".join(f"{time:.4f}n {level:g}" for time, level in points)
     body, count = CLOSE_STAGE.subn(
-        "* window margin: detm from tw through an ideal delay, in place of the close stage\n"
-        "emargin twinv VSS VDD tw 1\n"
-        f"tmargin twinv VSS detm VSS z0=1k td={delay_ns:.4f}n\n"
-        "rmargin detm VSS 1k", text[start:end])
+        "* window margin: detm repeats the unmodified run's close edges, moved, in place of the close stage\n"
+        f"vmargin detmu VSS pwl({pwl})\n"
+        "bmargin detm VSS v=v(detmu)*v(VDD,VSS)", text[start:end])
     if count != 1:
         raise RuntimeError("the close stage xclose was not found once in ctrl")
     return text[:start] + body + text[end:]
+
+
+def level_crossings(time, level, at):
+    """Times, interpolated, where level crosses at, each with +1 rising or -1 falling."""
+    found = []
+    for i in range(1, len(time)):
+        before, now = level[i - 1] - at, level[i] - at
+        if before < 0 <= now or before >= 0 > now:
+            fraction = before / (before - now)
+            found.append((time[i - 1] + fraction * (time[i] - time[i - 1]), 1 if now >= 0 else -1))
+    return found
+
+
+def close_edges(time_s, detm, supply):
+    """Edges of detm, normalised to the local VDD, after the first clock edge: a list of
+    (middle ns, full-swing ramp ns, level after). The ramp is the 20 to 80 % time over 0.6."""
+    time = [value * 1e9 for value in time_s]
+    level = [d / s for d, s in zip(detm, supply)]
+    first = next((i for i, t in enumerate(time) if t >= macro.FIRST_EDGE_NS), None)
+    if first is None or level[first] < 0.8:
+        raise ValueError("detm is not settled high at the first clock edge")
+    time, level = time[first:], level[first:]
+    lows, highs = level_crossings(time, level, 0.2), level_crossings(time, level, 0.8)
+    edges = []
+    for middle, direction in level_crossings(time, level, 0.5):
+        start = [t for t, d in (highs if direction < 0 else lows) if d == direction and t <= middle]
+        end = [t for t, d in (lows if direction < 0 else highs) if d == direction and t >= middle]
+        if not start or not end:
+            raise ValueError(f"the detm edge at {middle:.3f} ns has no 20 or 80 % crossing")
+        edges.append((middle, (end[0] - start[-1]) / 0.6, 1 if direction > 0 else 0))
+    if len(edges) % 2 or [after for _, _, after in edges] != [0, 1] * (len(edges) // 2):
+        raise ValueError(f"detm does not fall and rise again in turn: {edges}")
+    falls = [middle for middle, _, after in edges if after == 0]
+    cycles = [index for index, _ in WINDOWS]
+    if len(falls) != len(cycles) or any(not macro.edge_ns(index) < middle < macro.edge_ns(index + 1)
+                                        for index, middle in zip(cycles, falls)):
+        raise ValueError(f"detm fell at {falls} ns, not once in each window's cycle {cycles}")
+    return edges
+
+
+def moved_points(edges, shift_ns):
+    """Normalised points of detm, high from 0 ns, with each edge moved by shift_ns."""
+    points = [(0.0, 1)]
+    for middle, ramp, after in edges:
+        points += [(middle + shift_ns - ramp / 2, 1 - after), (middle + shift_ns + ramp / 2, after)]
+    return points
 
 
 def close_delay_measures(vdd):
@@ -90,7 +140,7 @@ def close_measures(vdd):
             [f"close{index}" for index, _ in WINDOWS])
 
 
-def run_variant(folder, variant, netlist_text, extra_measures=((), ())):
+def run_variant(folder, variant, netlist_text, extra_measures=((), ()), after=()):
     variant_folder = folder / variant
     variant_folder.mkdir(exist_ok=True)
     netlist = variant_folder / "cells.spice"
@@ -103,8 +153,9 @@ def run_variant(folder, variant, netlist_text, extra_measures=((), ())):
                                        extra=[".param ropen=500k"] + macro.sensor_presets(),
                                        more=(lines + closes[0] + list(extra_measures[0]),
                                              names + closes[1] + list(extra_measures[1])),
-                                       saves=macro.HOLD_SAVES + ["v(xdut.smpb)", "v(xdut.xctrl.tw)",
-                                                                 "v(xdut.xctrl.detm)"], netlist=netlist)
+                                       saves=macro.HOLD_SAVES + ["v(VDD)", "v(xdut.smpb)", "v(xdut.xctrl.tw)",
+                                                                 "v(xdut.xctrl.detm)"], netlist=netlist,
+                                       after=after)
     return variant, result, values
 
 
@@ -127,13 +178,16 @@ def main():
     folder = macro.work_folder()
     text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    _, base_result, base = run_variant(folder, "nominal", text, close_delay_measures(vdd))
-    delay = mean_close_delay(base)
-    print(f"close_after_tw_ns = {delay:.3f}")
+    _, base_result, base = run_variant(folder, "nominal", text, close_delay_measures(vdd),
+                                       after=["wrdata close.dat v(xdut.xctrl.detm) v(VDD)"])
+    print(f"close_after_tw_ns = {mean_close_delay(base):.3f}")
+    time, detm, _, supply = macro.read_wrdata(folder / "nominal" / "close.dat", columns=4)
+    edges = close_edges(time, detm, supply)
     shifts = [float(value) for value in os.environ.get("WINDOW_SHIFTS", " ".join(map(str, SHIFTS_NS))).split()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(lambda shift: run_variant(folder, variant_name(shift),
-                                                       moved_control(text, delay + shift)), shifts))
+                                                       moved_control(text, moved_points(edges, shift))),
+                             shifts))
     report("nominal", base_result, base, base)
     for variant, result, values in runs:
         report(variant, result, values, base)

@@ -342,19 +342,79 @@ def window_netlist():
 
 
 def test_window_copy_replaces_only_ctrls_close_stage():
-    moved = window.moved_control(window_netlist(), 1.25)
+    moved = window.moved_control(window_netlist(), [(0.0, 1), (63.5, 1), (63.55, 0)])
     ctrl = moved[:moved.index(".ends ctrl")]
-    assert "xclose" not in ctrl and "tmargin twinv VSS detm VSS z0=1k td=1.2500n" in ctrl
-    assert "emargin twinv VSS VDD tw 1" in ctrl and "xoff detm detk" in ctrl
+    assert "xclose" not in ctrl and "vmargin detmu VSS pwl(0.0000n 1 63.5000n 1 63.5500n 0)" in ctrl
+    assert "bmargin detm VSS v=v(detmu)*v(VDD,VSS)" in ctrl and "xoff detm detk" in ctrl
     print("the other subcircuit keeps its own stage")
     assert "xclose detn detm" in moved[moved.index(".subckt other"):]
 
 
-def test_window_copy_fails_where_the_stage_is_not_found_or_the_delay_is_not_positive():
+def test_window_copy_fails_where_the_stage_is_not_found_or_the_points_go_back():
+    points = [(0.0, 1), (63.5, 1), (63.55, 0)]
     with pytest.raises(RuntimeError):
-        window.moved_control(window_netlist().replace("xclose detn detm", "xclose detx detm"), 1.0)
+        window.moved_control(window_netlist().replace("xclose detn detm", "xclose detx detm"), points)
     with pytest.raises(ValueError):
-        window.moved_control(window_netlist(), -0.1)
+        window.moved_control(window_netlist(), [(0.0, 1), (63.55, 1), (63.5, 0)])
+    with pytest.raises(ValueError):
+        window.moved_control(window_netlist(), [(0.1, 1), (63.5, 1), (63.55, 0)])
+
+
+def close_waveform(falls_ns, fall_ramp_ns=0.1, rise_ramp_ns=0.05, vdd=1.2, stop_ns=162.0):
+    """detm and VDD sampled every 10 ps: high, falling at each fall_ns and rising 10 ns later."""
+    time, detm, supply = [], [], []
+    for step in range(int(stop_ns * 100) + 1):
+        t = step / 100
+        level = 1.0
+        for fall in falls_ns:
+            if fall - fall_ramp_ns / 2 <= t < fall + 10 - rise_ramp_ns / 2:
+                level = max(0.0, 0.5 - (t - fall) / fall_ramp_ns)
+            elif fall + 10 - rise_ramp_ns / 2 <= t < fall + 10 + rise_ramp_ns / 2:
+                level = 0.5 + (t - fall - 10) / rise_ramp_ns
+        time.append(t * 1e-9)
+        detm.append(level * vdd)
+        supply.append(vdd)
+    return time, detm, supply
+
+
+WINDOW_FALLS_NS = [macro.edge_ns(index) + 2.4 for index, _ in window.WINDOWS]
+
+
+def test_close_edges_of_a_known_waveform():
+    edges = window.close_edges(*close_waveform(WINDOW_FALLS_NS))
+    assert len(edges) == 8
+    assert [after for _, _, after in edges] == [0, 1] * 4
+    assert edges[0][0] == pytest.approx(WINDOW_FALLS_NS[0], abs=0.005)
+    assert edges[1][0] == pytest.approx(WINDOW_FALLS_NS[0] + 10, abs=0.005)
+    print("the fall's ramp is twice the rise's")
+    assert edges[0][1] == pytest.approx(0.1, abs=0.01) and edges[1][1] == pytest.approx(0.05, abs=0.01)
+    print("levels are read against the supply, so a 10 % lower VDD gives the same edges")
+    time, detm, supply = close_waveform(WINDOW_FALLS_NS, vdd=1.08)
+    assert window.close_edges(time, detm, supply)[0][0] == pytest.approx(edges[0][0], abs=0.005)
+
+
+def test_close_edges_fail_on_a_missing_or_extra_fall():
+    with pytest.raises(ValueError):
+        window.close_edges(*close_waveform(WINDOW_FALLS_NS[:3]))
+    extra = sorted(WINDOW_FALLS_NS + [macro.edge_ns(1) + 2.4])
+    with pytest.raises(ValueError):
+        window.close_edges(*close_waveform(extra))
+    print("a fall a cycle late, in the guard cycle after a window, is caught")
+    late = WINDOW_FALLS_NS[:1] + [WINDOW_FALLS_NS[1] + 20] + WINDOW_FALLS_NS[2:3] + [WINDOW_FALLS_NS[3] + 20]
+    with pytest.raises(ValueError):
+        window.close_edges(*close_waveform(late))
+    print("detm low at the first clock edge is refused")
+    time, detm, supply = close_waveform(WINDOW_FALLS_NS)
+    with pytest.raises(ValueError):
+        window.close_edges(time, [0.0] * len(detm), supply)
+
+
+def test_moved_points_move_every_edge_by_the_shift_both_ways():
+    edges = [(65.0, 0.1, 0), (75.0, 0.05, 1)]
+    assert window.moved_points(edges, 0.3) == [(0.0, 1), pytest.approx((65.25, 1)), pytest.approx((65.35, 0)),
+                                               pytest.approx((75.275, 0)), pytest.approx((75.325, 1))]
+    early = window.moved_points(edges, -0.5)
+    assert early[1][0] == pytest.approx(64.45) and early[2] == pytest.approx((64.55, 0))
 
 
 def test_window_sweep_steps_and_names():
