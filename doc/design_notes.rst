@@ -620,3 +620,42 @@ that the line holds ngspice's time step down is a guess, not measured. The unswe
 tt, 0.77 at fs_hot and 0.60 at ff_cold. The next step is a delay that does not hold the time
 step down (a lossy line, or the close stage with a trimmed load), timed on one swept run
 before the whole sweep, and the sweep run one or two corners at a time.
+
+Window sweep
+------------
+
+Cause of the slow swept runs, measured on the window decks of commit 6bb5620 at tt (single
+ngspice runs outside the bench, three to six side by side on eight cores): the first 20 ns of
+the unmodified deck took 538 accepted time points (231 rejected) and 93 s of CPU. Driving detm
+through XSPICE bridges and a digital inverter of the same delay took 1182 points and 178 s, and
+still 1139 points with detm held high by a constant source while the bridges stayed in the
+deck; the whole 162 ns swept run (+0.2 ns) took 942 s of CPU against 535 s unmodified, and the
+lossless-line copy had used 43 CPU minutes at 102 ns of 162 when it was stopped. With no
+bridge and no line, detm from a piecewise-linear source took 542 points and 81 s, and 557 points
+and 88 s when the source is scaled by the local VDD through a behavioural source. An extra
+voltage source elsewhere in ctrl (538 points) or the sparse solver switched off (1139 points
+with the bridges) changed nothing. So the line and the bridges each doubled the time points of
+the whole deck, not only near the close; the line's own delay was not the cause. The line also
+dropped detm in every cycle, reads as well, after tw, where the close stage drops it only
+when the replica detector fires in a test write.
+
+Fix: the bench's unmodified run writes detm and VDD, and each swept copy replaces the close
+stage with a piecewise-linear source, scaled by the local VDD, that repeats each of detm's
+edges at its measured 20 to 80 % time, moved by the shift. Nothing before detm depends on it,
+so the edges are those that the copy's own detector gives. The source drives detm with no
+output resistance, where the close stage's output has some; the shifts are measured at the
+sample switches against the unmodified run.
+
+The sweep then ran whole (``make window-margin``: ``signoff sim benches/long.toml window`` at
+the five corners side by side, two swept copies each, schematic, commit b8ca548, whose
+netlists are those of 78397d6): 93 minutes on eight cores, 7736 to 8054
+CPU seconds a corner. Every shift reached its target within 0.01 ns at the sample switches,
+and the copy at 0 ns repeated the unmodified run's open margin within 0.12 mV. The open was
+flagged from -0.5 to +0.8 ns at ss_cold, from -0.5 to +0.5 ns at sf_hot, from -0.4 to +0.8 ns
+at tt, from -0.3 to +0.8 ns at fs_hot and from -0.2 to +0.4 ns at ff_cold, the narrowest; the
+fault-free pair stayed clear at all fourteen shifts at every corner, by 1.85 mV at least. With
+the close 0.2 ns early the open cleared the threshold by 1.21 mV at ff_cold (worst) to 2.35 mV
+at ss_cold; with it 0.2 ns late the fault-free pair stayed clear by 2.18 mV at ss_cold (worst)
+to 3.39 mV at ff_cold. An early close loses the open where the write has not yet ended (ff_cold
+and fs_hot at -0.4 ns, where both pairs read about -3.5 mV); a late one loses it as the
+pull-ups of the neighbour catch up (ff_cold from +0.5 ns, sf_hot from +0.6 ns).

@@ -234,7 +234,9 @@ not built yet, its row says so and the case stands on the pending list.
      - serious
      - The close waits one MIM delay stage (about 0.3 ns at tt) after the replica detector, and
        the kick and the bypass edge wait one more stage after it.
-     - window bench swept from -0.5 to +0.8 ns (make window-margin); open_flagged
+     - window bench swept from -0.5 to +0.8 ns at the five corners (make window-margin, commit
+       b8ca548, schematic): open flagged at -0.2 ns and fault-free clear at +0.2 ns at every
+       corner; open_flagged
    * - R26
      - The pin procedure could not place the threshold, only find where it crosses the
        zero-input level.

@@ -121,10 +121,12 @@ ripple_shift_mv; both benches now read twice before their compare, and both rows
 | margins at the gates beyond the threshold (smoke, code 8) | | open 0.95 (sf_hot) to 2.09 mV (fs_hot); fault-free 2.11 (ss_cold) to 4.24 mV (fs_hot) | CI of 49da30e | reported |
 | switch_off_spare_ns (smoke): sample switch fully off to the next KICK or bypass edge | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.30 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of 49da30e | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
 | open_flagged, open_cell_march_errors (detect, two warm-up reads) | 1, 0 | 1 and 0 at all five corners; margins beyond the threshold: open 1.47 (sf_hot) to 2.66 mV (fs_hot), fault-free 1.70 (ss_cold) to 2.97 mV (ff_cold) | CI of 49da30e | met |
+| window sweep (window, outside CI): open flagged with the close 0.2 ns early, fault-free clear with it 0.2 ns late | at every corner (plan) | open margin at -0.2 ns 1.21 (ff_cold) to 2.35 mV (ss_cold); fault-free margin at +0.2 ns 2.18 (ss_cold) to 3.39 mV (ff_cold); open flagged from -0.5 to +0.8 ns at ss_cold, -0.5 to +0.5 at sf_hot, -0.4 to +0.8 at tt, -0.3 to +0.8 at fs_hot, -0.2 to +0.4 at ff_cold | `make window-margin`, commit b8ca548 | met on the schematic |
 | ripple_shift_mv (ripple) | at most 2 mV | 1.38 (sf_hot), 1.38 (ss_cold), 1.41 (ff_cold), 1.46 (tt), 1.79 (fs_hot) | CI of 49da30e | met on the schematic |
 | droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 31.96 mV (fs_hot), 31.59 (ff_cold), 26.12 (tt), 24.31 (ss_cold), 20.40 (sf_hot); the in-window peak is the same at every corner | CI of 49da30e | met |
 | sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 ns (ss_cold), 0.28 to 0.48 ns elsewhere | CI of 49da30e | met |
 | threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | 3.32 (fs_hot), 2.97 (sf_hot), 2.75 (ss_cold), 2.54 (ff_cold), 2.41 (tt) | CI of 49da30e | met on the schematic |
+| threshold_error_untrimmed_mv (trim, stretch, 20 samples, code 8 in every sample) | none (stretch row) | at most 7.06 (fs_hot), 6.30 (sf_hot), 5.18 (ff_cold), 5.15 (tt), 4.93 (ss_cold); 0.03 mV at least | CI of 49da30e | reported |
 | preamp gain (trim) | at least 6 (plan) | 6.01 to 6.16 (sf_hot), 6.65 to 6.73 (fs_hot), 7.4 to 7.7 (tt, ss_cold), 8.4 to 8.5 (ff_cold) | CI of 49da30e | met |
 | transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.905 (ff_cold) to 0.933 (sf_hot) | CI of 49da30e | met |
 | pair drain-source voltage (trim) | saturated at fs_hot (plan) | 263 to 316 mV at fs_hot, 284 mV or more elsewhere | CI of 49da30e | met |
@@ -137,9 +139,13 @@ ripple_shift_mv; both benches now read twice before their compare, and both rows
 | power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built | | pending |
 | model, logic and flow rows | | not built | | pending |
 
-The window-margin bench now sweeps the close from -0.5 to +0.8 ns in 0.1 ns steps through an
-ideal delay from the word-line tap (`make window-margin`); it has not run the sweep on the
-rebuilt chain (pending list, window_margin).
+The window-margin bench (`make window-margin`) sweeps the close from -0.5 to +0.8 ns in 0.1 ns
+steps: each swept copy drives the close signal from a piecewise-linear source that repeats the
+unmodified run's edges, moved. It ran once at the five corners outside CI (signoff sim of
+benches/long.toml, schematic, commit b8ca548; 93 minutes on eight cores, 7736 to 8054 CPU
+seconds a corner). The open was flagged from -0.2 to +0.4 ns at ff_cold, the narrowest, and
+over a wider range at every other corner; the fault-free pair stayed clear at every shift and
+corner (design notes, "Window sweep").
 
 ## CPU time
 
