@@ -85,7 +85,7 @@ def close_edges(time_s, detm, supply):
         if not start or not end:
             raise ValueError(f"the detm edge at {middle:.3f} ns has no 20 or 80 % crossing")
         edges.append((middle, (end[0] - start[-1]) / 0.6, 1 if direction > 0 else 0))
-    if len(edges) % 2 or [after for _, _, after in edges] != [0, 1] * (len(edges) // 2):
+    if [after for _, _, after in edges] != [0, 1] * (len(edges) // 2):
         raise ValueError(f"detm does not fall and rise again in turn: {edges}")
     falls = [middle for middle, _, after in edges if after == 0]
     cycles = [index for index, _ in WINDOWS]

@@ -400,7 +400,7 @@ def test_close_edges_fail_on_a_missing_or_extra_fall():
     with pytest.raises(ValueError):
         window.close_edges(*close_waveform(extra))
     print("a fall a cycle late, in the guard cycle after a window, is caught")
-    late = WINDOW_FALLS_NS[:1] + [WINDOW_FALLS_NS[1] + 20] + WINDOW_FALLS_NS[2:3] + [WINDOW_FALLS_NS[3] + 20]
+    late = WINDOW_FALLS_NS[:1] + [WINDOW_FALLS_NS[1] + 20] + WINDOW_FALLS_NS[2:]
     with pytest.raises(ValueError):
         window.close_edges(*close_waveform(late))
     print("detm low at the first clock edge is refused")
