@@ -150,23 +150,23 @@ corner (design notes, "Window sweep").
 ## CPU time
 
 CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
-against the plan's priced targets. The whole CI of commit 73b8648 (clean clone, empty HOME)
-took 3800 s, 63 minutes, for 484 CPU minutes, whose open_gate_mv, margins, switch-off spare, time
+against the plan's priced targets. The whole CI of commit 69aaafe (clean clone, empty HOME)
+took 3667 s, 61 minutes, for 467 CPU minutes, and that of 73b8648 3800 s for 484, whose open_gate_mv, margins, switch-off spare, time
 constant and threshold errors, read against this table, are those of the CI of 49da30e, whose
 circuits it shares; that of commit 49da30e took 63 minutes for 483 CPU minutes, that of commit
 566724f 68 minutes for 503;
 before the rebuild, that of commit 8fa5228 took 46 minutes for 328 and that of 941fdc1
 81 minutes for 574, so the host's speed varies by about a factor of two between runs.
 
-| Bench | Runs in CI | CPU minutes, CI of 73b8648 | CPU minutes, CI of 49da30e | CPU minutes, CI of 566724f | Plan target |
+| Bench | Runs in CI | CPU minutes, CI of 69aaafe | CPU minutes, CI of 49da30e | CPU minutes, CI of 566724f | Plan target |
 |---|---|---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 66.2 | 62.3 | 69.7 | 65 |
-| detect | 5 corners, two runs of 10 and 3 cycles | 99.8 | 99.1 | 89.8 | 80 |
-| ripple | 5 corners, three runs of 5 cycles | 72.7 | 71.5 | 58.5 | 50 |
-| droop | 5 corners, 3 cycles | 15.8 | 15.8 | 19.1 | 16 |
-| trim | 5 corners, 20 samples, chain deck with the CAL search | 220.7 | 224.9 | 255.4 | 100 |
-| power | tt, 9 cycles, macro alone | 9.0 | 8.9 | 10.6 | 40 with the sequencer |
-| total | | 484.2 (63 minutes on 8 cores) | 482.5 (63 minutes on 8 cores) | 503.1 (68 minutes on 8 cores) | 591 with every bench |
+| smoke | 5 corners, 13 cycles each | 63.9 | 62.3 | 69.7 | 65 |
+| detect | 5 corners, two runs of 10 and 3 cycles | 97.2 | 99.1 | 89.8 | 80 |
+| ripple | 5 corners, three runs of 5 cycles | 71.5 | 71.5 | 58.5 | 50 |
+| droop | 5 corners, 3 cycles | 14.8 | 15.8 | 19.1 | 16 |
+| trim | 5 corners, 20 samples, chain deck with the CAL search | 210.9 | 224.9 | 255.4 | 100 |
+| power | tt, 9 cycles, macro alone | 9.1 | 8.9 | 10.6 | 40 with the sequencer |
+| total | | 467.4 (61 minutes on 8 cores) | 482.5 (63 minutes on 8 cores) | 503.1 (68 minutes on 8 cores) | 591 with every bench |
 | window (outside CI) | 5 corners, 15 runs of 8 cycles each | 660 (`make window-margin`, commit b8ca548, 93 minutes on 8 cores) | | | |
 
 Each CI's figures are the sums of the cpu_s lines that each bench printed in that
