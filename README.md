@@ -151,9 +151,9 @@ corner (design notes, "Window sweep").
 
 CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
 against the plan's priced targets. The whole CI of commit 69aaafe (clean clone, empty HOME)
-took 3667 s, 61 minutes, for 467 CPU minutes, and that of 73b8648 3800 s for 484, whose open_gate_mv, margins, switch-off spare, time
-constant and threshold errors, read against this table, are those of the CI of 49da30e, whose
-circuits it shares; that of commit 49da30e took 63 minutes for 483 CPU minutes, that of commit
+took 3667 s, 61 minutes, for 467 CPU minutes, and that of 73b8648 3800 s for 484; in both, open_gate_mv, the margins, the switch-off spare,
+the time constant and the threshold errors, read against this table, are those of the CI of
+49da30e, whose circuits they share; that of commit 49da30e took 63 minutes for 483 CPU minutes, that of commit
 566724f 68 minutes for 503;
 before the rebuild, that of commit 8fa5228 took 46 minutes for 328 and that of 941fdc1
 81 minutes for 574, so the host's speed varies by about a factor of two between runs.
