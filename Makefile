@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/comet.toml
 
-.PHONY: generated all setup cells cases tables test unit signoff sim long opens-sweep window-margin clean
+.PHONY: generated all setup cells cases tables test unit signoff sim long opens-sweep window-margin chain-check noise clean
 
 all: cells cases
 
@@ -51,6 +51,14 @@ opens-sweep:
 # the five corners side by side in one signoff run (one report folder), two swept copies each
 window-margin:
 	WINDOW_WORKERS=2 signoff sim benches/long.toml window -j 5 --corner ss_cold,sf_hot,tt,ff_cold,fs_hot
+
+# the chain deck on the nominal netlist against the macro's smoke figures, at tt and sf_hot
+chain-check:
+	signoff sim benches/long.toml chaincheck -j 2 --corner tt,sf_hot
+
+# the sensor's noise at the pair gates at the five corners, from .noise runs of each phase
+noise:
+	$(PYTHON) benches/noise/run.py
 
 clean:
 	rm -rf build
