@@ -1,6 +1,6 @@
 """Sensor chain deck runner
 
-Runs benches/chain.spice, the sensor with ctrl and the sensed line, with a control
+Runs benches/chain.spice, the sensor with ctrl and the sensed line's real cells, with a control
 block that this module writes: compares, each one ngspice transient from the operating point
 (the low-phase reset) through an A write and a B write to the compare at the B cycle's falling
 edge, and searches over them in nutmeg, so that every compare of a search runs in one ngspice
@@ -13,15 +13,22 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "chain.spice"
+OPEN_CASE = ROOT / "tests" / "cases" / "opens" / "g3_pullup_drain_q.spice"
 # the B write's rising edge, the compare at its falling edge and the read of FLAG after it
 B_EDGE_NS = 22.0
 FLAG_READ_NS = 33.5
 STOP_NS = 33.6
-# a second compare follows the first by two cycles
+# a second compare follows the first by two cycles, its word registered 0.25 ns after its A edge
 COMPARE_NS = 40.0
-# the A write's current, about the charge of a cell's write in the detecting direction
-BASE_UA = 20.0
-FIELDS = ("tag", "code", "cal", "base", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag")
+WORD_NS = 2.25
+# every cell starts at 0; the open compare flips bit 1's pair (row 0 carries the open), and the
+# fault-free compare then flips bit 3's pair, rewriting bit 1's cells with the 1 they hold
+OPEN_WORD = 0x02
+CLEAN_WORD = 0x0A
+BITS = 8
+# the latch inputs, as the sensor names them
+LATCH = ("xs.lata", "xs.latb")
+FIELDS = ("tag", "code", "cal", "word", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag")
 POINT = re.compile(r"^point\s+(.*)$", re.M)
 
 
@@ -55,76 +62,115 @@ def set_code_lines(vdd):
     return lines
 
 
-def compare_lines(tag, vdd, compares=1):
-    """nutmeg lines for one transient of compares at the vectors code, calv, base and delta.
+def word_lines(words, vdd):
+    """nutmeg lines that set each data bit's PWL to the words of a transient's compares."""
+    lines = []
+    for bit in range(BITS):
+        levels = [vdd * ((word >> bit) & 1) for word in words]
+        points = [f"0 {levels[0]}"]
+        for number in range(1, len(words)):
+            edge = WORD_NS + COMPARE_NS * number
+            points.append(f"{edge:.2f}n {levels[number - 1]} {edge + 0.05:.2f}n {levels[number]}")
+        lines.append(f"alter @vd{bit}[pwl] = [ {' '.join(points)} ]")
+    return lines
 
-    The held figures are read at the pair gates and hold nodes as KICK starts to rise, when
-    both sample switches are off and the kick has not landed; the latch inputs, preamp outputs
-    and the gates again as the compare clock starts to rise. A transient of two compares
-    echoes a point for each, tagged tag1 and tag2; the search reads the last one.
+
+def compare_lines(tags, words, vdd):
+    """nutmeg lines for one transient of compares at the vectors code, calv and delta (uA).
+
+    Compare k writes words[k] in both its writes and echoes a point tagged tags[k]. The held
+    figures are read at the pair gates and hold nodes as KICK starts to rise, when both sample
+    switches are off and the kick has not landed; the latch inputs, preamp outputs and the
+    gates again as the compare clock starts to rise. Each compare leaves its flag and gate
+    difference in fl_TAG and gd_TAG; the last one also in fl and gd.
     """
     low = 0.1 * vdd
-    lines = set_code_lines(vdd)
-    lines += ["alter vcal dc = $&calv", "alter vbase dc = $&base", "alter vdelta dc = $&delta",
+    compares = len(tags)
+    lines = set_code_lines(vdd) + word_lines(words, vdd)
+    lines += ["alter vcal dc = $&calv", "let amp = delta * 1e-6",
+              f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
               f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n",
               "let gdiff = v(xs.gatea) - v(xs.gateb)", "let hdiff = v(xs.holda) - v(xs.holdb)",
-              "let ldiff = v(xs.latb) - v(xs.lata)", "let odiff = v(xs.outb) - v(xs.outa)",
+              f"let ldiff = v({LATCH[1]}) - v({LATCH[0]})", "let odiff = v(xs.outb) - v(xs.outa)",
               "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)"]
-    for number in range(compares):
+    for number, tag in enumerate(tags):
         shift = COMPARE_NS * number
-        name = tag if compares == 1 else f"{tag}{number + 1}"
         kick = f"when v(KICK)={low:.4f} rise=1 td={B_EDGE_NS + shift}n"
         clock = f"when v(CMPCLK)={low:.4f} rise=1 td={B_EDGE_NS + shift}n"
         lines += [f"meas tran gd find gdiff {kick}", f"meas tran hd find hdiff {kick}",
                   f"meas tran gp find gdiff {clock}", f"meas tran ld find ldiff {clock}",
                   f"meas tran od find odiff {clock}", f"meas tran vda find vdsa {clock}",
                   f"meas tran vdb find vdsb {clock}", f"meas tran fl find v(FLAG) at={FLAG_READ_NS + shift}n",
-                  f"echo point {name} $&code $&calv $&base $&delta $&gd $&hd $&gp $&ld $&od $&vda $&vdb $&fl"]
+                  f"echo point {tag} $&code $&calv {words[number]} $&delta $&gd $&hd $&gp $&ld $&od $&vda $&vdb $&fl",
+                  f"set keepflag{number} = $&fl", f"set keepgate{number} = $&gd"]
     # the search's vectors live in the const plot, which every transient leaves visible
-    lines += ["set keepflag = $&fl", "set keepgate = $&gd", "setplot const", "destroy all",
-              "let fl = $keepflag", "let gd = $keepgate"]
+    lines += ["setplot const", "destroy all"]
+    for number, tag in enumerate(tags):
+        lines += [f"let fl_{tag} = $keepflag{number}", f"let gd_{tag} = $keepgate{number}"]
+    lines += [f"let fl = $keepflag{compares - 1}", f"let gd = $keepgate{compares - 1}"]
     return lines
 
 
 def search_lines(vdd):
-    """The CAL search: four codes by bisection with CAL high and zero input.
+    """The CAL search: four codes by bisection with CAL high and writes that flip no cell.
 
-    Finds the lowest code that leaves FLAG low, with code 15 taken when no tried code does.
+    Finds the lowest code that leaves FLAG low, with code 15 taken when no tried code does,
+    and keeps the mean gate difference of its compares, the zero-input level, in zgd.
     """
-    lines = ["let code = 0", "let step = 8", f"let calv = {vdd}", f"let base = {BASE_UA}", "let delta = 0",
+    lines = ["let code = 0", "let step = 8", f"let calv = {vdd}", "let delta = 0", "let zsum = 0",
              "let found = 0", "while step > 0.5", "let trial = found + step - 1", "let code = trial"]
-    lines += compare_lines("search", vdd)
-    lines += [f"if fl > {0.5 * vdd}", "let found = found + step", "end", "let step = step / 2", "end",
-              "echo chosen $&found"]
+    lines += compare_lines(["search"], [0], vdd)
+    lines += [f"if fl > {0.5 * vdd}", "let found = found + step", "end", "let step = step / 2",
+              "let zsum = zsum + gd", "end", "let zgd = zsum / 4", "echo chosen $&found"]
     return lines
 
 
-def bisection_lines(tag, code, low_ua, high_ua, steps, vdd, base_ua=BASE_UA):
-    """Bisection of B's extra current at one code with CAL low; every step echoes its point."""
-    lines = [f"let code = {code}", "let calv = 0", f"let base = {base_ua}", f"let low = {low_ua}", f"let high = {high_ua}",
-             "let count = 0", f"while count < {steps}", "let delta = (low + high) / 2"]
-    lines += compare_lines(tag, vdd)
-    lines += [f"if fl > {0.5 * vdd}", "let high = delta", "else", "let low = delta", "end",
+def bracket_lines(tags, vdd):
+    """Start the threshold's bracket at the held code from compares already run: lo is the
+    highest gate difference that stayed clear, hi the lowest that flagged (1 V and -1 V while
+    none has)."""
+    lines = ["let lo = -1", "let hi = 1"]
+    for tag in tags:
+        lines += [f"if fl_{tag} > {0.5 * vdd}", f"if gd_{tag} < hi", f"let hi = gd_{tag}", "end",
+                  "else", f"if gd_{tag} > lo", f"let lo = gd_{tag}", "end", "end"]
+    return lines
+
+
+def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023):
+    """Bisection of the threshold at the vector code with CAL low and no cell flipped, by the
+    current drawn from the line in the B write.
+
+    Each step aims the gate difference at the middle of the bracket [lo, hi] (reach beyond its
+    known end while one end is missing), through the volts per uA seen so far from the
+    zero-input level zgd, and narrows the bracket with the difference it got.
+    """
+    lines = ["let calv = 0", f"let kk = {volts_per_ua}", "let count = 0", f"while count < {steps}",
+             "let target = (lo + hi) / 2", "if hi > 0.5", f"let target = lo + {reach}", "end",
+             "if lo < -0.5", f"let target = hi - {reach}", "end", "let delta = (target - zgd) / kk"]
+    lines += compare_lines([tag], [0], vdd)
+    lines += [f"if fl > {0.5 * vdd}", "if gd < hi", "let hi = gd", "end", "else", "if gd > lo",
+              "let lo = gd", "end", "end", "if abs(delta) > 0.3", "let kk = (gd - zgd) / delta", "end",
               "let count = count + 1", "end"]
     return lines
 
 
-def control_block(body):
-    saves = ["v(VS)", "v(xs.vcm)", "v(RST)", "v(SMPA)", "v(SMPB)", "v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
-             "v(xs.lata)", "v(xs.latb)", "v(xs.outa)", "v(xs.outb)", "v(xs.tail)"]
-    return "\n".join([".control", "set num_threads=1", "save " + " ".join(saves)] + list(body)
-                     + [".endc"]) + "\n"
+def control_block(body, save=True):
+    saves = ["v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
+             f"v({LATCH[0]})", f"v({LATCH[1]})", "v(xs.outa)", "v(xs.outb)", "v(xs.tail)"]
+    head = [".control", "set num_threads=1"] + (["save " + " ".join(saves)] if save else [])
+    return "\n".join(head + list(body) + [".endc"]) + "\n"
 
 
-def run(folder, name, header, netlist, body):
+def run(folder, name, header, netlist, body, save=True):
     """Runs the chain deck in folder/name with the given control body; returns ngspice's output."""
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     stdcells = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     (folder / "chain_setup.spice").write_text(f"* written by benches/chain.py\n.include {header}\n"
-                                              f".include {netlist}\n.include {stdcells}\n")
+                                              f".include {netlist}\n.include {stdcells}\n"
+                                              f".include {OPEN_CASE}\n.param ropen=500k\n")
     # ngspice drops the first line of an included file, so both start with a comment
-    (folder / "chain_run.spice").write_text("* written by benches/chain.py\n" + control_block(body))
+    (folder / "chain_run.spice").write_text("* written by benches/chain.py\n" + control_block(body, save))
     spiceinit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text())
     print(f"running {name}", flush=True)
@@ -200,3 +246,40 @@ def value_at(points, x, y, at):
     xs = [point[x] for point in points]
     ys = [point[y] for point in points]
     return sum(ys) / len(ys) + slope(points, x, y) * (at - sum(xs) / len(xs))
+
+
+def level(flag, vdd):
+    """FLAG read as 1 or 0, or None for a level between 10 % and 90 % of VDD."""
+    if flag >= 0.9 * vdd:
+        return 1
+    if flag <= 0.1 * vdd:
+        return 0
+    return None
+
+
+# every drawn instance value: MOS geometry and threshold and mobility draws, the poly
+# resistors' sheet and width draws, the MIM area scale
+DRAW_SHOW = ["set width=4000", "show n : w l delvto factuo nsmm_rsh nsmm_w nsmm_l", "show c : scale", "quit"]
+DRAW_ROW = re.compile(r"^\s*(device|w|l|delvto|factuo|nsmm_rsh|nsmm_w|nsmm_l|scale)\s+(.*)$")
+
+
+def drawn_values(text):
+    """The rows of a parse-only run's device tables: (name, values), in the order printed."""
+    rows = [(match.group(1), match.group(2).split()) for match in map(DRAW_ROW.match, text.splitlines()) if match]
+    values = sum(len(items) for name, items in rows if name != "device")
+    if not any(name == "device" for name, _ in rows) or values == 0:
+        raise RuntimeError("no drawn instance values in the parse-only run")
+    return rows
+
+
+def draw_differences(first, second):
+    """Rows that differ between two draws' tables, as (index, name); a different count of rows
+    is a difference too."""
+    if len(first) != len(second):
+        return [(min(len(first), len(second)), "row count")]
+    return [(index, a[0]) for index, (a, b) in enumerate(zip(first, second)) if a != b]
+
+
+def draw(folder, name, header, netlist):
+    """Drawn instance values of the chain deck under header, from a run that only parses."""
+    return drawn_values(run(folder, name, header, netlist, DRAW_SHOW, save=False))

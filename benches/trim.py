@@ -1,24 +1,31 @@
 #!/usr/bin/env python3
 """Trim testbench of the sensor chain
 
-Runs the chain deck (benches/chain.spice: sensor, ctrl and the sensed line, with
-ctrl's own timing) and measures at the pair gates, as the macro's compares see them:
+Runs the chain deck (benches/chain.spice: sensor, ctrl and the sensed line with its sixteen
+real cells, word-line drivers and write path) and measures at the pair gates, as the macro's
+compares see them:
 
-1. the CAL procedure at typical: four codes by bisection, each a compare of two equal writes
-   (zero input) with CAL high; the lowest code that leaves FLAG low is the code;
-2. the threshold at that code, by bisection of B's write current with CAL low, taken as the
+1. the CAL procedure at typical: four codes by bisection, each a compare of writes that flip
+   no cell, with CAL high; the lowest code that leaves FLAG low is the code;
+2. at that code with CAL low, the open compare (the cell with the 500 kOhm pull-up drain open
+   and its neighbor) and a fault-free compare, each read once;
+3. the threshold at the code: the bracket that those compares leave, narrowed by compares whose
+   B write draws a bench current from the line beside the cells (no cell flipped), taken as the
    held difference at the pair gates (gate A less gate B as KICK starts to rise) at which FLAG
-   trips, less the zero-input level (the same difference in the search's compares);
-3. the thresholds at the mid code and at codes 0 and 15, each from one compare near its trip,
-   read through the latch inputs' difference with the gain and trip level that the bisection
-   measured, and the chain's gain, transfer and pair drain-source voltage from the bisection.
+   trips, less the zero-input level;
+4. thresholds at other codes, each from one compare near its trip, read through the latch
+   inputs' difference with the gain and latch trip level of the compares at the code.
 
-At typical every compare runs in one ngspice process on one mismatch draw. At another corner
-the procedure runs in a process of its own on the corner's header rewritten to typical with the
-seed kept, since the process sections cannot change inside one run, and the thresholds in the
-corner's process, relying on the same seed drawing the same mismatch in both; no compare is
-repeated across the two processes to show it.
+At typical every compare runs in one ngspice process on one mismatch draw, and the zero-input
+level is the mean held difference of the search's compares. At another corner the search runs
+in a process of its own on the corner's header rewritten to typical with the seed kept, since
+the process sections cannot change inside one run. The corner's own process then measures the
+zero-input level (a compare of writes that flip no cell), the open and fault-free compares,
+the threshold and the mid code's threshold. The two processes must draw the same mismatch:
+every drawn instance value of a parse-only run under each header is compared, and any
+difference stops the bench.
 """
+import math
 import os
 import pathlib
 
@@ -26,76 +33,128 @@ import chain
 import macro
 
 # the threshold that the procedure aims at: q, the CAL input, plus half a step. On the nominal
-# netlist at tt q was 1.92 mV at the pair gates (the threshold's shift with CAL high, by bisection
-# on this deck) and the step 4.70 mV, a target of 4.27 mV; since the hold nodes' supply
-# references, q is 1.86 mV and the step 4.33 to 4.46 mV around code 8 (same bisections), a target
-# of about 4.1 mV. The bench keeps 4.3 mV, the figure that the README's procedure states.
+# netlist at tt q was 1.86 mV at the pair gates and the step 4.33 to 4.46 mV around code 8
+# (bisections on the chain deck before its real cells), a target of about 4.1 mV. The bench
+# keeps 4.3 mV, the figure that the README's procedure states.
 TARGET_MV = 4.3
 # the nominal step per code at the pair gates (two trim units), for placing the one-compare
 # threshold reads near their trip; the reads themselves do not depend on it
-STEP_MV = 4.7
+STEP_MV = 4.5
 MID_CODE = 8
-# bisection of B's extra current in uA: -6 to +16 uA holds every code's trip that the search can
-# leave (z + q to z + q + a step) for a zero-input level within about +-4 mV
-BISECT_UA = (-6.0, 16.0)
-BISECT_STEPS = 5
-READ_CODES = (MID_CODE, 0, 15)
+BISECT_STEPS = {"tt": 3, "corner": 2}
+# the spread that a margin is stated against: the fault-free pair's held difference over
+# mismatch, 0.25 mV sigma over 20 samples at tt on this deck's real cells, and the noise at the
+# pair gates by corner, estimated from .noise runs (make noise, nominal models; design notes,
+# "Noise estimate")
+MISMATCH_MV = 0.25
+NOISE_MV = {"tt": 0.47, "ss_cold": 0.43, "sf_hot": 0.53, "ff_cold": 0.45, "fs_hot": 0.55}
+SPAN_CODES = (0, 15)
+CODE_TAGS = ("zero", "open", "clean", "bisect")
 
 
-def read_lines(code_vector, vdd):
-    """One compare at each of READ_CODES, placed near its trip by the bisection's slope."""
-    lines = ["let slope = (lastgd - firstgd) / (lastdelta - firstdelta)", "let tripdelta = (low + high) / 2",
-             f"let fromcode = {code_vector}", "let calv = 0", f"let base = {chain.BASE_UA}"]
-    for code in READ_CODES:
-        lines += [f"let code = {code}",
-                  f"let delta = tripdelta + (code - fromcode) * {STEP_MV * 1e-3} / slope"]
-        lines += chain.compare_lines(f"read{code}", vdd)
+def read_lines(codes, vdd, skip_held=False):
+    """One compare at each code, aimed near its trip from the bracket at the held code; with
+    skip_held, no read at a code that is the held one."""
+    lines = ["let tripgd = (lo + hi) / 2", "let fromcode = code", "let calv = 0"]
+    for code in codes:
+        read = [f"let code = {code}", f"let delta = (tripgd + (code - fromcode) * {STEP_MV * 1e-3} - zgd) / kk"]
+        read += chain.compare_lines([f"read{code}"], [0], vdd) + ["let code = fromcode"]
+        lines += ([f"if abs(fromcode - {code}) > 0.5"] + read + ["end"]) if skip_held else read
     return lines
 
 
-def bisection_with_ends(code_vector, vdd):
-    """The bisection at the chosen code, keeping its first and last points for the slope."""
-    lines = chain.bisection_lines("bisect", code_vector, *BISECT_UA, BISECT_STEPS, vdd)
-    # record the first and the last point inside the loop
-    at = lines.index("let count = count + 1")
-    lines[at:at] = ["if count = 0", "let firstgd = gd", "let firstdelta = delta", "end",
-                    "let lastgd = gd", "let lastdelta = delta"]
-    return lines
+def typical_body(vdd):
+    """Search, verdicts, threshold and the reads at the mid code and the span ends, in one
+    process at tt; no read at a code that the search chose."""
+    body = chain.search_lines(vdd)
+    body += ["let code = found", "let calv = 0", "let delta = 0"]
+    body += chain.compare_lines(["open", "clean"], [chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
+    body += chain.bracket_lines(["open", "clean"], vdd)
+    body += chain.bisection_lines("bisect", BISECT_STEPS["tt"], vdd)
+    body += read_lines((MID_CODE,) + SPAN_CODES, vdd, skip_held=True)
+    return body
 
 
-def repeat_lines(vdd):
-    """At typical: the first bisection compare again, and the search's read at the chosen code
-    as the second of two identical compares, as a tester primes it."""
-    lines = ["let code = found", "let calv = 0", f"let base = {chain.BASE_UA}",
-             f"let delta = {(BISECT_UA[0] + BISECT_UA[1]) / 2}"]
-    lines += chain.compare_lines("repeat", vdd)
-    lines += [f"let calv = {vdd}", "let delta = 0"]
-    lines += chain.compare_lines("primed", vdd, compares=2)
-    return lines
+def corner_body(code, vdd):
+    """Zero level, verdicts, threshold and the mid code's read in the corner's process."""
+    body = [f"let code = {code}", "let calv = 0", "let delta = 0"]
+    body += chain.compare_lines(["zero", "open", "clean"], [0, chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
+    body += ["let zgd = gd_zero"] + chain.bracket_lines(["zero", "open", "clean"], vdd)
+    body += chain.bisection_lines("bisect", BISECT_STEPS["corner"], vdd)
+    return body + read_lines((MID_CODE,), vdd, skip_held=True)
 
 
-def figures(search, bisect, reads, vdd):
-    """Figures in mV (gain and transfer as ratios) from the parsed points."""
-    zero = sum(point["gd"] for point in search) / len(search)
-    trip = chain.trip(bisect, vdd)
-    gain_latch = chain.slope(bisect, "gd", "ld")
-    level = chain.value_at(bisect, "gd", "ld", trip)
-    thresholds = {point["code"]: point["gd"] + (level - point["ld"]) / gain_latch for point in reads}
+def figures(points, code, zero, vdd):
+    """Figures in mV (gain and transfer as ratios, verdicts as 1 or 0) from the parsed points.
+
+    points holds the compares at the held code (tags in CODE_TAGS) and the reads (readN);
+    zero is the zero-input level in V. A read at the mid code stands in for the held code's
+    own threshold only where the held code is another.
+    """
+    at_code = [point for point in points if point["tag"] in CODE_TAGS]
+    thresholds, gain, latch = code_thresholds(points, code, vdd)
+    threshold = thresholds[code]
+    (open_point,) = [point for point in at_code if point["tag"] == "open"]
+    (clean_point,) = [point for point in at_code if point["tag"] == "clean"]
+    open_level, clean_level = chain.level(open_point["flag"], vdd), chain.level(clean_point["flag"], vdd)
     result = {
-        "threshold_mv": (trip - zero) * 1e3,
-        "error_mv": abs((trip - zero) * 1e3 - TARGET_MV),
+        "threshold_mv": (threshold - zero) * 1e3,
+        "error_mv": abs((threshold - zero) * 1e3 - TARGET_MV),
         "untrimmed_mv": abs((thresholds[MID_CODE] - zero) * 1e3 - TARGET_MV),
-        "span_low_mv": (thresholds[0] - zero) * 1e3,
-        "span_high_mv": (thresholds[15] - zero) * 1e3,
-        "step_mv": (thresholds[15] - thresholds[0]) / 15 * 1e3,
         "zero_mv": zero * 1e3,
-        "zero_spread_mv": (max(p["gd"] for p in search) - min(p["gd"] for p in search)) * 1e3,
-        "gain": chain.slope(bisect, "gp", "od"),
-        "chain_gain": gain_latch,
-        "transfer": chain.slope(bisect, "hd", "gd"),
-        "pair_vds_mv": min(min(p["vda"], p["vdb"]) for p in bisect + reads) * 1e3,
+        "open_flagged_trimmed": int(open_level == 1),
+        "clean_flagged_trimmed": int(clean_level != 0),
+        "open_margin_mv": (open_point["gd"] - threshold) * 1e3,
+        "clean_margin_mv": (threshold - clean_point["gd"]) * 1e3,
+        "open_held_mv": (open_point["gd"] - zero) * 1e3,
+        "clean_held_mv": (clean_point["gd"] - zero) * 1e3,
+        "latch_trip_mv": latch / gain * 1e3,
+        "bracket_mv": bracket(at_code, vdd) * 1e3,
+        "gain": chain.slope(at_code, "gp", "od"),
+        "chain_gain": gain,
+        "transfer": chain.slope(at_code, "hd", "gd"),
+        "pair_vds_mv": min(min(point["vda"], point["vdb"]) for point in points) * 1e3,
     }
+    if all(span in thresholds for span in SPAN_CODES):
+        result["span_low_mv"] = (thresholds[SPAN_CODES[0]] - zero) * 1e3
+        result["span_high_mv"] = (thresholds[SPAN_CODES[1]] - zero) * 1e3
+        result["step_mv"] = (thresholds[SPAN_CODES[1]] - thresholds[SPAN_CODES[0]]) / (SPAN_CODES[1] - SPAN_CODES[0]) * 1e3
     return result
+
+
+def code_thresholds(points, code, vdd):
+    """Thresholds (V at the pair gates) by code, the chain gain and the latch trip level (V at
+    the latch inputs): at the held code from its compares' trip, at every read's code from the
+    read through the gain and trip level of the compares at the held code."""
+    at_code = [point for point in points if point["tag"] in CODE_TAGS]
+    if any(point["code"] != code or point["cal"] != 0 for point in at_code):
+        raise ValueError("a compare at the held code ran at another code or with CAL high")
+    threshold = chain.trip(at_code, vdd)
+    gain = chain.slope(at_code, "gd", "ld")
+    latch = chain.value_at(at_code, "gd", "ld", threshold)
+    thresholds = {code: threshold}
+    for point in points:
+        if point["tag"].startswith("read"):
+            thresholds.setdefault(int(point["code"]), point["gd"] + (latch - point["ld"]) / gain)
+    return thresholds, gain, latch
+
+
+def bracket(points, vdd):
+    """Width (V) of the threshold's bracket: the closest flagged less the closest clear."""
+    flagged = [point["gd"] for point in points if point["flag"] > 0.5 * vdd]
+    clear = [point["gd"] for point in points if point["flag"] <= 0.5 * vdd]
+    return min(flagged) - max(clear)
+
+
+def expected_points(code, typical):
+    """Point counts of a typical run or of a corner's own process, once the code is known."""
+    if typical:
+        expected = {"search": 4, "open": 1, "clean": 1, "bisect": BISECT_STEPS["tt"]}
+        expected.update({f"read{span}": int(span != code) for span in SPAN_CODES})
+    else:
+        expected = {"zero": 1, "open": 1, "clean": 1, "bisect": BISECT_STEPS["corner"]}
+    expected[f"read{MID_CODE}"] = int(code != MID_CODE)
+    return {tag: count for tag, count in expected.items() if count}
 
 
 def main():
@@ -103,37 +162,36 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    typical = os.environ.get("SIGNOFF_CORNER") == "tt"
-    if typical:
-        body = chain.search_lines(vdd) + bisection_with_ends("found", vdd) + read_lines("found", vdd)
-        body += repeat_lines(vdd)
-        text = chain.run(folder, "chain_tt", header, netlist, body)
+    if os.environ.get("SIGNOFF_CORNER") == "tt":
+        text = chain.run(folder, "chain_tt", header, netlist, typical_body(vdd))
         code = chain.chosen_code(text)
-        points = chain.parse_points(text, {"search": 4, "bisect": BISECT_STEPS, "read8": 1, "read0": 1,
-                                           "read15": 1, "repeat": 1,
-                                           "primed1": 1, "primed2": 1})
+        points = chain.parse_points(text, expected_points(code, typical=True))
+        search = [point for point in points if point["tag"] == "search"]
+        zero = sum(point["gd"] for point in search) / len(search)
+        points = [point for point in points if point["tag"] != "search"]
+        print(f"zero_spread_mv = {(max(p['gd'] for p in search) - min(p['gd'] for p in search)) * 1e3:.4f}")
     else:
         tt_header = folder / "header_tt.spice"
         tt_header.write_text(chain.tt_header(header.read_text()))
+        differences = chain.draw_differences(chain.draw(folder, "draw_corner", header, netlist),
+                                             chain.draw(folder, "draw_tt", tt_header, netlist))
+        if differences:
+            raise RuntimeError(f"the corner's and the typical process draw differently: {differences[:5]}")
+        print("draw_same = 1")
         text = chain.run(folder, "chain_search", tt_header, netlist, chain.search_lines(vdd=1.2))
         code = chain.chosen_code(text)
-        search = chain.parse_points(text, {"search": 4})
-        body = bisection_with_ends(str(code), vdd) + read_lines(str(code), vdd)
-        text = chain.run(folder, "chain_corner", header, netlist, body)
-        points = search + chain.parse_points(text, {"bisect": BISECT_STEPS, "read8": 1, "read0": 1, "read15": 1})
-    by_tag = {tag: [point for point in points if point["tag"] == tag]
-              for tag in ("search", "bisect", "read8", "read0", "read15", "repeat", "primed1", "primed2")}
-    reads = by_tag["read8"] + by_tag["read0"] + by_tag["read15"]
+        chain.parse_points(text, {"search": 4})
+        text = chain.run(folder, "chain_corner", header, netlist, corner_body(code, vdd))
+        points = chain.parse_points(text, expected_points(code, typical=False))
+        (zero_point,) = [point for point in points if point["tag"] == "zero"]
+        zero = zero_point["gd"]
     print(f"code = {code}")
-    for name, value in figures(by_tag["search"], by_tag["bisect"], reads, vdd).items():
+    result = figures(points, code, zero, vdd)
+    for name, value in result.items():
         print(f"{name} = {value:.4f}")
-    if by_tag["repeat"]:
-        first, again = by_tag["bisect"][0], by_tag["repeat"][0]
-        print(f"repeat_gate_uv = {abs(first['gd'] - again['gd']) * 1e6:.3f}")
-        print(f"repeat_same_flag = {int((first['flag'] > vdd / 2) == (again['flag'] > vdd / 2))}")
-        first, primed = by_tag["primed1"][0], by_tag["primed2"][0]
-        print(f"primed_gate_shift_mv = {(primed['gd'] - first['gd']) * 1e3:.4f}")
-        print(f"primed_same_flag = {int((first['flag'] > vdd / 2) == (primed['flag'] > vdd / 2))}")
+    sigma = math.hypot(MISMATCH_MV, NOISE_MV[os.environ["SIGNOFF_CORNER"]])
+    print(f"open_margin_sigma = {result['open_margin_mv'] / sigma:.3f}")
+    print(f"clean_margin_sigma = {result['clean_margin_mv'] / sigma:.3f}")
     print(f"cpu_s = {macro.child_cpu_seconds():.1f}")
 
 

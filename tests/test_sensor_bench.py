@@ -133,8 +133,8 @@ def test_zero_input_search_reads_a_compare_of_writes_that_flip_nothing():
     assert all(cycle.cal == 1 for cycle in cycles[1:])
 
 
-def chain_point(tag, gd, flag, code=8, ld=0.0, gp=0.0, od=0.0, hd=0.0, vda=0.4, vdb=0.35):
-    return {"tag": tag, "code": code, "cal": 0.0, "base": 20.0, "delta": 0.0, "gd": gd, "hd": hd, "gp": gp,
+def chain_point(tag, gd, flag, code=8, ld=0.0, gp=0.0, od=0.0, hd=0.0, vda=0.4, vdb=0.35, cal=0.0, delta=0.0):
+    return {"tag": tag, "code": code, "cal": cal, "word": 0, "delta": delta, "gd": gd, "hd": hd, "gp": gp,
             "ld": ld, "od": od, "vda": vda, "vdb": vdb, "flag": flag}
 
 
@@ -165,7 +165,7 @@ def test_chain_slope_and_value_at():
 
 
 def test_chain_parse_points_counts_tags_and_garbage():
-    line = "point search 7 1.2 20 0 0.00029 -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 1.2\n"
+    line = "point search 7 1.2 0 0 0.00029 -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 1.2\n"
     points = chain.parse_points(line + "other line\n" + line.replace("search", "bisect"), {"search": 1, "bisect": 1})
     assert [point["tag"] for point in points] == ["search", "bisect"]
     assert points[0]["code"] == 7 and points[0]["gd"] == pytest.approx(0.00029) and points[0]["flag"] == 1.2
@@ -186,12 +186,15 @@ def test_chosen_code_is_one_whole_code():
             chain.chosen_code(text)
 
 
-def test_search_lines_step_every_trim_bit_with_cal_high():
+def test_search_lines_step_every_trim_bit_with_cal_high_and_no_flip():
     lines = chain.search_lines(1.2)
     for bit in range(4):
         assert f"alter vtrim{bit} dc = $&level" in lines
     assert "let calv = 1.2" in lines and "let delta = 0" in lines
     assert sum(1 for line in lines if line.startswith("tran ")) == 1
+    print("every data bit held at 0 in the search's writes")
+    for bit in range(chain.BITS):
+        assert f"alter @vd{bit}[pwl] = [ 0 0.0 ]" in lines
 
 
 def emulate_search(flags_at):
@@ -211,39 +214,137 @@ def test_search_finds_the_lowest_clear_code():
         assert emulate_search(lambda code, lowest=lowest: code < lowest) == lowest
 
 
-def trim_case():
-    zero = 0.0005
-    search = [chain_point("search", zero, VDD, code=7), chain_point("search", zero, 0.0, code=11)]
+def test_word_lines_register_each_compare_word_after_its_a_edge():
+    lines = chain.word_lines([0, chain.OPEN_WORD, chain.CLEAN_WORD], 1.2)
+    assert len(lines) == chain.BITS
+    print("bit 1 rises for the open compare and holds; bit 3 rises for the fault-free one")
+    assert lines[1] == "alter @vd1[pwl] = [ 0 0.0 42.25n 0.0 42.30n 1.2 82.25n 1.2 82.30n 1.2 ]"
+    assert lines[3] == "alter @vd3[pwl] = [ 0 0.0 42.25n 0.0 42.30n 0.0 82.25n 0.0 82.30n 1.2 ]"
+    assert lines[0] == "alter @vd0[pwl] = [ 0 0.0 42.25n 0.0 42.30n 0.0 82.25n 0.0 82.30n 0.0 ]"
+    print("the fault-free word keeps the open compare's bit, so only bit 3's cells flip")
+    assert chain.CLEAN_WORD & chain.OPEN_WORD == chain.OPEN_WORD
+    assert bin(chain.CLEAN_WORD ^ chain.OPEN_WORD).count("1") == 1
 
-    def bisect(gd):
-        return chain_point("bisect", gd, VDD if gd > 0.0045 else 0.0, ld=5 * (gd - 0.0045) + 0.01,
+
+def test_bracket_and_bisection_narrow_toward_the_flag():
+    lines = chain.bracket_lines(["open"], 1.2)
+    assert lines[:2] == ["let lo = -1", "let hi = 1"]
+    print("a flagged compare lowers hi, a clear one raises lo")
+    at = lines.index("if fl_open > 0.6")
+    assert lines[at + 1:at + 3] == ["if gd_open < hi", "let hi = gd_open"]
+    assert lines[lines.index("else", at) + 1:lines.index("else", at) + 3] == ["if gd_open > lo", "let lo = gd_open"]
+    lines = chain.bisection_lines("bisect", 2, 1.2)
+    assert "while count < 2" in lines and "let calv = 0" in lines
+    at = lines.index("if fl > 0.6")
+    assert lines[at + 1:at + 3] == ["if gd < hi", "let hi = gd"]
+    assert "let delta = (target - zgd) / kk" in lines
+
+
+def test_level_counts_the_middle_as_undefined():
+    assert chain.level(1.2, 1.2) == 1 and chain.level(1.1, 1.2) == 1
+    assert chain.level(0.0, 1.2) == 0 and chain.level(0.1, 1.2) == 0
+    assert chain.level(0.6, 1.2) is None and chain.level(0.2, 1.2) is None
+
+
+DRAW_TEXT = """ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xs.xpaira.nsg13_lv n.xs.xpairb.nsg13_lv
+      model xs.xpaira:sg13g2_lv xs.xpairb:sg13g2_lv
+          w           6.00218e-06           5.99884e-06
+          l           5.01210e-07           4.99402e-07
+     delvto           0.000329865            -0.00521247
+     factuo               1.01532               0.99701
+ r3_cmc: A simulator independent device loaded with OSDI
+     device       n.xs.xloadb.nr1       n.xs.xloada.nr1
+   nsmm_rsh              0.352383             -0.101200
+      scale                 1.001              0.999832
+"""
+
+
+def test_draw_comparison_finds_a_changed_value_or_a_missing_table():
+    rows = chain.drawn_values(DRAW_TEXT)
+    assert [name for name, _ in rows] == ["device", "w", "l", "delvto", "factuo", "device", "nsmm_rsh", "scale"]
+    assert chain.draw_differences(rows, chain.drawn_values(DRAW_TEXT)) == []
+    print("one threshold draw changed in the last digit")
+    changed = chain.drawn_values(DRAW_TEXT.replace("-0.00521247", "-0.00521248"))
+    assert chain.draw_differences(rows, changed) == [(3, "delvto")]
+    assert chain.draw_differences(changed, rows) == [(3, "delvto")]
+    print("a table that one run left out")
+    shorter = chain.drawn_values(DRAW_TEXT.split(" r3_cmc")[0])
+    assert chain.draw_differences(rows, shorter) != []
+    with pytest.raises(RuntimeError):
+        chain.drawn_values("no tables here\n")
+    with pytest.raises(RuntimeError):
+        chain.drawn_values("     device n.x1\n")
+
+
+def trim_case(code=8):
+    """Compares at the held code around a 4.5 mV threshold (latch trip 10 mV at a chain gain of
+    5) over a zero-input level of 0.5 mV, and reads at codes 0, 8 and 15."""
+    def at_code(tag, gd):
+        return chain_point(tag, gd, VDD if gd > 0.0045 else 0.0, code=code, ld=5 * (gd - 0.0045) + 0.01,
                            gp=gd - 0.004, od=7 * (gd - 0.004), hd=gd / 0.9)
-    bisects = [bisect(gd) for gd in (0.002, 0.006, 0.004, 0.005)]
+    points = [at_code("open", 0.009), at_code("clean", 0.001)]
+    points += [at_code("bisect", gd) for gd in (0.003, 0.006, 0.004, 0.005)]
 
-    def read(code, gd, threshold):
-        return chain_point(f"read{code}", gd, 0.0, code=code, ld=5 * (gd - threshold) + 0.01)
-    reads = [read(8, 0.005, 0.0065), read(0, -0.028, -0.030), read(15, 0.034, 0.036)]
-    return search, bisects, reads
+    def read(read_code, gd, threshold):
+        return chain_point(f"read{read_code}", gd, 0.0, code=read_code, ld=5 * (gd - threshold) + 0.01)
+    points += [read(8, 0.005, 0.0065), read(0, -0.028, -0.030), read(15, 0.034, 0.036)]
+    return points
 
 
 def test_trim_figures_of_a_known_chain():
-    search, bisects, reads = trim_case()
-    result = trim.figures(search, bisects, reads, VDD)
-    print("threshold 4.5 mV over a zero-input level of 0.5 mV, on target")
+    points = trim_case()
+    result = trim.figures(points, 8, 0.0005, VDD)
+    print("threshold 4.5 mV over a zero-input level of 0.5 mV")
     assert result["threshold_mv"] == pytest.approx(4.0)
     assert result["error_mv"] == pytest.approx(abs(4.0 - trim.TARGET_MV))
-    assert result["untrimmed_mv"] == pytest.approx(abs(6.0 - trim.TARGET_MV))
+    print("held code 8: its own threshold, not the read at code 8, is the untrimmed one")
+    assert result["untrimmed_mv"] == pytest.approx(abs(4.0 - trim.TARGET_MV))
     assert result["span_low_mv"] == pytest.approx(-30.5) and result["span_high_mv"] == pytest.approx(35.5)
     assert result["step_mv"] == pytest.approx(4.4)
+    assert result["open_flagged_trimmed"] == 1 and result["clean_flagged_trimmed"] == 0
+    assert result["open_margin_mv"] == pytest.approx(4.5) and result["clean_margin_mv"] == pytest.approx(3.5)
+    assert result["open_held_mv"] == pytest.approx(8.5) and result["clean_held_mv"] == pytest.approx(0.5)
+    assert result["latch_trip_mv"] == pytest.approx(2.0) and result["bracket_mv"] == pytest.approx(1.0)
     assert result["gain"] == pytest.approx(7.0) and result["chain_gain"] == pytest.approx(5.0)
     assert result["transfer"] == pytest.approx(0.9) and result["pair_vds_mv"] == pytest.approx(350.0)
     assert result["zero_mv"] == pytest.approx(0.5)
     print("the same points in the other order")
-    again = trim.figures(list(reversed(search)), list(reversed(bisects)), list(reversed(reads)), VDD)
-    assert again == pytest.approx(result)
+    assert trim.figures(list(reversed(points)), 8, 0.0005, VDD) == pytest.approx(result)
 
 
-def test_trim_figures_fail_on_a_missing_read():
-    search, bisects, reads = trim_case()
+def test_trim_untrimmed_threshold_comes_from_the_mid_code_read_at_another_code():
+    result = trim.figures(trim_case(code=9), 9, 0.0005, VDD)
+    assert result["untrimmed_mv"] == pytest.approx(abs(6.0 - trim.TARGET_MV))
+    assert result["threshold_mv"] == pytest.approx(4.0)
+
+
+def test_trim_verdicts_count_a_level_between_the_rails_against_the_part():
+    points = trim_case()
+    for point in points:
+        point["flag"] = {"open": 0.7, "clean": 0.4}.get(point["tag"], point["flag"])
+    result = trim.figures(points, 8, 0.0005, VDD)
+    assert result["open_flagged_trimmed"] == 0 and result["clean_flagged_trimmed"] == 1
+
+
+def test_trim_figures_fail_on_a_missing_verdict_or_a_stray_compare():
+    points = trim_case()
+    with pytest.raises(ValueError):
+        trim.figures([point for point in points if point["tag"] != "open"], 8, 0.0005, VDD)
+    stray = trim_case()
+    stray[2]["cal"] = 1.2
+    with pytest.raises(ValueError):
+        trim.figures(stray, 8, 0.0005, VDD)
+    with pytest.raises(ValueError):
+        trim.figures(points, 9, 0.0005, VDD)
+    print("without the read at the mid code a held code 9 has no untrimmed threshold")
     with pytest.raises(KeyError):
-        trim.figures(search, bisects, reads[:2], VDD)
+        trim.figures([point for point in trim_case(code=9) if point["tag"] != "read8"], 9, 0.0005, VDD)
+
+
+def test_trim_expected_points_drop_the_reads_at_the_held_code():
+    assert trim.expected_points(8, typical=True) == {"search": 4, "open": 1, "clean": 1, "bisect": 3,
+                                                      "read0": 1, "read15": 1}
+    assert trim.expected_points(0, typical=True)["read8"] == 1 and "read0" not in trim.expected_points(0, True)
+    assert trim.expected_points(9, typical=False) == {"zero": 1, "open": 1, "clean": 1, "bisect": 2, "read8": 1}
+    assert "read8" not in trim.expected_points(8, typical=False)
