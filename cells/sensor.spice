@@ -27,9 +27,11 @@ xinv_trim2_p trim2b TRIM2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xinv_trim3_n trim3b TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_trim3_p trim3b TRIM3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
-* release the resets in order: hold nodes, then pair gates, then latch inputs
-* The pair output offset is stored on the output capacitors when the latch inputs let go, so
-* the charge that the hold and gate switches inject as they open is stored with it.
+* release the resets in order: hold nodes, pair gates, second-stage inputs, then latch inputs
+* The pair output offset is stored on the first output capacitors when the second-stage inputs
+* let go, so the charge that the hold and gate switches inject as they open is stored with it.
+* The second stage's own offset, with whatever the first release left on its inputs, is stored
+* on the latch inputs one MIM stage later.
 xinv_rst_n rstb RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xinv_rst_p rstb RST VDD VDD sg13_lv_pmos w=1u l=0.13u
 xinv_rstg_n rstg rstb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -40,6 +42,15 @@ xinv_rstd2_n rstd2 rstd1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xinv_rstd2_p rstd2 rstd1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 xinv_rstl_n rstlb rstd2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 xinv_rstl_p rstlb rstd2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* MIM delay stage, 0.10 ns (ff_cold) to 0.31 ns (ss_cold) after rstlb
+* The latch inputs are fully released 0.44 ns (ff_cold) to 1.27 ns (ss_cold) before SMPA opens
+* A's window, so no part of A's sample is stored with the offsets.
+xinv_rstd3_n rstd3 rstlb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xinv_rstd3_p rstd3 rstlb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xcrstd3 rstd3 VSS cap_cmim w=3u l=3u
+* restoring inverter for the two latch-input resets
+xinv_rstl2_n rstl2b rstd3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xinv_rstl2_p rstl2b rstd3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * sample switches, A and B matched
 xsmpa holda smpab VS VDD sg13_lv_pmos w=2u l=0.13u
@@ -86,18 +97,19 @@ xcvcm vcm VSS cap_cmim w=14u l=14u
 * tap wire, est. 5 fF
 cwtap tap VSS 5f
 
-* calibration kick on B, one unit, and its match on A, never kicked
+* calibration kick on B, one unit, and its match on A, kicked in every compare
 * B's plate idles at VDD and steps down to the tap when KICK rises while CAL is high, which
 * adds q to B's held drop during the trim search only. 1.22 um is just over the 1.14 um MIM
-* minimum and makes the unit about 0.8 of a trim unit. A's unit is B's with CAL held low, so
-* both hold nodes carry the same capacitance and switch junctions. It once kicked A at every
-* compare, which set the threshold about q higher at every code and left the trim range
-* centred near +4.4 mV at the pair input (trim_span) rather than at zero.
+* minimum and makes the unit about 0.8 of a trim unit. A's unit is B's with CAL held high, so
+* both hold nodes carry the same capacitance and switch junctions, and it raises the threshold
+* by about q at every code. Behind the second comparator stage that centres the trim range
+* (-32.5 to +33.1 mV at tt, chain deck) and puts the nominal threshold at code 8 inside q to q
+* plus a step; with A's unit idle it sat below q and the procedure chose code 9.
 xcth_a holda kth_a cap_cmim w=1.22u l=1.22u
 xkth_a_dn1 kth_a kickb kth_as VDD sg13_lv_pmos w=1u l=0.13u
-xkth_a_dn2 kth_as VDD tap VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_dn2 kth_as VSS tap VDD sg13_lv_pmos w=1u l=0.13u
 xkth_a_up1 kth_a KICK VDD VDD sg13_lv_pmos w=4u l=0.13u
-xkth_a_up2 kth_a VSS VDD VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_up2 kth_a VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xccal_b holdb kcal_b cap_cmim w=1.22u l=1.22u
 xkcal_b_dn1 kcal_b kickb kcal_bs VDD sg13_lv_pmos w=1u l=0.13u
 xkcal_b_dn2 kcal_bs calb tap VDD sg13_lv_pmos w=1u l=0.13u
@@ -212,20 +224,49 @@ xpairb outb gateb tail VSS sg13_lv_nmos w=6u l=0.5u ng=2
 xloada VDD outa VSS rppd w=0.5u l=220u b=0
 xloadb VDD outb VSS rppd w=0.5u l=220u b=0
 
-* output offset storage, 40 fF each onto latch inputs reset to VDD
-xcoa outa lata cap_cmim w=5.1u l=5.1u
-xcob outb latb cap_cmim w=5.1u l=5.1u
-xlrsta lata rstlb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xlrstb latb rstlb VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* output offset storage, 40 fF each onto the second stage's inputs, reset to vcm
+* The inputs sit at vcm like the pair gates. Near VDD they left only 26 mV across the second
+* pair at tt. A transmission gate is used because the stored outputs swing both ways.
+xcoa outa in2a cap_cmim w=5.1u l=5.1u
+xcob outb in2b cap_cmim w=5.1u l=5.1u
+xi2rsta in2a rstd2 vcm VSS sg13_lv_nmos w=0.5u l=0.13u
+xi2rstb in2b rstd2 vcm VSS sg13_lv_nmos w=0.5u l=0.13u
+xi2rsta_p in2a rstlb vcm VDD sg13_lv_pmos w=0.5u l=0.13u
+xi2rstb_p in2b rstlb vcm VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* second stage, 10 uA tail (2x mirror), crossed so that latb rises with outb
+* Its offset is stored like the first pair's, so the 2/0.26 pair is sized for input
+* capacitance, about 11 fF with its Miller share on each 40 fF storage node. About 100 kOhm
+* loads give a gain of 5.0 (sf_hot) to 6.7 (ff_cold) with a 1.2 to 1.7 ns time constant and
+* keep 0.42 V across the pair at fs_hot. A larger drop would leave too little of that.
+xtail2 tail2 bias VSS VSS sg13_lv_nmos w=4u l=2u ng=2
+xpair2a out2b in2a tail2 VSS sg13_lv_nmos w=2u l=0.26u
+xpair2b out2a in2b tail2 VSS sg13_lv_nmos w=2u l=0.26u
+xload2a VDD out2a VSS rppd w=0.5u l=200u b=0
+xload2b VDD out2b VSS rppd w=0.5u l=200u b=0
+
+* second output offset storage, 40 fF each onto latch inputs reset to VDD
+* Between A's sample and B's, the latch inputs carry A's whole signal times the chain gain, and
+* lata rides up to about 0.16 V above VDD at a normal write charge. At three times that charge
+* (0.27 V above VDD at sf_hot) the reset PMOS conducted backwards and moved the stored
+* difference by about 20 mV in 10 ns, about 1 mV at the pair gates.
+xco2a out2a lata cap_cmim w=5.1u l=5.1u
+xco2b out2b latb cap_cmim w=5.1u l=5.1u
+xlrsta lata rstl2b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+xlrstb latb rstl2b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * latch comparator, precharged while CMPCLK is low
-* latb above lata (drop B larger) pulls saon low. Inputs 4/0.5 keep the latch offset near
-* 3 mV, a few tenths of a mV at the pair input.
+* latb above lata (drop B larger) pulls saon low. The chain from the pair gates to the latch
+* inputs has a gain of about 26 at tt, which brings the latch offset (sigma 13 mV) down to
+* 0.5 mV at the gates. The 4/0.5 inputs put about 13 fF on each storage capacitor. The 2/0.5
+* cross-coupled NMOS cut the offset of a latch on its own from 22 to 15 mV sigma. They
+* regenerate more slowly, but a 2 mV input at the gates still decides in 107 ps (ff_cold) and
+* 177 ps (ff, 85 C, 1.08 V).
 xsa_tail sat CMPCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 xsa_inp sax latb sat VSS sg13_lv_nmos w=4u l=0.5u
 xsa_inn say lata sat VSS sg13_lv_nmos w=4u l=0.5u
-xsa_ln saon saop sax VSS sg13_lv_nmos w=1u l=0.26u
-xsa_lp saop saon say VSS sg13_lv_nmos w=1u l=0.26u
+xsa_ln saon saop sax VSS sg13_lv_nmos w=2u l=0.5u
+xsa_lp saop saon say VSS sg13_lv_nmos w=2u l=0.5u
 xsa_pn saon saop VDD VDD sg13_lv_pmos w=1u l=0.26u
 xsa_pp saop saon VDD VDD sg13_lv_pmos w=1u l=0.26u
 xsa_pre_on saon CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
