@@ -47,7 +47,7 @@ BISECT_STEPS = {"tt": 3, "corner": 2}
 # pair gates by corner, estimated from .noise runs (make noise, nominal models; design notes,
 # "Noise estimate")
 MISMATCH_MV = 0.25
-NOISE_MV = {"tt": 0.47, "ss_cold": 0.43, "sf_hot": 0.53, "ff_cold": 0.45, "fs_hot": 0.55}
+NOISE_MV = {"tt": 0.48, "ss_cold": 0.45, "sf_hot": 0.55, "ff_cold": 0.45, "fs_hot": 0.55}
 SPAN_CODES = (0, 15)
 CODE_TAGS = ("zero", "open", "clean", "bisect")
 

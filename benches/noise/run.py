@@ -251,13 +251,13 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/noise"), help="run folder")
     parser.add_argument("--keep", action="store_true", help="keep the noise spectra (about 9 MB a run)")
     arguments = parser.parse_args()
-    corners = arguments.corner.split(",")
-    for corner in corners:
+    chosen = arguments.corner.split(",")
+    for corner in chosen:
         if corner not in known:
             parser.error(f"unknown corner {corner}")
 
     folders = {}
-    for corner in corners:
+    for corner in chosen:
         folder = pathlib.Path(arguments.out) / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "corner.spice").write_text(header(known[corner]))
@@ -265,15 +265,15 @@ def main():
         folders[corner] = folder
 
     # two ngspice runs at a time
-    jobs = [(corner, deck) for corner in corners for deck in DECKS]
-    figures = {corner: {} for corner in corners}
+    jobs = [(corner, deck) for corner in chosen for deck in DECKS]
+    figures = {corner: {} for corner in chosen}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         futures = {pool.submit(simulate, folders[corner], deck): (corner, deck) for corner, deck in jobs}
         for future in concurrent.futures.as_completed(futures):
             corner, deck = futures[future]
             figures[corner][deck] = future.result()
 
-    for corner in corners:
+    for corner in chosen:
         terms, notes = estimate(folders[corner], figures[corner], arguments.keep)
         report(corner, figures[corner], terms, notes)
     return 0
