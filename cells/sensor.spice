@@ -257,16 +257,17 @@ xlrstb latb rstl2b VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * latch comparator, precharged while CMPCLK is low
 * latb above lata (drop B larger) pulls saon low. The chain from the pair gates to the latch
-* inputs has a gain of about 26 at tt, which brings the latch offset (sigma 13 mV) down to
-* 0.5 mV at the gates. The 4/0.5 inputs put about 13 fF on each storage capacitor. The 2/0.5
-* cross-coupled NMOS cut the offset of a latch on its own from 22 to 15 mV sigma. They
-* regenerate more slowly, but a 2 mV input at the gates still decides in 107 ps (ff_cold) and
-* 177 ps (ff, 85 C, 1.08 V).
+* inputs has a gain of about 30 at tt, which divides the latch's own offset (about 20 mV
+* sigma) down to well under 1 mV at the gates. The 4/0.5 inputs put about 13 fF on each
+* storage capacitor. The cross-coupled NMOS are 2/0.26: at 2/0.5 they cut a lone latch's offset
+* from 22 to 15 mV sigma, but at fs_hot both outputs sat near 0.5 V through CMPCLK's 0.52 ns
+* and a compare 0.5 mV beyond the threshold did not split them by half VDD before the clock
+* fell (chain deck, one sample); 2/0.26 resolves it in 0.41 ns.
 xsa_tail sat CMPCLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 xsa_inp sax latb sat VSS sg13_lv_nmos w=4u l=0.5u
 xsa_inn say lata sat VSS sg13_lv_nmos w=4u l=0.5u
-xsa_ln saon saop sax VSS sg13_lv_nmos w=2u l=0.5u
-xsa_lp saop saon say VSS sg13_lv_nmos w=2u l=0.5u
+xsa_ln saon saop sax VSS sg13_lv_nmos w=2u l=0.26u
+xsa_lp saop saon say VSS sg13_lv_nmos w=2u l=0.26u
 xsa_pn saon saop VDD VDD sg13_lv_pmos w=1u l=0.26u
 xsa_pp saop saon VDD VDD sg13_lv_pmos w=1u l=0.26u
 xsa_pre_on saon CMPCLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
