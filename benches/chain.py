@@ -28,7 +28,7 @@ CLEAN_WORD = 0x0A
 BITS = 8
 # the latch inputs, as the sensor names them
 LATCH = ("xs.lata", "xs.latb")
-FIELDS = ("tag", "code", "cal", "word", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag")
+FIELDS = ("tag", "code", "cal", "word", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag", "resolve", "clock")
 POINT = re.compile(r"^point\s+(.*)$", re.M)
 
 
@@ -81,8 +81,10 @@ def compare_lines(tags, words, vdd):
     Compare k writes words[k] in both its writes and echoes a point tagged tags[k]. The held
     figures are read at the pair gates and hold nodes as KICK starts to rise, when both sample
     switches are off and the kick has not landed; the latch inputs, preamp outputs and the
-    gates again as the compare clock starts to rise. Each compare leaves its flag and gate
-    difference in fl_TAG and gd_TAG; the last one also in fl and gd.
+    gates again as the compare clock starts to rise. The latch's resolution time runs from the
+    compare clock's rise to its two outputs standing half VDD apart, beside the clock's high
+    time; -1 where they never do, which an input near the trip can leave. Each compare leaves its flag and gate difference in fl_TAG and gd_TAG; the last one
+    also in fl and gd.
     """
     low = 0.1 * vdd
     compares = len(tags)
@@ -92,7 +94,8 @@ def compare_lines(tags, words, vdd):
               f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n",
               "let gdiff = v(xs.gatea) - v(xs.gateb)", "let hdiff = v(xs.holda) - v(xs.holdb)",
               f"let ldiff = v({LATCH[1]}) - v({LATCH[0]})", "let odiff = v(xs.outb) - v(xs.outa)",
-              "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)"]
+              "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)",
+              "let split = abs(v(xs.saop) - v(xs.saon))"]
     for number, tag in enumerate(tags):
         shift = COMPARE_NS * number
         kick = f"when v(KICK)={low:.4f} rise=1 td={B_EDGE_NS + shift}n"
@@ -101,7 +104,12 @@ def compare_lines(tags, words, vdd):
                   f"meas tran gp find gdiff {clock}", f"meas tran ld find ldiff {clock}",
                   f"meas tran od find odiff {clock}", f"meas tran vda find vdsa {clock}",
                   f"meas tran vdb find vdsb {clock}", f"meas tran fl find v(FLAG) at={FLAG_READ_NS + shift}n",
-                  f"echo point {tag} $&code $&calv {words[number]} $&delta $&gd $&hd $&gp $&ld $&od $&vda $&vdb $&fl",
+                  "let rs = -1",
+                  f"meas tran rs trig v(CMPCLK) val={low:.4f} rise=1 td={B_EDGE_NS + shift}n "
+                  f"targ split val={0.5 * vdd:.4f} rise=1 td={B_EDGE_NS + shift}n",
+                  f"meas tran ck trig v(CMPCLK) val={0.5 * vdd:.4f} rise=1 td={B_EDGE_NS + shift}n "
+                  f"targ v(CMPCLK) val={0.5 * vdd:.4f} fall=1 td={B_EDGE_NS + shift}n",
+                  f"echo point {tag} $&code $&calv {words[number]} $&delta $&gd $&hd $&gp $&ld $&od $&vda $&vdb $&fl $&rs $&ck",
                   f"set keepflag{number} = $&fl", f"set keepgate{number} = $&gd"]
     # the search's vectors live in the const plot, which every transient leaves visible
     lines += ["setplot const", "destroy all"]
@@ -155,10 +163,20 @@ def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023):
 
 
 def control_block(body, save=True):
-    saves = ["v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
+    saves = ["v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.saop)", "v(xs.saon)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
              f"v({LATCH[0]})", f"v({LATCH[1]})", "v(xs.outa)", "v(xs.outb)", "v(xs.tail)"]
     head = [".control", "set num_threads=1"] + (["save " + " ".join(saves)] if save else [])
     return "\n".join(head + list(body) + [".endc"]) + "\n"
+
+
+def failed(text, returncode):
+    """Whether an ngspice run failed: a non-zero exit, an error, an abort or a stalled step.
+
+    The latch's resolution measure may fail on a compare near the trip, which then reads -1, so
+    that one error is allowed.
+    """
+    checked = re.sub(r"^Error: measure\s+rs\s+trig\(TARG\) : out of interval\n", "", text, flags=re.M)
+    return returncode != 0 or bool(re.search(r"Error|aborted|timestep too small", checked))
 
 
 def run(folder, name, header, netlist, body, save=True):
@@ -178,7 +196,7 @@ def run(folder, name, header, netlist, body, save=True):
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     text = result.stdout + result.stderr
     (folder / "chain.log").write_text(text)
-    if result.returncode != 0 or re.search(r"Error|aborted|timestep too small", text):
+    if failed(text, result.returncode):
         raise RuntimeError(f"ngspice failed on the chain deck in {folder}, see chain.log")
     return text
 

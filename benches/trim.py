@@ -115,6 +115,7 @@ def figures(points, code, zero, vdd):
         "transfer": chain.slope(at_code, "hd", "gd"),
         "pair_vds_mv": min(min(point["vda"], point["vdb"]) for point in points) * 1e3,
     }
+    result.update(resolution(at_code, threshold))
     if all(span in thresholds for span in SPAN_CODES):
         result["span_low_mv"] = (thresholds[SPAN_CODES[0]] - zero) * 1e3
         result["span_high_mv"] = (thresholds[SPAN_CODES[1]] - zero) * 1e3
@@ -137,6 +138,19 @@ def code_thresholds(points, code, vdd):
         if point["tag"].startswith("read"):
             thresholds.setdefault(int(point["code"]), point["gd"] + (latch - point["ld"]) / gain)
     return thresholds, gain, latch
+
+
+def resolution(points, threshold, least=0.002):
+    """The latch's slowest resolution (ns) over the compares at least 2 mV from the threshold at
+    the gates, that compare's distance (mV), how many of those never resolved, and the shortest
+    compare-clock high time (ns). A compare nearer the trip may stay unresolved and is left out."""
+    far = [point for point in points if abs(point["gd"] - threshold) >= least]
+    resolved = [point for point in far if point["resolve"] > 0]
+    if not resolved:
+        raise ValueError("no resolved compare at least 2 mV from the threshold")
+    slowest = max(resolved, key=lambda point: (point["resolve"], -abs(point["gd"] - threshold)))
+    return {"resolve_ns": slowest["resolve"] * 1e9, "resolve_input_mv": abs(slowest["gd"] - threshold) * 1e3,
+            "unresolved_far": len(far) - len(resolved), "clock_high_ns": min(point["clock"] for point in points) * 1e9}
 
 
 def bracket(points, vdd):

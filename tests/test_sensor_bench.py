@@ -133,9 +133,10 @@ def test_zero_input_search_reads_a_compare_of_writes_that_flip_nothing():
     assert all(cycle.cal == 1 for cycle in cycles[1:])
 
 
-def chain_point(tag, gd, flag, code=8, ld=0.0, gp=0.0, od=0.0, hd=0.0, vda=0.4, vdb=0.35, cal=0.0, delta=0.0):
+def chain_point(tag, gd, flag, code=8, ld=0.0, gp=0.0, od=0.0, hd=0.0, vda=0.4, vdb=0.35, cal=0.0, delta=0.0,
+                resolve=1e-10, clock=0.5e-9):
     return {"tag": tag, "code": code, "cal": cal, "word": 0, "delta": delta, "gd": gd, "hd": hd, "gp": gp,
-            "ld": ld, "od": od, "vda": vda, "vdb": vdb, "flag": flag}
+            "ld": ld, "od": od, "vda": vda, "vdb": vdb, "flag": flag, "resolve": resolve, "clock": clock}
 
 
 def test_chain_trip_is_between_the_closest_points_in_either_order():
@@ -165,10 +166,11 @@ def test_chain_slope_and_value_at():
 
 
 def test_chain_parse_points_counts_tags_and_garbage():
-    line = "point search 7 1.2 0 0 0.00029 -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 1.2\n"
+    line = "point search 7 1.2 0 0 0.00029 -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 1.2 1.1e-10 4.9e-10\n"
     points = chain.parse_points(line + "other line\n" + line.replace("search", "bisect"), {"search": 1, "bisect": 1})
     assert [point["tag"] for point in points] == ["search", "bisect"]
     assert points[0]["code"] == 7 and points[0]["gd"] == pytest.approx(0.00029) and points[0]["flag"] == 1.2
+    assert points[0]["resolve"] == pytest.approx(1.1e-10) and points[0]["clock"] == pytest.approx(4.9e-10)
     with pytest.raises(RuntimeError):
         chain.parse_points(line, {"search": 2})
     with pytest.raises(RuntimeError):
@@ -176,7 +178,7 @@ def test_chain_parse_points_counts_tags_and_garbage():
     with pytest.raises(RuntimeError):
         chain.parse_points(line.replace("0.00029", "x"), {"search": 1})
     with pytest.raises(RuntimeError):
-        chain.parse_points(line.replace(" 1.2\n", "\n"), {"search": 1})
+        chain.parse_points(line.replace(" 4.9e-10\n", "\n"), {"search": 1})
 
 
 def test_chosen_code_is_one_whole_code():
@@ -348,3 +350,30 @@ def test_trim_expected_points_drop_the_reads_at_the_held_code():
     assert trim.expected_points(0, typical=True)["read8"] == 1 and "read0" not in trim.expected_points(0, True)
     assert trim.expected_points(9, typical=False) == {"zero": 1, "open": 1, "clean": 1, "bisect": 2, "read8": 1}
     assert "read8" not in trim.expected_points(8, typical=False)
+
+
+def test_resolution_is_the_slowest_compare_at_least_2_mv_off_the_threshold():
+    points = [chain_point("b", 0.0050, VDD, resolve=0.30e-9, clock=0.52e-9),
+              chain_point("b", 0.0070, VDD, resolve=0.12e-9, clock=0.50e-9),
+              chain_point("b", 0.0020, 0.0, resolve=0.15e-9, clock=0.51e-9),
+              chain_point("b", 0.0100, VDD, resolve=0.08e-9, clock=0.50e-9)]
+    print("the compare 0.5 mV off the threshold is too close to count; 2.5 mV below is the slowest")
+    result = trim.resolution(points, 0.0045)
+    assert result == pytest.approx({"resolve_ns": 0.15, "resolve_input_mv": 2.5, "unresolved_far": 0,
+                                    "clock_high_ns": 0.50})
+    assert trim.resolution(list(reversed(points)), 0.0045) == pytest.approx(result)
+    with pytest.raises(ValueError):
+        trim.resolution(points[:1], 0.0045)
+    print("a compare 5.5 mV off that never resolved is counted, not timed")
+    points[3]["resolve"] = -1
+    assert trim.resolution(points, 0.0045)["unresolved_far"] == 1
+    assert trim.resolution(points, 0.0045)["resolve_ns"] == pytest.approx(0.15)
+
+
+def test_a_run_fails_on_any_error_but_the_latch_resolution_measure():
+    assert not chain.failed("point a\n", 0)
+    assert chain.failed("point a\n", 1)
+    assert not chain.failed("Error: measure  rs  trig(TARG) : out of interval\npoint a\n", 0)
+    assert chain.failed("Error: measure  gd  find : out of interval\n", 0)
+    assert chain.failed("doAnalyses: TRAN:  Timestep too small\ntimestep too small\n", 0)
+    assert chain.failed("Error: &rs: no such variable.\n", 0)
