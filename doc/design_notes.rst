@@ -659,3 +659,141 @@ at ss_cold; with it 0.2 ns late the fault-free pair stayed clear by 2.18 mV at s
 to 3.39 mV at ff_cold. An early close loses the open where the write has not yet ended (ff_cold
 and fs_hot at -0.4 ns, where both pairs read about -3.5 mV); a late one loses it as the
 pull-ups of the neighbour catch up (ff_cold from +0.5 ns, sf_hot from +0.6 ns).
+
+Trim bench on the line's real cells
+-----------------------------------
+
+The chain deck's behavioural write current drew 7.9 fC at tt, 10.2 at sf_hot and 5.4 at
+ff_cold, the wrong way over corners for a cell (R35), and its search wrote 20 uA where the
+procedure writes cells that flip nothing. ``benches/chain.spice`` now drives the sensed line
+with its sixteen cells (rows 0 and 1 of the eight even columns), the two word-line drivers,
+and for every bit the precharge, the write half of the column mux (its decode and write pass;
+the read decode, which a write holds off, is left out) and the write driver, with estimated
+bitline and word-line loads for the cells not drawn. Every bit of the word is written in every
+write. The cell of row 0, bit 1 carries the 500 kOhm pull-up drain open; the fault-free compare
+uses bit 3's pair. The only bench stimulus is a current source on the line, zero except in the
+B write of the threshold's compares. A compare costs about 17.6 CPU seconds at tt on the
+nominal netlist (nine compares in 158 s), against about 8.7 s on the old deck; leaving out the
+column mux's read decode, the odd columns' precharges and the data buffers saved only 8 %.
+
+The threshold is no longer found by bisecting a write current over a fixed range. The open and
+fault-free compares at the held code (and at another corner the zero-input compare) start the
+bracket, and two or three compares with the line current narrow it, each aimed through the gate
+difference per uA seen so far. The bracket ends 0.54 to 0.84 mV wide at tt (three compares) and
+about 2 mV wide at the other corners (two compares), and the threshold is its middle.
+
+The first corner runs read the fault-free pair about 4 mV below its true held difference. The
+clock-phase sources of the deck (TSEL, TCMP) covered only two compares, so the third compare of
+a transient wrote A with TSEL high. They now cover four.
+
+Noise estimate
+--------------
+
+ngspice's devices are silent in transient, so the noise at the pair gates is an estimate from
+``.noise`` runs of each phase at its operating point (``make noise``: ``benches/noise/``,
+nominal models, schematic, no KLU), added by hand as independent terms. Charge that reaches a
+storage node by conduction counts as stored; output noise of the preamp stored 30 ns before the
+compare is weighted by 2 sin^2(pi f 30 ns). A lone 220 um rppd load gave 1.000 of 4kTR at every
+corner, so the loads make noise, and they contribute 56 to 94 uV at the gates at the compare.
+The kit's on-state sense PMOS gives 1.38 times the density of 4kTR for its DC resistance, which
+puts hold sampling above plain kT/C (272 uV on one hold node at tt against 188 uV for 117.6 fF).
+Terms in uV rms of gate A less gate B, on the sensor with its second comparator stage (whose
+devices count with the preamp's in the two preamp terms):
+
+======================================  =====  =======  ======  =======  ======
+Term                                    tt     ss_cold  sf_hot  ff_cold  fs_hot
+======================================  =====  =======  ======  =======  ======
+hold sampling, A and B                  357.0  332.4    382.9   347.1    401.3
+gate reset, hold resets included        190.3  162.3    207.6   193.0    220.1
+offset storage, preamp                  171.1  176.7    217.0   144.6    203.5
+preamp at the compare                   190.0  182.3    240.4   164.1    223.6
+offset storage, reset switches          40.8   41.4     68.3    33.0     62.3
+comparator at the compare               5.4    5.3      8.6     4.5      9.1
+latch                                   12.5   11.2     21.6    10.7     22.4
+total                                   480.5  450.7    547.5   454.8    552.6
+======================================  =====  =======  ======  =======  ======
+
+On the single latch the same runs gave 472, 433, 532, 452 and 546 uV, with 59 to 83 uV from
+the latch alone; behind the second stage the latch term falls to 11 to 22 uV. The write
+current's own noise and supply noise are not included.
+
+Reads per code in the CAL procedure: with 0.48 mV rms at tt and a step of 4.34 mV, a
+compare near its trip reads wrong with the probability Q(d / sigma) at a distance d. Over a
+part's uniformly placed trip, and the two codes either side of it, a single read per code
+leaves the threshold more than 0.5 mV off its place in 1.7 % of parts and more than 1 mV off
+in 0.15 %; a majority of three reads gives 0.39 % and 0.004 %, of five 0.12 % and less than
+0.001 %. The README's procedure asks for five reads per code. The bench reads each code once,
+since a noiseless transient repeats its reads exactly (``make chain-check``: the first compare
+again in a transient of its own gave the same gate and latch differences to 1 uV).
+
+Latch offset behind a second stage
+----------------------------------
+
+Only the preamp's output offset was stored, so the latch's own offset reached the gates divided
+by the preamp's gain alone: on the chain deck with real cells at tt (20 samples, schematic, the
+single latch) the latch trip level referred to the gates spread from -4.05 to +6.40 mV, sigma
+2.50 mV, against the plan's 1 mV (R36). Larger latch inputs cannot close that (S16). A second
+resistor-loaded stage now sits between the 40 fF storage capacitors and the latch: its 2/0.26
+pair takes its inputs from the storage capacitors, reset to vcm like the pair gates, and its
+outputs store their own offset on a second pair of 40 fF capacitors onto the latch inputs,
+which are released one MIM delay stage (0.10 ns at ff_cold to 0.31 ns at ss_cold) after the
+second stage's inputs, and still 0.44 to 1.27 ns before A's window opens. The stage draws a
+10 uA tail from the same bias and has a gain of 5.0 (sf_hot) to 6.7 (ff_cold), so the gain from
+the gates to the latch inputs is about 30 at tt on the chain deck. Its first cut also took the
+latch's cross-coupled NMOS from 1/0.26 to 2/0.5, which cut a lone latch's offset from 22 to
+15 mV sigma, and resolved a 2 mV input at the gates in 107 ps at ff_cold and 177 ps at ff with
+85 C and 1.08 V on the old chain deck. On the real-cell deck at fs_hot, though, both latch
+outputs sat near 0.5 V through CMPCLK's 0.52 ns, and a compare 0.5 mV beyond the threshold had
+not split them by half VDD when the clock fell (the flag latch still set, from a partial
+split); at ff_cold the measure failed the same way. The trim bench now prints the latch's slowest resolution
+beside the compare clock's high time. At 2/0.26 the same compare at fs_hot resolved in 0.41 ns
+and a 74 mV input at the latch in 0.27 ns (chain deck, one sample, schematic), and the cross pair
+stays there. The smoke bench passed at tt with the first cut (signoff sim,
+schematic). The latch trip level is printed for every sample by the trim bench.
+
+Trim range recentred after the second stage
+-------------------------------------------
+
+With the second stage the systematic offset of the chain moved, and the nominal netlist's
+threshold at code 8 sat 1.45 mV above its zero-input level at tt (chain deck, nominal), below
+q. The CAL procedure then chose code 9 on the nominal netlist, whose threshold (5.25 mV at tt,
+4.78 at sf_hot) misses the open (held 4.91 and 3.77 mV above the zero level), so smoke and
+detect would have held a code that misses it. The trim span at tt ran from -33.7 to +31.5 mV
+(two samples), centred about 1 mV below zero. A's calibration match unit now kicks with every
+compare, as B's CAL unit does with CAL high, which raises the threshold at every code by about
+q: the span moved to -32.5 to +33.1 mV (two samples at tt), and on the nominal netlist the
+procedure chooses code 8 again, with the threshold 3.38 mV above the zero level at tt, inside
+q to q plus a step (``make chain-check``). The unit kicked A once before and was stopped then
+because it centred the range near +4.4 mV with the single latch (design notes, "Threshold unit
+on A centred the trim range off zero").
+
+Chain deck against the macro
+----------------------------
+
+``make chain-check`` runs the chain deck on the nominal netlist at code 8, the code that the
+CAL procedure chooses there at tt (the check runs the procedure first at tt), and prints what
+smoke prints beside the thresholds at codes 7, 8 and 9. On the netlists of this change
+(schematic), with the smoke bench at sf_hot from a single ``signoff sim`` run:
+
+===================================  ==========  ==========  =========
+Figure at sf_hot, code 8 (mV)        chain deck  smoke       apart
+===================================  ==========  ==========  =========
+open pair, held at the gates         3.60        3.49        0.11
+fault-free pair, held at the gates   -0.39       -0.90       0.51
+open, net at the compare clock       -0.44       -0.22       0.22
+fault-free, net at the compare clock 4.41        4.08        0.33
+===================================  ==========  ==========  =========
+
+The fault-free pairs differ (smoke's is rows 6 and 7 of bit 1, on line 3, after a checkerboard
+write and a blocked compare; the chain deck's is bit 3 of rows 0 and 1 after the open compare),
+so their 0.5 mV apart is an upper bound on the decks' own difference. The net difference at the
+compare clock includes the threshold kick but not the offsets stored after the gates, so it no
+longer says where FLAG trips; the chain deck's margins do: at sf_hot the open clears the
+threshold at code 8 by 0.96 mV and the fault-free pair by 3.03 mV, code 7 flags the fault-free
+pair (-0.79 mV) and code 9 misses the open (-2.62 mV), so the window is still one code wide on
+the nominal netlist, as the fourth review found on the macro (-0.50 and -2.51 mV then). The
+step from code 7 to 9 is 3.70 mV at sf_hot and 4.18 mV at tt on the chain deck, against about
+3.45 mV from the macro's codes 7 to 9 at sf_hot in that review and 4.14 to 4.23 mV on the old
+chain deck. At tt the chain deck holds the open 4.94 mV and the fault-free pair -0.26 mV from
+the zero level, with the threshold at code 8 3.38 mV above it (open margin 1.57 mV, fault-free
+3.63 mV).

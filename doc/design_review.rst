@@ -6,8 +6,10 @@ the plan. Each finding below was worked by hand against the plan, fixed in the p
 kept here with the bench or run that covers it. A later review of the plan added case S1.
 A second round read the first landing's netlists, benches and CI logs and the revised plan,
 and added cases R11 to R24 and S2 to S6. A third round read the landings up to commit 0517123
-and added R25 to R33, and a last reviewer of the plan S7 to S11. Where the fix of a case is
-not built yet, its row says so and the case stands on the pending list.
+and added R25 to R33, and a last reviewer of the plan S7 to S11. A fourth round read the
+rebuilt sensor chain up to commit b3e44bb and added R34 to R38, and its reviewer of the plan
+S12 to S16. Where the fix of a case is not built yet, its row says so and the case stands on
+the pending list. Every figure below comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +50,9 @@ not built yet, its row says so and the case stands on the pending list.
      - A window close timed from the word line moves 1.8 times over corners and hides the open.
      - serious
      - The window closes when a replica cell, written on every test write, has flipped.
-     - window-margin bench (make window-margin). At every corner a close 0.17 to 0.36 ns
-       early misses the open, so the case is open and on the pending list
+     - window-margin bench (make window-margin, commit b8ca548, schematic): the open flagged
+       with the close 0.2 ns early and the fault-free pair clear with it 0.2 ns late at every
+       corner (R25)
    * - R6
      - A trim step made from the pair's own devices drifts 19 to 30 % over corners.
      - serious
@@ -321,3 +324,82 @@ not built yet, its row says so and the case stands on the pending list.
        bench's whole-cycle peak covers the bypass edge.
      - smoke prints switch_off_spare_ns: 0.42 ns at ss_cold, 0.13 ns at ff_cold (single smoke
        runs, final netlist); threshold_error_mv, droop_mv
+   * - R34
+     - A part trimmed by the CAL procedure misses the open at the weak corners; no bench ran
+       detection on a trimmed, mismatched part.
+     - serious
+     - The trim bench runs, after the search, an open compare and a fault-free compare at the
+       chosen code in every sample at every corner, on the line's real cells, and prints
+       open_flagged_trimmed, clean_flagged_trimmed and both margins in mV and in sigma. Closing
+       it needs about twice the open's separation at the weak corners (open_gate_budget),
+       which waits until the specification is built.
+     - trim bench; README counts; pending list (open_gate_budget)
+   * - R35
+     - The chain deck's write was a behavioural current running the wrong way over corners,
+       and its search wrote 20 uA where the procedure flips no cell.
+     - serious
+     - The chain deck drives the line with its sixteen cells, word-line drivers, precharge,
+       column mux write pass and write drivers, every bit of the word written; the search
+       writes what the cells hold. A line current beside the cells, zero outside the
+       threshold's compares, is the only bench stimulus. Checked against smoke on the nominal
+       netlist at tt (design notes, "Chain deck against the macro").
+     - trim bench; make chain-check
+   * - R36
+     - Only the preamp's offset was stored; the latch tripped at -10 and +29.6 mV at its inputs
+       at sf_hot.
+     - serious
+     - A second resistor-loaded stage between the 40 fF storage capacitors and the latch stores
+       its own output offset on a second pair of 40 fF capacitors, released one MIM delay stage
+       after the first; the chain gain to the latch inputs is about 31 at tt, and the latch
+       trip level at the gates is printed per sample.
+     - trim bench prints latch_trip_mv; design notes, "Latch offset behind a second stage"
+   * - R37
+     - There was no noise estimate.
+     - serious
+     - ``.noise`` runs of each phase at the five corners (make noise), added as an estimate:
+       0.45 to 0.55 mV rms at the gates; margins are printed in sigma of mismatch and noise;
+       the README's procedure reads each code five times.
+     - design notes, "Noise estimate"; trim bench margins in sigma
+   * - R38
+     - At another corner the trim bench took the zero-input level from the typical process,
+       and nothing showed that the two processes draw alike.
+     - moderate
+     - The zero-input level at a corner comes from a compare in the corner's own process.
+       Every drawn instance value (MOS w, l, delvto, factuo, the poly resistors' draws, the MIM
+       scale) of a parse-only run under the corner's header and its typical rewrite is
+       compared, and any difference stops the bench.
+     - trim bench prints draw_same at every corner but tt; unit test of the comparison
+   * - S12
+     - Placement alone cannot close detection on trimmed parts at ss_cold and sf_hot.
+     - serious
+     - Not fixed: the placement sum of each corner is in the open_gate_budget row of the
+       pending list with the counts of trimmed samples that flag the open.
+     - pending list (open_gate_budget)
+   * - S13
+     - A trim finest near the mid code breaks the span and error rows.
+     - serious
+     - The trim stays uniform. The sequencer's rejection of a search that ends at code 0 or
+       15 comes with the sequencer.
+     - threshold_error_mv, trim_span; sequencer (pending)
+   * - S14
+     - The trim bench on real cells would not fit CI as first written.
+     - serious
+     - One read per code; at the other corners only the search, the zero level, the verdicts,
+       a two-compare threshold and the mid code's read. Its CPU is in the README's table; it
+       stays above the 150 CPU minutes asked, because the typical search is repeated at every
+       corner (pending list, trim_cpu).
+     - CPU table in the README
+   * - S15
+     - The real-cell bench could not measure its own figures, and the deck check compared held
+       differences only.
+     - serious
+     - The line current is the declared stimulus; the draw is compared instance by instance;
+       make chain-check prints the thresholds at codes 7, 8 and 9 and the margins beside
+       smoke's figures.
+     - trim bench; make chain-check; unit tests of the draw comparison
+   * - S16
+     - Larger latch devices cannot reach a 1 mV latch offset.
+     - serious
+     - As R36: a second offset-stored stage rather than larger latch devices; resolution times
+       measured at ff_cold and at ff, 85 C and 1.08 V.
+     - trim bench latch_trip_mv; design notes

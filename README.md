@@ -25,8 +25,9 @@ make test      # netlist generators, unit tests, then signoff run signoff/comet.
 `bash .ci/run` does the same and prints the pending list. While you work, `make sim BENCH=smoke
 CORNER=tt` runs one bench at one corner. The benches too long for CI run through make targets:
 `make long BENCH=pattern CORNER=tt` (likewise falseflag and opens), `make opens-sweep` for
-the 63-case sweep of opens, and `make window-margin` for the sample close moved each way at
-every corner.
+the 63-case sweep of opens, `make window-margin` for the sample close moved each way at
+every corner, `make chain-check` for the chain deck against the macro's smoke figures, and
+`make noise` for the noise estimate.
 
 ## Block diagram
 
@@ -45,7 +46,8 @@ every corner.
                                                   the trim and CAL MIM units and a MIM to
                                                   VDD, series MIM onto pair gates reset to VDD/2,
                                                   NMOS pair with rppd loads, offset stored
-                                                  on MIMs to the latch --> FLAG
+                                                  on MIMs to a second rppd-loaded stage, its
+                                                  offset stored on MIMs to the latch --> FLAG
 ```
 
 ## Pins
@@ -61,7 +63,7 @@ every corner.
 | TEST | input | feeds the addressed line through the sense element |
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
-| TRIM[3:0] | input | threshold trim, about 4.5 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
+| TRIM[3:0] | input | threshold trim, about 4.3 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
 | CAL | input | 1 during the trim search only: adds a known input q (about 1.86 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
 | FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -74,27 +76,28 @@ there.
 Choosing the trim code (the CAL procedure), once per part at tt:
 
 1. Write a background into the cells of one line, for example all 0.
-2. For four codes, by bisection from 7 (then 3 or 11, and so on): set TRIM, and run two
-   compares with CAL high whose two writes store what the cells already hold, so that no cell
-   flips and the pair input is only the offset of the two sample paths, z. The first compare
-   primes, the second is read: FLAG at 0 means the code clears.
+2. For four codes, by bisection from 7 (then 3 or 11, and so on): set TRIM, and run compares
+   with CAL high whose two writes store what the cells already hold, so that no cell flips and
+   the pair input is only the offset of the two sample paths, z. Prime with one compare, then
+   read five compares and take the majority: FLAG at 0 means the code clears. Five reads keep
+   the sensor's noise (about 0.48 mV rms at the pair gates at tt, an estimate from `.noise`)
+   from misplacing the threshold by more than 0.5 mV in more than about one part in a
+   thousand; a single read does so in about 1.7 % of parts (design notes, "Noise estimate").
 3. Keep the lowest code that clears (the bisection ends on it; code 15 if none of those tried
-   did). With CAL low the threshold then lies between z + q and z + q + one step, within half
-   a step of its target q + step/2 (about 4.3 mV at tt).
+   did). With CAL low the threshold then lies between z + q and z + q + one step.
 4. Set CAL low for every compare after the search; a compare with CAL high flags fault-free
    pairs.
 
-The trim bench runs this procedure on the chain deck for each mismatch sample (one compare
-per code from the low-phase reset, with a primed compare shown once to give the same
-reading), and the smoke and detect benches hold code 8, the code it picks on the nominal
-netlist at tt.
+The trim bench runs this procedure on the chain deck for each mismatch sample (one read per
+code, since a noiseless transient repeats its reads exactly), and the smoke and detect benches
+hold code 8, the code it picks on the nominal netlist at tt (`make chain-check`).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `generate.py` writes the regular ones (rowdec, cellsupply) and the hierarchy (column, array, comet) |
-| `benches/` | the testbenches and their measurement code; `chain.spice` is the sensor chain deck (sensor, ctrl and the sensed line) that the trim bench runs, `long.toml` holds the benches too long for CI |
+| `benches/` | the testbenches and their measurement code; `chain.spice` is the sensor chain deck (sensor, ctrl and the sensed line with its sixteen cells, word-line drivers and write path) that the trim bench runs, `noise/` the `.noise` decks of the noise estimate, `long.toml` holds the benches too long for CI |
 | `tables/` | gm/ID and delay tables of sg13_lv at the corners and their generator |
 | `tests/` | unit tests; `tests/cases/opens/` holds the open-defect cells and their generator, `tests/fixtures/` a corner header that signoff wrote |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
