@@ -83,8 +83,9 @@ def compare_lines(tags, words, vdd):
     switches are off and the kick has not landed; the latch inputs, preamp outputs and the
     gates again as the compare clock starts to rise. The latch's resolution time runs from the
     compare clock's rise to its two outputs standing half VDD apart, beside the clock's high
-    time; -1 where they never do, which an input near the trip can leave. Each compare leaves its flag and gate difference in fl_TAG and gd_TAG; the last one
-    also in fl and gd.
+    time; -1 where they never do, which an input near the trip can leave. Each compare leaves
+    its flag, gate difference and latch input difference in fl_TAG, gd_TAG and ld_TAG; the last
+    one also in fl, gd and ld.
     """
     low = 0.1 * vdd
     compares = len(tags)
@@ -110,12 +111,14 @@ def compare_lines(tags, words, vdd):
                   f"meas tran ck trig v(CMPCLK) val={0.5 * vdd:.4f} rise=1 td={B_EDGE_NS + shift}n "
                   f"targ v(CMPCLK) val={0.5 * vdd:.4f} fall=1 td={B_EDGE_NS + shift}n",
                   f"echo point {tag} $&code $&calv {words[number]} $&delta $&gd $&hd $&gp $&ld $&od $&vda $&vdb $&fl $&rs $&ck",
-                  f"set keepflag{number} = $&fl", f"set keepgate{number} = $&gd"]
+                  f"set keepflag{number} = $&fl", f"set keepgate{number} = $&gd", f"set keeplatch{number} = $&ld"]
     # the search's vectors live in the const plot, which every transient leaves visible
     lines += ["setplot const", "destroy all"]
     for number, tag in enumerate(tags):
-        lines += [f"let fl_{tag} = $keepflag{number}", f"let gd_{tag} = $keepgate{number}"]
-    lines += [f"let fl = $keepflag{compares - 1}", f"let gd = $keepgate{compares - 1}"]
+        lines += [f"let fl_{tag} = $keepflag{number}", f"let gd_{tag} = $keepgate{number}",
+                  f"let ld_{tag} = $keeplatch{number}"]
+    lines += [f"let fl = $keepflag{compares - 1}", f"let gd = $keepgate{compares - 1}",
+              f"let ld = $keeplatch{compares - 1}"]
     return lines
 
 
@@ -144,29 +147,26 @@ def bracket_lines(tags, vdd):
     return lines
 
 
-def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023):
+def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023, gain=25.0, lean=0.0005):
     """Bisection of the threshold at the vector code with CAL low and no cell flipped, by the
-    current drawn from the line in the B write.
+    current drawn from the line in the B write, from the zero-input compare (zgd, zld).
 
-    Each step aims the gate difference at the middle of the bracket [lo, hi] (reach beyond its
-    known end while one end is missing), through the volts per uA seen so far from the
-    zero-input level zgd, and narrows the bracket with the difference it got.
+    The first step aims where the latch inputs' difference would cross zero on the line from
+    the zero-input compare, lean beyond it so that it most likely flags; later steps aim at the
+    middle of the bracket [lo, hi], or reach beyond its known end while the other is missing.
+    The gate difference is aimed through the volts per uA seen so far, and the latch gain is
+    taken from the compares run.
     """
-    lines = ["let calv = 0", f"let kk = {volts_per_ua}", "let count = 0", f"while count < {steps}",
-             "let target = (lo + hi) / 2", "if hi > 0.5", f"let target = lo + {reach}", "end",
-             "if lo < -0.5", f"let target = hi - {reach}", "end", "let delta = (target - zgd) / kk"]
+    lines = ["let calv = 0", f"let kk = {volts_per_ua}", f"let gg = {gain}", "let count = 0",
+             f"while count < {steps}", "let target = (lo + hi) / 2", "if hi > 0.5", f"let target = lo + {reach}",
+             "end", "if lo < -0.5", f"let target = hi - {reach}", "end", "if count < 0.5",
+             f"let target = zgd - zld / gg + {lean}", "end", "let delta = (target - zgd) / kk"]
     lines += compare_lines([tag], [0], vdd)
     lines += [f"if fl > {0.5 * vdd}", "if gd < hi", "let hi = gd", "end", "else", "if gd > lo",
               "let lo = gd", "end", "end", "if abs(delta) > 0.3", "let kk = (gd - zgd) / delta", "end",
+              "if abs(gd - zgd) > 0.0003", "let gg = (ld - zld) / (gd - zgd)", "end",
               "let count = count + 1", "end"]
     return lines
-
-
-def control_block(body, save=True):
-    saves = ["v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.saop)", "v(xs.saon)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
-             f"v({LATCH[0]})", f"v({LATCH[1]})", "v(xs.outa)", "v(xs.outb)", "v(xs.tail)"]
-    head = [".control", "set num_threads=1"] + (["save " + " ".join(saves)] if save else [])
-    return "\n".join(head + list(body) + [".endc"]) + "\n"
 
 
 def failed(text, returncode):

@@ -18,9 +18,7 @@ NEIGHBORS = (macro.NOMINAL_CODE - 1, macro.NOMINAL_CODE + 1)
 
 def body(vdd, search):
     lines = chain.search_lines(vdd) if search else []
-    lines += [f"let code = {macro.NOMINAL_CODE}", "let calv = 0", "let delta = 0"]
-    lines += chain.compare_lines(["zero", "open", "clean"], [0, chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
-    lines += ["let zgd = gd_zero"] + chain.bracket_lines(["zero", "open", "clean"], vdd)
+    lines += [f"let code = {macro.NOMINAL_CODE}"] + trim.verdict_lines(vdd)
     lines += chain.bisection_lines("bisect", trim.BISECT_STEPS["tt"], vdd)
     lines += trim.read_lines(NEIGHBORS, vdd)
     lines += ["let delta = 0"] + chain.compare_lines(["repeat"], [0], vdd)
@@ -47,15 +45,18 @@ def main():
     measured = [point for point in points if point["tag"] != "repeat"]
     result = trim.figures(measured, macro.NOMINAL_CODE, zero, vdd)
     thresholds, _, _ = trim.code_thresholds(measured, macro.NOMINAL_CODE, vdd)
-    for name in ("zero_mv", "open_held_mv", "clean_held_mv", "open_margin_mv", "clean_margin_mv", "latch_trip_mv"):
+    for name in ("zero_mv", "open_held_mv", "clean_held_mv", "open_margin_mv", "clean_margin_mv", "flip_shift_mv",
+                 "latch_trip_mv",
+                 "resolve_ns", "resolve_input_mv", "unresolved_far", "clock_high_ns"):
         print(f"{name} = {result[name]:.4f}")
     print(f"open_gate_mv = {(tagged['open']['gd'] - zero) * 1e3:.4f}")
     print(f"open_net_mv = {tagged['open']['gp'] * 1e3:.4f}")
     print(f"clean_net_mv = {-tagged['clean']['gp'] * 1e3:.4f}")
     for code, value in sorted(thresholds.items()):
         print(f"threshold_code{code}_mv = {(value - zero) * 1e3:.4f}")
-        print(f"open_margin_code{code}_mv = {(tagged['open']['gd'] - value) * 1e3:.4f}")
-        print(f"clean_margin_code{code}_mv = {(value - tagged['clean']['gd']) * 1e3:.4f}")
+        moved = (value - thresholds[macro.NOMINAL_CODE]) * 1e3
+        print(f"open_margin_code{code}_mv = {result['open_margin_mv'] - moved:.4f}")
+        print(f"clean_margin_code{code}_mv = {result['clean_margin_mv'] + moved:.4f}")
     print(f"step_mv = {(thresholds[NEIGHBORS[1]] - thresholds[NEIGHBORS[0]]) / 2 * 1e3:.4f}")
     print(f"repeat_gate_uv = {abs(tagged['repeat']['gd'] - zero) * 1e6:.3f}")
     print(f"repeat_latch_uv = {abs(tagged['repeat']['ld'] - tagged['zero']['ld']) * 1e6:.3f}")

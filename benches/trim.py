@@ -7,23 +7,20 @@ compares see them:
 
 1. the CAL procedure at typical: four codes by bisection, each a compare of writes that flip
    no cell, with CAL high; the lowest code that leaves FLAG low is the code;
-2. at that code with CAL low, the open compare (the cell with the 500 kOhm pull-up drain open
-   and its neighbor) and a fault-free compare, each read once;
-3. the threshold at the code: the bracket that those compares leave, narrowed by compares whose
-   B write draws a bench current from the line beside the cells (no cell flipped), taken as the
-   held difference at the pair gates (gate A less gate B as KICK starts to rise) at which FLAG
-   trips, less the zero-input level;
+2. at that code with CAL low, a compare of writes that flip no cell (the zero-input level), the
+   open compare (the cell with the 500 kOhm pull-up drain open and its neighbor) and a
+   fault-free compare, each read once;
+3. the threshold at the code: held difference at the pair gates (gate A less gate B as KICK
+   starts to rise) at which FLAG trips, less the zero-input level, bracketed by compares whose
+   B write draws a bench current from the line beside the cells (no cell flipped);
 4. thresholds at other codes, each from one compare near its trip, read through the latch
    inputs' difference with the gain and latch trip level of the compares at the code.
 
-At typical every compare runs in one ngspice process on one mismatch draw, and the zero-input
-level is the mean held difference of the search's compares. At another corner the search runs
-in a process of its own on the corner's header rewritten to typical with the seed kept, since
-the process sections cannot change inside one run. The corner's own process then measures the
-zero-input level (a compare of writes that flip no cell), the open and fault-free compares,
-the threshold and the mid code's threshold. The two processes must draw the same mismatch:
-every drawn instance value of a parse-only run under each header is compared, and any
-difference stops the bench.
+At typical every compare runs in one ngspice process on one mismatch draw. At another corner
+the search runs in a process of its own on the corner's header rewritten to typical with the
+seed kept, since the process sections cannot change inside one run, and the corner's own
+process runs the rest. The two processes must draw the same mismatch: every drawn instance
+value of a parse-only run under each header is compared, and any difference stops the bench.
 """
 import math
 import os
@@ -49,7 +46,8 @@ BISECT_STEPS = {"tt": 3, "corner": 2}
 MISMATCH_MV = 0.25
 NOISE_MV = {"tt": 0.48, "ss_cold": 0.45, "sf_hot": 0.55, "ff_cold": 0.45, "fs_hot": 0.55}
 SPAN_CODES = (0, 15)
-CODE_TAGS = ("zero", "open", "clean", "bisect")
+# compares at the held code whose writes flip no cell, which set the threshold
+CODE_TAGS = ("zero", "bisect")
 
 
 def read_lines(codes, vdd, skip_held=False):
@@ -63,13 +61,18 @@ def read_lines(codes, vdd, skip_held=False):
     return lines
 
 
+def verdict_lines(vdd):
+    """The zero-input, open and fault-free compares at the vector code, one transient, and the
+    threshold's bracket started from the zero-input compare alone."""
+    lines = ["let calv = 0", "let delta = 0"]
+    lines += chain.compare_lines(["zero", "open", "clean"], [0, chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
+    return lines + ["let zgd = gd_zero", "let zld = ld_zero"] + chain.bracket_lines(["zero"], vdd)
+
+
 def typical_body(vdd):
     """Search, verdicts, threshold and the reads at the mid code and the span ends, in one
     process at tt; no read at a code that the search chose."""
-    body = chain.search_lines(vdd)
-    body += ["let code = found", "let calv = 0", "let delta = 0"]
-    body += chain.compare_lines(["open", "clean"], [chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
-    body += chain.bracket_lines(["open", "clean"], vdd)
+    body = chain.search_lines(vdd) + ["let code = found"] + verdict_lines(vdd)
     body += chain.bisection_lines("bisect", BISECT_STEPS["tt"], vdd)
     body += read_lines((MID_CODE,) + SPAN_CODES, vdd, skip_held=True)
     return body
@@ -77,9 +80,7 @@ def typical_body(vdd):
 
 def corner_body(code, vdd):
     """Zero level, verdicts, threshold and the mid code's read in the corner's process."""
-    body = [f"let code = {code}", "let calv = 0", "let delta = 0"]
-    body += chain.compare_lines(["zero", "open", "clean"], [0, chain.OPEN_WORD, chain.CLEAN_WORD], vdd)
-    body += ["let zgd = gd_zero"] + chain.bracket_lines(["zero", "open", "clean"], vdd)
+    body = [f"let code = {code}"] + verdict_lines(vdd)
     body += chain.bisection_lines("bisect", BISECT_STEPS["corner"], vdd)
     return body + read_lines((MID_CODE,), vdd, skip_held=True)
 
@@ -87,16 +88,23 @@ def corner_body(code, vdd):
 def figures(points, code, zero, vdd):
     """Figures in mV (gain and transfer as ratios, verdicts as 1 or 0) from the parsed points.
 
-    points holds the compares at the held code (tags in CODE_TAGS) and the reads (readN);
-    zero is the zero-input level in V. A read at the mid code stands in for the held code's
-    own threshold only where the held code is another.
+    points holds the compares at the held code whose writes flip no cell (tags in CODE_TAGS),
+    the open and fault-free compares and the reads (readN); zero is the zero-input level in V.
+    The threshold comes from the compares that flip no cell. A compare whose writes flip cells
+    reaches the latch about 1 to 2 mV lower than one of the same held difference that flips
+    none, so the verdicts' margins are taken where the latch decides: each compare's latch
+    input difference less the trip level, referred to the gates by the chain gain. A read at the
+    mid code stands in for the held code's own threshold only where the held code is another.
     """
     at_code = [point for point in points if point["tag"] in CODE_TAGS]
     thresholds, gain, latch = code_thresholds(points, code, vdd)
     threshold = thresholds[code]
-    (open_point,) = [point for point in at_code if point["tag"] == "open"]
-    (clean_point,) = [point for point in at_code if point["tag"] == "clean"]
+    (open_point,) = [point for point in points if point["tag"] == "open"]
+    (clean_point,) = [point for point in points if point["tag"] == "clean"]
     open_level, clean_level = chain.level(open_point["flag"], vdd), chain.level(clean_point["flag"], vdd)
+
+    def shift(point):
+        return (point["ld"] - latch) / gain - (point["gd"] - threshold)
     result = {
         "threshold_mv": (threshold - zero) * 1e3,
         "error_mv": abs((threshold - zero) * 1e3 - TARGET_MV),
@@ -104,10 +112,11 @@ def figures(points, code, zero, vdd):
         "zero_mv": zero * 1e3,
         "open_flagged_trimmed": int(open_level == 1),
         "clean_flagged_trimmed": int(clean_level != 0),
-        "open_margin_mv": (open_point["gd"] - threshold) * 1e3,
-        "clean_margin_mv": (threshold - clean_point["gd"]) * 1e3,
+        "open_margin_mv": (open_point["ld"] - latch) / gain * 1e3,
+        "clean_margin_mv": (latch - clean_point["ld"]) / gain * 1e3,
         "open_held_mv": (open_point["gd"] - zero) * 1e3,
         "clean_held_mv": (clean_point["gd"] - zero) * 1e3,
+        "flip_shift_mv": (shift(open_point) + shift(clean_point)) / 2 * 1e3,
         "latch_trip_mv": latch / gain * 1e3,
         "bracket_mv": bracket(at_code, vdd) * 1e3,
         "gain": chain.slope(at_code, "gp", "od"),
@@ -115,7 +124,7 @@ def figures(points, code, zero, vdd):
         "transfer": chain.slope(at_code, "hd", "gd"),
         "pair_vds_mv": min(min(point["vda"], point["vdb"]) for point in points) * 1e3,
     }
-    result.update(resolution(at_code, threshold))
+    result.update(resolution(at_code + [open_point, clean_point], threshold))
     if all(span in thresholds for span in SPAN_CODES):
         result["span_low_mv"] = (thresholds[SPAN_CODES[0]] - zero) * 1e3
         result["span_high_mv"] = (thresholds[SPAN_CODES[1]] - zero) * 1e3
@@ -163,7 +172,7 @@ def bracket(points, vdd):
 def expected_points(code, typical):
     """Point counts of a typical run or of a corner's own process, once the code is known."""
     if typical:
-        expected = {"search": 4, "open": 1, "clean": 1, "bisect": BISECT_STEPS["tt"]}
+        expected = {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": BISECT_STEPS["tt"]}
         expected.update({f"read{span}": int(span != code) for span in SPAN_CODES})
     else:
         expected = {"zero": 1, "open": 1, "clean": 1, "bisect": BISECT_STEPS["corner"]}
@@ -181,7 +190,6 @@ def main():
         code = chain.chosen_code(text)
         points = chain.parse_points(text, expected_points(code, typical=True))
         search = [point for point in points if point["tag"] == "search"]
-        zero = sum(point["gd"] for point in search) / len(search)
         points = [point for point in points if point["tag"] != "search"]
         print(f"zero_spread_mv = {(max(p['gd'] for p in search) - min(p['gd'] for p in search)) * 1e3:.4f}")
     else:
@@ -197,10 +205,9 @@ def main():
         chain.parse_points(text, {"search": 4})
         text = chain.run(folder, "chain_corner", header, netlist, corner_body(code, vdd))
         points = chain.parse_points(text, expected_points(code, typical=False))
-        (zero_point,) = [point for point in points if point["tag"] == "zero"]
-        zero = zero_point["gd"]
     print(f"code = {code}")
-    result = figures(points, code, zero, vdd)
+    (zero_point,) = [point for point in points if point["tag"] == "zero"]
+    result = figures(points, code, zero_point["gd"], vdd)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     sigma = math.hypot(MISMATCH_MV, NOISE_MV[os.environ["SIGNOFF_CORNER"]])

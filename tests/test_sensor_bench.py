@@ -237,6 +237,8 @@ def test_bracket_and_bisection_narrow_toward_the_flag():
     assert lines[lines.index("else", at) + 1:lines.index("else", at) + 3] == ["if gd_open > lo", "let lo = gd_open"]
     lines = chain.bisection_lines("bisect", 2, 1.2)
     assert "while count < 2" in lines and "let calv = 0" in lines
+    print("the first step aims where the latch difference crosses zero from the zero-input compare")
+    assert "let target = zgd - zld / gg + 0.0005" in lines
     at = lines.index("if fl > 0.6")
     assert lines[at + 1:at + 3] == ["if gd < hi", "let hi = gd"]
     assert "let delta = (target - zgd) / kk" in lines
@@ -281,12 +283,15 @@ def test_draw_comparison_finds_a_changed_value_or_a_missing_table():
 
 def trim_case(code=8):
     """Compares at the held code around a 4.5 mV threshold (latch trip 10 mV at a chain gain of
-    5) over a zero-input level of 0.5 mV, and reads at codes 0, 8 and 15."""
-    def at_code(tag, gd):
-        return chain_point(tag, gd, VDD if gd > 0.0045 else 0.0, code=code, ld=5 * (gd - 0.0045) + 0.01,
+    5) over a zero-input level of 0.5 mV, open and fault-free compares that reach the latch
+    1 mV lower than their held difference, and reads at codes 0, 8 and 15."""
+    def at_code(tag, gd, shift=0.0):
+        ld = 5 * (gd - shift - 0.0045) + 0.01
+        return chain_point(tag, gd, VDD if ld > 0.01 else 0.0, code=code, ld=ld,
                            gp=gd - 0.004, od=7 * (gd - 0.004), hd=gd / 0.9)
-    points = [at_code("open", 0.009), at_code("clean", 0.001)]
+    points = [at_code("zero", 0.0005)]
     points += [at_code("bisect", gd) for gd in (0.003, 0.006, 0.004, 0.005)]
+    points += [at_code("open", 0.010, shift=0.001), at_code("clean", 0.001, shift=0.001)]
 
     def read(read_code, gd, threshold):
         return chain_point(f"read{read_code}", gd, 0.0, code=read_code, ld=5 * (gd - threshold) + 0.01)
@@ -305,14 +310,27 @@ def test_trim_figures_of_a_known_chain():
     assert result["span_low_mv"] == pytest.approx(-30.5) and result["span_high_mv"] == pytest.approx(35.5)
     assert result["step_mv"] == pytest.approx(4.4)
     assert result["open_flagged_trimmed"] == 1 and result["clean_flagged_trimmed"] == 0
-    assert result["open_margin_mv"] == pytest.approx(4.5) and result["clean_margin_mv"] == pytest.approx(3.5)
-    assert result["open_held_mv"] == pytest.approx(8.5) and result["clean_held_mv"] == pytest.approx(0.5)
+    print("margins where the latch decides: the flipping compares stand 1 mV lower than held")
+    assert result["open_margin_mv"] == pytest.approx(4.5) and result["clean_margin_mv"] == pytest.approx(4.5)
+    assert result["flip_shift_mv"] == pytest.approx(-1.0)
+    assert result["open_held_mv"] == pytest.approx(9.5) and result["clean_held_mv"] == pytest.approx(0.5)
     assert result["latch_trip_mv"] == pytest.approx(2.0) and result["bracket_mv"] == pytest.approx(1.0)
     assert result["gain"] == pytest.approx(7.0) and result["chain_gain"] == pytest.approx(5.0)
     assert result["transfer"] == pytest.approx(0.9) and result["pair_vds_mv"] == pytest.approx(350.0)
     assert result["zero_mv"] == pytest.approx(0.5)
     print("the same points in the other order")
     assert trim.figures(list(reversed(points)), 8, 0.0005, VDD) == pytest.approx(result)
+
+
+def test_trim_threshold_ignores_the_compares_that_flip_cells():
+    points = trim_case()
+    print("an open compare clear at 10 mV held cannot pull the threshold up")
+    for point in points:
+        if point["tag"] == "open":
+            point["flag"], point["ld"] = 0.0, 0.009
+    result = trim.figures(points, 8, 0.0005, VDD)
+    assert result["threshold_mv"] == pytest.approx(4.0)
+    assert result["open_flagged_trimmed"] == 0 and result["open_margin_mv"] == pytest.approx(-0.2)
 
 
 def test_trim_untrimmed_threshold_comes_from_the_mid_code_read_at_another_code():
@@ -345,7 +363,7 @@ def test_trim_figures_fail_on_a_missing_verdict_or_a_stray_compare():
 
 
 def test_trim_expected_points_drop_the_reads_at_the_held_code():
-    assert trim.expected_points(8, typical=True) == {"search": 4, "open": 1, "clean": 1, "bisect": 3,
+    assert trim.expected_points(8, typical=True) == {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": 3,
                                                       "read0": 1, "read15": 1}
     assert trim.expected_points(0, typical=True)["read8"] == 1 and "read0" not in trim.expected_points(0, True)
     assert trim.expected_points(9, typical=False) == {"zero": 1, "open": 1, "clean": 1, "bisect": 2, "read8": 1}
