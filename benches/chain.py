@@ -169,6 +169,13 @@ def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023, gain=25.0
     return lines
 
 
+def control_block(body, save=True):
+    saves = ["v(FLAG)", "v(KICK)", "v(CMPCLK)", "v(xs.saop)", "v(xs.saon)", "v(xs.gatea)", "v(xs.gateb)", "v(xs.holda)", "v(xs.holdb)",
+             f"v({LATCH[0]})", f"v({LATCH[1]})", "v(xs.outa)", "v(xs.outb)", "v(xs.tail)"]
+    head = [".control", "set num_threads=1"] + (["save " + " ".join(saves)] if save else [])
+    return "\n".join(head + list(body) + [".endc"]) + "\n"
+
+
 def failed(text, returncode):
     """Whether an ngspice run failed: a non-zero exit, an error, an abort or a stalled step.
 

@@ -395,3 +395,11 @@ def test_a_run_fails_on_any_error_but_the_latch_resolution_measure():
     assert chain.failed("Error: measure  gd  find : out of interval\n", 0)
     assert chain.failed("doAnalyses: TRAN:  Timestep too small\ntimestep too small\n", 0)
     assert chain.failed("Error: &rs: no such variable.\n", 0)
+
+
+def test_control_block_saves_what_the_measures_read():
+    text = chain.control_block(["tran 10p 1n"])
+    assert text.startswith(".control\nset num_threads=1\nsave ") and text.endswith("tran 10p 1n\n.endc\n")
+    for node in ("v(KICK)", "v(CMPCLK)", "v(xs.saop)", "v(xs.gatea)", f"v({chain.LATCH[1]})"):
+        assert node in text
+    assert "save" not in chain.control_block(chain.DRAW_SHOW, save=False)
