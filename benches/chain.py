@@ -14,10 +14,11 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "chain.spice"
 OPEN_CASE = ROOT / "tests" / "cases" / "opens" / "g3_pullup_drain_q.spice"
-# the B write's rising edge, the compare at its falling edge and the read of FLAG after it
+# the B write's rising edge, the compare at its falling edge and the read of FLAG after it; the
+# transient runs on until the compare clock has fallen at ss_cold
 B_EDGE_NS = 22.0
 FLAG_READ_NS = 33.5
-STOP_NS = 33.6
+STOP_NS = 34.6
 # a second compare follows the first by two cycles, its word registered 0.25 ns after its A edge
 COMPARE_NS = 40.0
 WORD_NS = 2.25
@@ -93,6 +94,10 @@ def compare_lines(tags, words, vdd):
     lines += ["alter vcal dc = $&calv", "let amp = delta * 1e-6",
               f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
               f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n",
+              # rerun once with 1 nA more on the line where the time step stalled
+              f"if time[length(time) - 1] < {STOP_NS + COMPARE_NS * (compares - 1) - 0.1}e-9", f"echo retry {tags[0]}",
+              "let amp = amp + 1e-9", f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
+              f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n", "end",
               "let gdiff = v(xs.gatea) - v(xs.gateb)", "let hdiff = v(xs.holda) - v(xs.holdb)",
               f"let ldiff = v({LATCH[1]}) - v({LATCH[0]})", "let odiff = v(xs.outb) - v(xs.outa)",
               "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)",
@@ -180,10 +185,15 @@ def failed(text, returncode):
     """Whether an ngspice run failed: a non-zero exit, an error, an abort or a stalled step.
 
     The latch's resolution measure may fail on a compare near the trip, which then reads -1, so
-    that one error is allowed.
+    that error is allowed; so is a transient that stalled once and was rerun (a 'retry' line).
     """
     checked = re.sub(r"^Error: measure\s+rs\s+trig\(TARG\) : out of interval\n", "", text, flags=re.M)
-    return returncode != 0 or bool(re.search(r"Error|aborted|timestep too small", checked))
+    stalls = re.findall(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", checked, re.M)
+    retries = re.findall(r"^retry \S+$", checked, re.M)
+    if len(stalls) > len(retries):
+        return True
+    checked = re.sub(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", "", checked, flags=re.M)
+    return returncode != 0 or bool(re.search(r"Error|aborted|timestep too small", checked, re.I))
 
 
 def run(folder, name, header, netlist, body, save=True):

@@ -193,7 +193,8 @@ def test_search_lines_step_every_trim_bit_with_cal_high_and_no_flip():
     for bit in range(4):
         assert f"alter vtrim{bit} dc = $&level" in lines
     assert "let calv = 1.2" in lines and "let delta = 0" in lines
-    assert sum(1 for line in lines if line.startswith("tran ")) == 1
+    print("one transient, and its rerun where the time step stalled")
+    assert sum(1 for line in lines if line.startswith("tran ")) == 2
     print("every data bit held at 0 in the search's writes")
     for bit in range(chain.BITS):
         assert f"alter @vd{bit}[pwl] = [ 0 0.0 ]" in lines
@@ -395,6 +396,11 @@ def test_a_run_fails_on_any_error_but_the_latch_resolution_measure():
     assert chain.failed("Error: measure  gd  find : out of interval\n", 0)
     assert chain.failed("doAnalyses: TRAN:  Timestep too small\ntimestep too small\n", 0)
     assert chain.failed("Error: &rs: no such variable.\n", 0)
+    stall = 'doAnalyses: TRAN:  Timestep too small; time = 2.47e-08: trouble with node "xbclk.net1"\n\n\ntran simulation(s) aborted\n'
+    print("a stalled transient passes only with its retry, and a second stall fails")
+    assert chain.failed(stall + "point a\n", 0)
+    assert not chain.failed(stall + "retry bisect\npoint a\n", 0)
+    assert chain.failed(stall + "retry bisect\n" + stall + "point a\n", 0)
 
 
 def test_control_block_saves_what_the_measures_read():
