@@ -676,11 +676,11 @@ B write of the threshold's compares. A compare costs about 17.6 CPU seconds at t
 nominal netlist (nine compares in 158 s), against about 8.7 s on the old deck; leaving out the
 column mux's read decode, the odd columns' precharges and the data buffers saved only 8 %.
 
-The threshold is no longer found by bisecting a write current over a fixed range. The open and
-fault-free compares at the held code (and at another corner the zero-input compare) start the
-bracket, and two or three compares with the line current narrow it, each aimed through the gate
-difference per uA seen so far. The bracket ends 0.54 to 0.84 mV wide at tt (three compares) and
-about 2 mV wide at the other corners (two compares), and the threshold is its middle.
+The threshold is no longer found by bisecting a write current over a fixed range. A compare
+of writes that flip no cell at the held code gives the zero-input level and the lower end of the
+bracket, the first compare with the line current aims where the latch inputs' difference would
+cross zero, and each later one bisects the bracket; tt takes three such compares, the other
+corners two. The bracket ends about 0.9 mV wide at tt, and the threshold is its middle.
 
 The first corner runs read the fault-free pair about 4 mV below its true held difference. The
 clock-phase sources of the deck (TSEL, TCMP) covered only two compares, so the third compare of
@@ -749,7 +749,11 @@ split); at ff_cold the measure failed the same way. The trim bench now prints th
 beside the compare clock's high time. At 2/0.26 the same compare at fs_hot resolved in 0.41 ns
 and a 74 mV input at the latch in 0.27 ns (chain deck, one sample, schematic), and the cross pair
 stays there. The smoke bench passed at tt with the first cut (signoff sim,
-schematic). The latch trip level is printed for every sample by the trim bench.
+schematic). The latch trip level is printed for every sample by the trim bench. The second
+pair's width trades the preamp gain that the trim bench reads (the preamp outputs still settle
+at the compare, so every fF on them counts) against the transfer: on the old chain deck a 2u
+pair left the gain at sf_hot at 5.99 in its worst sample and a 1u pair cost about 0.003 of
+transfer; the macro keeps 2u, and the trim bench's gain row says where it stands.
 
 Trim range recentred after the second stage
 -------------------------------------------
@@ -797,3 +801,22 @@ step from code 7 to 9 is 3.70 mV at sf_hot and 4.18 mV at tt on the chain deck, 
 chain deck. At tt the chain deck holds the open 4.94 mV and the fault-free pair -0.26 mV from
 the zero level, with the threshold at code 8 3.38 mV above it (open margin 1.57 mV, fault-free
 3.63 mV).
+
+Compares that flip cells reach the latch lower
+----------------------------------------------
+
+The trim bench first bracketed the threshold with the open and fault-free compares as well as
+the compares that flip no cell, as if the latch saw only the held difference at the gates. In
+the CI run of commit 2fb9a8c (stopped before its end, see below) the latch input difference of
+a compare whose writes flip cells stood below the line through the compares that flip none: in
+sample 4 at ss_cold by 48 mV at the latch for the fault-free compare and 27 mV for the open one,
+about 1.7 and 1.0 mV at the gates at a chain gain of about 28. So a clear open compare pulled
+the bracket up, and at tt that sample's threshold read 5.10 mV above its zero level where the
+compares that flip no cell put it near 3.4 mV. What moves the flipping compares after KICK
+starts to rise, where the held difference is read, is not traced yet; the write restores its
+bitlines and the line draws the after-window event then, which is the likely source. The
+threshold now comes from compares that flip no cell alone, its bracket starting from a
+zero-input compare (also at tt), and the verdicts' margins are taken at the latch, each
+compare's latch input difference less the trip level over the chain gain; the bench prints
+the shift as flip_shift_mv. The verdicts themselves, FLAG after each compare, were never in
+question.
