@@ -133,19 +133,19 @@ three runs on this machine (8 cores), each named in the table:
 | ripple_shift_mv (ripple) | at most 2 mV | 1.71 (fs_hot), 1.58 (ff_cold), 1.51 (tt), 1.33 (sf_hot), 1.19 (ss_cold) | rdp run | met |
 | droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 32.15 (fs_hot), 31.72 (ff_cold), 27.35 (tt), 24.89 (ss_cold), 20.43 (sf_hot) | rdp run | met |
 | sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 (ss_cold), 0.48 (sf_hot), 0.44 (tt), 0.43 (fs_hot), 0.28 (ff_cold) | rdp run | met |
-| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 2.18 (tt); at most 3.48 (ss_cold, 14 of 20 samples); at most 2.24 (sf_hot, 19 of 20 samples); at most 2.39 (ff_cold, 12 of 20 samples) | trim run | met on the schematic |
-| threshold_error_untrimmed_mv (trim, stretch) | none | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold) | trim run | reported |
-| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 17 of 20 flag the open (tt); 14 of 14 flag the open (ss_cold); 12 of 19 flag the open (sf_hot); 11 of 12 flag the open (ff_cold) | trim run | pending (open_gate_budget) |
-| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear (tt); 14 of 14 clear (ss_cold); 19 of 19 clear (sf_hot); 12 of 12 clear (ff_cold) | trim run | reported |
-| margins of trimmed samples at the latch, referred to the gates | | tt: open -0.97 to 1.98 mV (-1.8 to 3.7 sigma), fault-free 3.95 to 6.69 mV (7.3 to 12.4 sigma); ss_cold: open -0.32 to 2.63 mV (-0.6 to 5.1 sigma), fault-free 2.74 to 5.59 mV (5.3 to 10.9 sigma); sf_hot: open -2.32 to 1.32 mV (-3.8 to 2.2 sigma), fault-free 3.61 to 6.60 mV (6.0 to 10.9 sigma); ff_cold: open -0.82 to 2.03 mV (-1.6 to 3.9 sigma), fault-free 4.14 to 7.01 mV (8.0 to 13.6 sigma) | trim run | reported |
-| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -1.38 to -1.26 (tt); -1.51 to -0.94 (ss_cold); -1.17 to -0.99 (sf_hot); -2.01 to -1.88 (ff_cold) mV | trim run | reported |
-| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.92 mV, -1.29 to 1.02 (ss_cold); sigma 1.13 mV, -0.71 to 1.89 (sf_hot); sigma 0.79 mV, -1.25 to 1.11 (ff_cold) | trim run | not met at sf_hot |
-| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.25 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | trim run; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 2.18 (tt); at most 3.48 (ss_cold, 14 of 20 samples); at most 2.24 (sf_hot, 19 of 20 samples); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | trim run | met on the schematic |
+| threshold_error_untrimmed_mv (trim, stretch) | none | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | trim run | reported |
+| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 17 of 20 flag the open (tt); 14 of 14 flag the open (ss_cold); 12 of 19 flag the open (sf_hot); 17 of 20 flag the open (ff_cold); 17 of 20 flag the open (fs_hot) | trim run | pending (open_gate_budget) |
+| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear (tt); 14 of 14 clear (ss_cold); 19 of 19 clear (sf_hot); 20 of 20 clear (ff_cold); 20 of 20 clear (fs_hot) | trim run | reported |
+| margins of trimmed samples at the latch, referred to the gates | | tt: open -0.97 to 1.98 mV (-1.8 to 3.7 sigma), fault-free 3.95 to 6.69 mV (7.3 to 12.4 sigma); ss_cold: open -0.32 to 2.63 mV (-0.6 to 5.1 sigma), fault-free 2.74 to 5.59 mV (5.3 to 10.9 sigma); sf_hot: open -2.32 to 1.32 mV (-3.8 to 2.2 sigma), fault-free 3.61 to 6.60 mV (6.0 to 10.9 sigma); ff_cold: open -0.82 to 2.03 mV (-1.6 to 3.9 sigma), fault-free 4.14 to 7.50 mV (8.0 to 14.6 sigma); fs_hot: open -0.51 to 2.68 mV (-0.8 to 4.4 sigma), fault-free 4.07 to 7.47 mV (6.7 to 12.4 sigma) | trim run | reported |
+| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -1.38 to -1.26 (tt); -1.51 to -0.94 (ss_cold); -1.17 to -0.99 (sf_hot); -2.01 to -1.88 (ff_cold); -1.47 to -1.38 (fs_hot) mV | trim run | reported |
+| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.92 mV, -1.29 to 1.02 (ss_cold); sigma 1.13 mV, -0.71 to 1.89 (sf_hot); sigma 0.77 mV, -1.31 to 1.11 (ff_cold); sigma 0.96 mV, -1.34 to 1.15 (fs_hot) | trim run | not met at sf_hot |
+| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.28 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; at most 0.35 ns against 0.48 ns (fs_hot), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | trim run; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
 | zero-input level and fault-free pair over mismatch (trim, tt) | q at least 3.5 sigma (plan) | zero-input level sigma 0.34 mV, fault-free pair held difference sigma 0.25 mV, against q of about 1.9 mV | trim run | met |
 | noise at the pair gates (estimate from `.noise`) | | 0.48 (tt), 0.45 (ss_cold), 0.55 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models | reported |
-| preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.41 (ff_cold) | trim run | not met at sf_hot (5.97 in the worst sample) |
+| preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.43 (ff_cold); 6.61 to 6.67 (fs_hot) | trim run | not met at sf_hot (5.97 in the worst sample) |
 | transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 to 0.926 | trim run | met |
-| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold) | trim run | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold); 257 mV or more (fs_hot) | trim run | met |
 | trim span at codes 0 and 15 (trim, tt) | -30 to +30 mV (plan) | code 0 at -28.7 mV and code 15 at 32.2 mV in the worst samples at tt; the other corners are not read since the bench was put on the real cells (at ss_cold -22.4 and +26.3 mV in the CI of 49da30e, on the behavioural deck and the single latch) | trim run | pending (trim_span) |
 | step per code (trim, tt) | 4.3 to 4.7 mV (plan) | 4.22 to 4.32 mV at tt; 3.79 (ss_cold) to 4.89 mV (fs_hot) in the CI of 49da30e | trim run | pending (trim_step) |
 | pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
@@ -161,10 +161,10 @@ cells. The margins above are taken at the latch: each compare's latch input diff
 the latch's trip level, referred to the pair gates by the chain gain, in mV and in sigma of the
 fault-free pair's mismatch (0.25 mV) and the corner's noise estimate together. Every trimmed
 sample keeps its fault-free pair clear, but at the weak corners a part whose threshold lands
-in the upper part of its step misses the open: the open stands only about 3.5 to 5 mV beyond
-its zero level while the procedure places the threshold anywhere in a step of 3.8 to 4.4 mV
-above q, and the open's flipping writes reach the latch about 1.3 mV lower than their held
-difference. This is the plan's open_gate_budget, pending until the specification is built.
+in the upper part of its step misses the open (samples 4, 17 and 18 at every corner, and four
+more at sf_hot): the open stands only about 3.3 (sf_hot) to 6 mV (fs_hot) beyond its zero level
+while the procedure places the threshold anywhere in a step (4.3 mV at tt) above q, and the
+open's flipping writes reach the latch 0.9 to 2 mV lower than their held difference. This is the plan's open_gate_budget, pending until the specification is built.
 
 The window-margin bench (`make window-margin`) sweeps the close from -0.5 to +0.8 ns in 0.1 ns
 steps: each swept copy drives the close signal from a piecewise-linear source that repeats the
@@ -183,14 +183,14 @@ against the plan's priced targets.
 | detect | 5 corners, two runs of 10 and 3 cycles | 104.4 | CI of 2fb9a8c | 97.2 | 80 |
 | ripple | 5 corners, three runs of 5 cycles | 72.7 | rdp run | 71.5 | 50 |
 | droop | 5 corners, 3 cycles | 14.7 | rdp run | 14.8 | 16 |
-| trim | 5 corners, 20 samples, chain deck with real cells | 201.8 for 65 of 100 runs, about 310 for all | trim run | 210.9 (behavioural write) | 150 (100 before) |
+| trim | 5 corners, 20 samples, chain deck with real cells | 273.8 for 93 of 100 runs, about 294 for all | trim run | 210.9 (behavioural write) | 150 (100 before) |
 | power | tt, 9 cycles, macro alone | 8.5 | rdp run | 9.1 | 40 with the sequencer |
-| total | | about 573 | | 467.4 | 591 with every bench |
+| total | | about 557 | | 467.4 | 591 with every bench |
 
 The whole `.ci/run` of this change has not finished in one piece: the CI of 2fb9a8c was stopped
 after 53 minutes (see Results), when about 60 % of its bench CPU had run, so at the CI of
-69aaafe's rate (7.65 CPU minutes a minute) the whole run would take about 78 minutes,
-and at the 6.5 CPU minutes a minute that the stopped run reached about 91, against the 90
+69aaafe's rate (7.65 CPU minutes a minute) the whole run would take about 76 minutes,
+and at the 6.5 CPU minutes a minute that the stopped run reached about 89, against the 90
 allowed (pending list, ci_time). The trim bench overruns its 150 CPU minutes because each
 corner's run repeats the CAL search in a process of its own (4 of its 10 to 11 compares) and a
 compare on the real cells costs about twice one on the behavioural deck (17.6 against 8.7 CPU
