@@ -31,6 +31,7 @@ BITS = 8
 LATCH = ("xs.lata", "xs.latb")
 FIELDS = ("tag", "code", "cal", "word", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag", "resolve", "clock")
 POINT = re.compile(r"^point\s+(.*)$", re.M)
+STALL = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", re.M)
 
 
 def tt_header(text):
@@ -90,14 +91,15 @@ def compare_lines(tags, words, vdd):
     """
     low = 0.1 * vdd
     compares = len(tags)
+    stop = STOP_NS + COMPARE_NS * (compares - 1)
     lines = set_code_lines(vdd) + word_lines(words, vdd)
     lines += ["alter vcal dc = $&calv", "let amp = delta * 1e-6",
               f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
-              f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n",
+              f"tran 10p {stop}n 0 0.5n",
               # rerun once with 1 nA more on the line where the time step stalled
-              f"if time[length(time) - 1] < {STOP_NS + COMPARE_NS * (compares - 1) - 0.1}e-9", f"echo retry {tags[0]}",
+              f"if time[length(time) - 1] < {stop - 0.1}e-9", f"echo retry {tags[0]}",
               "let amp = amp + 1e-9", f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
-              f"tran 10p {STOP_NS + COMPARE_NS * (compares - 1)}n 0 0.5n", "end",
+              f"tran 10p {stop}n 0 0.5n", "end",
               "let gdiff = v(xs.gatea) - v(xs.gateb)", "let hdiff = v(xs.holda) - v(xs.holdb)",
               f"let ldiff = v({LATCH[1]}) - v({LATCH[0]})", "let odiff = v(xs.outb) - v(xs.outa)",
               "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)",
@@ -188,11 +190,9 @@ def failed(text, returncode):
     that error is allowed; so is a transient that stalled once and was rerun (a 'retry' line).
     """
     checked = re.sub(r"^Error: measure\s+rs\s+trig\(TARG\) : out of interval\n", "", text, flags=re.M)
-    stalls = re.findall(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", checked, re.M)
-    retries = re.findall(r"^retry \S+$", checked, re.M)
-    if len(stalls) > len(retries):
+    if len(STALL.findall(checked)) > len(re.findall(r"^retry \S+$", checked, re.M)):
         return True
-    checked = re.sub(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", "", checked, flags=re.M)
+    checked = STALL.sub("", checked)
     return returncode != 0 or bool(re.search(r"Error|aborted|timestep too small", checked, re.I))
 
 
@@ -251,15 +251,21 @@ def chosen_code(text):
     return int(code)
 
 
-def trip(points, vdd):
-    """Pair-gate difference (V) at which FLAG trips: the mid-point of the closest clear and
-    flagged compares. A search that never crossed, or a flag that falls as the input rises,
+def bracket_ends(points, vdd):
+    """Highest clear and lowest flagged pair-gate difference (V); a set without both outcomes
     raises."""
     flagged = [point["gd"] for point in points if point["flag"] > 0.5 * vdd]
     clear = [point["gd"] for point in points if point["flag"] <= 0.5 * vdd]
     if not flagged or not clear:
         raise ValueError("the search never crossed the threshold")
-    low_flagged, high_clear = min(flagged), max(clear)
+    return max(clear), min(flagged)
+
+
+def trip(points, vdd):
+    """Pair-gate difference (V) at which FLAG trips: the mid-point of the closest clear and
+    flagged compares. A search that never crossed, or a flag that falls as the input rises,
+    raises."""
+    high_clear, low_flagged = bracket_ends(points, vdd)
     if high_clear > low_flagged:
         raise ValueError(f"flag not monotonic: clear at {high_clear:.4e} above flagged at {low_flagged:.4e}")
     return 0.5 * (low_flagged + high_clear)

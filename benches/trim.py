@@ -164,9 +164,8 @@ def resolution(points, threshold, least=0.002):
 
 def bracket(points, vdd):
     """Width (V) of the threshold's bracket: the closest flagged less the closest clear."""
-    flagged = [point["gd"] for point in points if point["flag"] > 0.5 * vdd]
-    clear = [point["gd"] for point in points if point["flag"] <= 0.5 * vdd]
-    return min(flagged) - max(clear)
+    high_clear, low_flagged = chain.bracket_ends(points, vdd)
+    return low_flagged - high_clear
 
 
 def expected_points(code, typical):
