@@ -820,3 +820,15 @@ zero-input compare (also at tt), and the verdicts' margins are taken at the latc
 compare's latch input difference less the trip level over the chain gain; the bench prints
 the shift as flip_shift_mv. The verdicts themselves, FLAG after each compare, were never in
 question.
+
+Trim runs that stopped
+----------------------
+
+In the trim run of commit c867933 (all five corners, 20 samples), six runs at ss_cold stopped
+because the compare clock there falls about 1.3 ns after it rises, after the transient's end at
+33.6 ns, so its high time could not be measured; one run at sf_hot (sample 11) stopped when the
+time step stalled at the clock buffer during the replica's flip, as one sample of the second
+stage's first cut had on the old deck. Each compare now runs to 34.6 ns, and a transient that
+stalls is rerun once with 1 nA more on the line (about 2 uV at the gates); a second stall still
+stops the bench. ss_cold sample 1 and sf_hot sample 11 then finished when rerun alone (commit
+29a6b3d); the other five were not rerun.
