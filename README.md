@@ -105,53 +105,42 @@ hold code 8, the code it picks on the nominal netlist at tt (`make chain-check`)
 
 ## Results
 
-Every figure comes from the schematic, since no layout is drawn yet. The figures come from
-three runs on this machine (8 cores), each named in the table:
-
-- **CI of 2fb9a8c**: the whole `.ci/run` of commit 2fb9a8c on a clean clone with an empty HOME
-  (2026-12-25). It was stopped after 53 minutes, when the smoke and detect benches had
-  finished at all five corners and the trim bench 41 of its 100 runs; its trim figures are not
-  used, because the bench then bracketed the threshold with compares that flip cells (design
-  notes, "Compares that flip cells reach the latch lower"). The circuits are those of the
-  final commit.
-- **rdp run**: `signoff sim signoff/comet.toml ripple droop power` on the same netlists.
-- **trim run**: `signoff sim signoff/comet.toml trim`, 20 mismatch samples at each of the five
-  corners, on commit c867933. In it 6 runs at ss_cold, 1 run at sf_hot stopped: at ss_cold the compare clock had not fallen when the transient ended, so its high time could not be read, and at sf_hot the time step stalled at the clock buffer during the replica's flip; the bench now runs each compare to 34.6 ns, past
-  the compare clock's fall at ss_cold, and reruns a transient whose time step stalled once,
-  with 1 nA more on the line (commit 29a6b3d), which ss_cold sample 1 and sf_hot sample 11 then
-  passed when rerun alone. A corner with fewer than 20 samples below counts only the runs
-  that finished.
+Every figure comes from the schematic, since no layout is drawn yet. Unless a row names
+another run, the figures come from **the CI of b7c4a7c**: the whole `.ci/run` of commit
+b7c4a7c on a clean clone with an empty HOME, on this machine (8 cores, 2026-12-25), which took
+4230 s (70.5 minutes) and ended SIGNOFF OPEN with exit 0. Every run of its trim bench finished.
+Each run's figures are the lines that it printed, under `build/signoff/comet/spec/`.
 
 | Row or figure | Limit or budget | Figures (corner) | Run | Status |
 |---|---|---|---|---|
-| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear | CI of 2fb9a8c | met |
-| open_gate_mv (smoke), the open's held difference at the pair gates, nominal netlist | at least 8 mV (plan) | 3.49 (sf_hot), 3.69 (ss_cold), 4.55 (tt), 5.15 (ff_cold), 5.22 (fs_hot) | CI of 2fb9a8c | pending (open_gate_budget) |
-| net gate difference at the compare clock (smoke, code 8, nominal) | | open -0.23 (sf_hot) to 0.63 mV (fs_hot); fault-free 3.14 (ss_cold) to 5.17 mV (fs_hot). It includes the threshold kick but not the offsets stored after the gates, so it no longer says where FLAG trips (the trim bench's margins do) | CI of 2fb9a8c | reported |
-| switch_off_spare_ns (smoke) | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of 2fb9a8c | met at ss_cold; under 0.2 ns at ff_cold and fs_hot |
-| open_flagged, open_cell_march_errors (detect, nominal) | 1, 0 | 1 and 0 at all five corners | CI of 2fb9a8c | met |
+| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear | CI of b7c4a7c | met |
+| open_gate_mv (smoke), the open's held difference at the pair gates, nominal netlist | at least 8 mV (plan) | 3.49 (sf_hot), 3.69 (ss_cold), 4.55 (tt), 5.15 (ff_cold), 5.22 (fs_hot) | CI of b7c4a7c | pending (open_gate_budget) |
+| net gate difference at the compare clock (smoke, code 8, nominal) | | open -0.23 (sf_hot) to 0.63 mV (fs_hot); fault-free 3.14 (ss_cold) to 5.17 mV (fs_hot). It includes the threshold kick but not the offsets stored after the gates, so it no longer says where FLAG trips (the trim bench's margins do) | CI of b7c4a7c | reported |
+| switch_off_spare_ns (smoke) | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of b7c4a7c | met at ss_cold; under 0.2 ns at ff_cold, fs_hot |
+| open_flagged, open_cell_march_errors (detect, nominal) | 1, 0 | 1 and 0 at all five corners | CI of b7c4a7c | met |
 | window sweep (window, outside CI) | at every corner (plan) | open flagged with the close 0.2 ns early and fault-free clear with it 0.2 ns late at every corner, before the second comparator stage | `make window-margin`, commit b8ca548 | met on the schematic of b8ca548; not rerun |
-| ripple_shift_mv (ripple) | at most 2 mV | 1.71 (fs_hot), 1.58 (ff_cold), 1.51 (tt), 1.33 (sf_hot), 1.19 (ss_cold) | rdp run | met |
-| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 32.15 (fs_hot), 31.72 (ff_cold), 27.35 (tt), 24.89 (ss_cold), 20.43 (sf_hot) | rdp run | met |
-| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 (ss_cold), 0.48 (sf_hot), 0.44 (tt), 0.43 (fs_hot), 0.28 (ff_cold) | rdp run | met |
-| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 2.18 (tt); at most 3.48 (ss_cold, 14 of 20 samples); at most 2.24 (sf_hot, 19 of 20 samples); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | trim run | met on the schematic |
-| threshold_error_untrimmed_mv (trim, stretch) | none | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | trim run | reported |
-| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 17 of 20 flag the open (tt); 14 of 14 flag the open (ss_cold); 12 of 19 flag the open (sf_hot); 17 of 20 flag the open (ff_cold); 17 of 20 flag the open (fs_hot) | trim run | pending (open_gate_budget) |
-| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear (tt); 14 of 14 clear (ss_cold); 19 of 19 clear (sf_hot); 20 of 20 clear (ff_cold); 20 of 20 clear (fs_hot) | trim run | reported |
-| margins of trimmed samples at the latch, referred to the gates | | tt: open -0.97 to 1.98 mV (-1.8 to 3.7 sigma), fault-free 3.95 to 6.69 mV (7.3 to 12.4 sigma); ss_cold: open -0.32 to 2.63 mV (-0.6 to 5.1 sigma), fault-free 2.74 to 5.59 mV (5.3 to 10.9 sigma); sf_hot: open -2.32 to 1.32 mV (-3.8 to 2.2 sigma), fault-free 3.61 to 6.60 mV (6.0 to 10.9 sigma); ff_cold: open -0.82 to 2.03 mV (-1.6 to 3.9 sigma), fault-free 4.14 to 7.50 mV (8.0 to 14.6 sigma); fs_hot: open -0.51 to 2.68 mV (-0.8 to 4.4 sigma), fault-free 4.07 to 7.47 mV (6.7 to 12.4 sigma) | trim run | reported |
-| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -1.38 to -1.26 (tt); -1.51 to -0.94 (ss_cold); -1.17 to -0.99 (sf_hot); -2.01 to -1.88 (ff_cold); -1.47 to -1.38 (fs_hot) mV | trim run | reported |
-| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.92 mV, -1.29 to 1.02 (ss_cold); sigma 1.13 mV, -0.71 to 1.89 (sf_hot); sigma 0.77 mV, -1.31 to 1.11 (ff_cold); sigma 0.96 mV, -1.34 to 1.15 (fs_hot) | trim run | not met at sf_hot |
-| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.28 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; at most 0.35 ns against 0.48 ns (fs_hot), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | trim run; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
-| zero-input level and fault-free pair over mismatch (trim, tt) | q at least 3.5 sigma (plan) | zero-input level sigma 0.34 mV, fault-free pair held difference sigma 0.25 mV, against q of about 1.9 mV | trim run | met |
+| ripple_shift_mv (ripple) | at most 2 mV | 1.71 (fs_hot), 1.58 (ff_cold), 1.51 (tt), 1.33 (sf_hot), 1.19 (ss_cold) | CI of b7c4a7c | met |
+| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 32.15 (fs_hot), 31.72 (ff_cold), 27.35 (tt), 24.89 (ss_cold), 20.43 (sf_hot) | CI of b7c4a7c | met |
+| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 (ss_cold), 0.48 (sf_hot), 0.44 (tt), 0.43 (fs_hot), 0.28 (ff_cold) | CI of b7c4a7c | met |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | CI of b7c4a7c | met on the schematic |
+| threshold_error_untrimmed_mv (trim, stretch) | none | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | CI of b7c4a7c | reported |
+| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 17 of 20 flag the open (tt); 20 of 20 flag the open (ss_cold); 13 of 20 flag the open (sf_hot); 17 of 20 flag the open (ff_cold); 17 of 20 flag the open (fs_hot) | CI of b7c4a7c | pending (open_gate_budget) |
+| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear (tt); 20 of 20 clear (ss_cold); 20 of 20 clear (sf_hot); 20 of 20 clear (ff_cold); 20 of 20 clear (fs_hot) | CI of b7c4a7c | reported |
+| margins of trimmed samples at the latch, referred to the gates | | tt: open -0.97 to 1.98 mV (-1.8 to 3.7 sigma), fault-free 3.95 to 6.69 mV (7.3 to 12.4 sigma); ss_cold: open -0.32 to 2.63 mV (-0.6 to 5.1 sigma), fault-free 2.74 to 5.59 mV (5.3 to 10.9 sigma); sf_hot: open -2.32 to 1.32 mV (-3.8 to 2.2 sigma), fault-free 3.61 to 6.60 mV (6.0 to 10.9 sigma); ff_cold: open -0.82 to 2.03 mV (-1.6 to 3.9 sigma), fault-free 4.14 to 7.50 mV (8.0 to 14.6 sigma); fs_hot: open -0.51 to 2.68 mV (-0.8 to 4.4 sigma), fault-free 4.07 to 7.47 mV (6.7 to 12.4 sigma) | CI of b7c4a7c | reported |
+| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -1.38 to -1.26 (tt); -1.55 to -0.87 (ss_cold); -1.17 to -0.99 (sf_hot); -2.01 to -1.88 (ff_cold); -1.47 to -1.38 (fs_hot) mV | CI of b7c4a7c | reported |
+| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.95 mV, -1.29 to 1.05 (ss_cold); sigma 1.12 mV, -0.71 to 1.89 (sf_hot); sigma 0.77 mV, -1.31 to 1.11 (ff_cold); sigma 0.96 mV, -1.34 to 1.15 (fs_hot) | CI of b7c4a7c | not met at sf_hot |
+| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.28 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; at most 0.35 ns against 0.48 ns (fs_hot), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | CI of b7c4a7c; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
+| zero-input level and fault-free pair over mismatch (trim, tt) | q at least 3.5 sigma (plan) | zero-input level sigma 0.34 mV, fault-free pair held difference sigma 0.25 mV, against q of about 1.9 mV | CI of b7c4a7c | met |
 | noise at the pair gates (estimate from `.noise`) | | 0.48 (tt), 0.45 (ss_cold), 0.55 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models | reported |
-| preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.43 (ff_cold); 6.61 to 6.67 (fs_hot) | trim run | not met at sf_hot (5.97 in the worst sample) |
-| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 to 0.926 | trim run | met |
-| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold); 257 mV or more (fs_hot) | trim run | met |
-| trim span at codes 0 and 15 (trim, tt) | -30 to +30 mV (plan) | code 0 at -28.7 mV and code 15 at 32.2 mV in the worst samples at tt; the other corners are not read since the bench was put on the real cells (at ss_cold -22.4 and +26.3 mV in the CI of 49da30e, on the behavioural deck and the single latch) | trim run | pending (trim_span) |
-| step per code (trim, tt) | 4.3 to 4.7 mV (plan) | 4.22 to 4.32 mV at tt; 3.79 (ss_cold) to 4.89 mV (fs_hot) in the CI of 49da30e | trim run | pending (trim_step) |
+| preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.43 (ff_cold); 6.61 to 6.67 (fs_hot) | CI of b7c4a7c | not met at sf_hot (5.97 in the worst sample) |
+| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 to 0.926 | CI of b7c4a7c | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold); 257 mV or more (fs_hot) | CI of b7c4a7c | met |
+| trim span at codes 0 and 15 (trim, tt) | -30 to +30 mV (plan) | code 0 at -28.7 mV and code 15 at 32.2 mV in the worst samples at tt; the other corners are not read since the bench was put on the real cells (at ss_cold -22.4 and +26.3 mV in the CI of 49da30e, on the behavioural deck and the single latch) | CI of b7c4a7c | pending (trim_span) |
+| step per code (trim, tt) | 4.3 to 4.7 mV (plan) | 4.22 to 4.32 mV at tt; 3.79 (ss_cold) to 4.89 mV (fs_hot) in the CI of 49da30e | CI of b7c4a7c | pending (trim_step) |
 | pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
 | false_flags (falseflag) | 0 | not run on the rebuilt sensor | | pending |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18 on the netlists before the rebuild | `signoff sim benches/long.toml opens --corner tt` before commit aa499ac | met outside CI, not rerun |
-| power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built; the macro alone drew 0.258 mW at tt | rdp run | pending |
+| power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built; the macro alone drew 0.258 mW at tt | CI of b7c4a7c | pending |
 | model, logic and flow rows | | not built | | pending |
 
 Detection on trimmed parts. A part is trimmed at tt and then used at every corner, so the
@@ -161,10 +150,11 @@ cells. The margins above are taken at the latch: each compare's latch input diff
 the latch's trip level, referred to the pair gates by the chain gain, in mV and in sigma of the
 fault-free pair's mismatch (0.25 mV) and the corner's noise estimate together. Every trimmed
 sample keeps its fault-free pair clear, but at the weak corners a part whose threshold lands
-in the upper part of its step misses the open (samples 4, 17 and 18 at every corner, and four
-more at sf_hot): the open stands only about 3.3 (sf_hot) to 6 mV (fs_hot) beyond its zero level
-while the procedure places the threshold anywhere in a step (4.3 mV at tt) above q, and the
-open's flipping writes reach the latch 0.9 to 2 mV lower than their held difference. This is the plan's open_gate_budget, pending until the specification is built.
+in the upper part of its step misses the open (samples 4, 17 and 18 at tt, ff_cold and fs_hot,
+and those with 1, 5, 6 and 20 at sf_hot; at ss_cold every sample flags it): the open stands only
+about 3.0 (sf_hot) to 6.2 mV (ff_cold) beyond its zero level while the procedure places the
+threshold anywhere in a step (4.3 mV at tt) above q, and the open's flipping writes reach the
+latch 0.9 to 2 mV lower than their held difference. This is the plan's open_gate_budget, pending until the specification is built.
 
 The window-margin bench (`make window-margin`) sweeps the close from -0.5 to +0.8 ns in 0.1 ns
 steps: each swept copy drives the close signal from a piecewise-linear source that repeats the
@@ -174,29 +164,27 @@ seconds a corner), before the second comparator stage (design notes, "Window swe
 
 ## CPU time
 
-CPU minutes of each bench, summed over its runs (ngspice children, from the operating system),
-against the plan's priced targets.
+CPU minutes of each bench in the CI of b7c4a7c, summed over its runs from the cpu_s line that
+each run printed (ngspice children, from the operating system), against the plan's priced
+targets.
 
-| Bench | Runs | CPU minutes, this change | Run | CPU minutes, CI of 69aaafe | Plan target |
-|---|---|---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 62.1 | CI of 2fb9a8c | 63.9 | 65 |
-| detect | 5 corners, two runs of 10 and 3 cycles | 104.4 | CI of 2fb9a8c | 97.2 | 80 |
-| ripple | 5 corners, three runs of 5 cycles | 72.7 | rdp run | 71.5 | 50 |
-| droop | 5 corners, 3 cycles | 14.7 | rdp run | 14.8 | 16 |
-| trim | 5 corners, 20 samples, chain deck with real cells | 273.8 for 93 of 100 runs, about 294 for all | trim run | 210.9 (behavioural write) | 150 (100 before) |
-| power | tt, 9 cycles, macro alone | 8.5 | rdp run | 9.1 | 40 with the sequencer |
-| total | | about 557 | | 467.4 | 591 with every bench |
+| Bench | Runs | CPU minutes, CI of b7c4a7c | CPU minutes, CI of 69aaafe | Plan target |
+|---|---|---|---|---|
+| smoke | 5 corners, 13 cycles each | 56.1 | 63.9 | 65 |
+| detect | 5 corners, two runs of 10 and 3 cycles | 89.2 | 97.2 | 80 |
+| ripple | 5 corners, three runs of 5 cycles | 72.9 | 71.5 | 50 |
+| droop | 5 corners, 3 cycles | 14.9 | 14.8 | 16 |
+| trim | 5 corners, 20 samples, chain deck with real cells | 288.4 | 210.9 (behavioural write) | 150 (100 before) |
+| power | tt, 9 cycles, macro alone | 9.3 | 9.1 | 40 with the sequencer |
+| total | | 530.8 | 467.4 | 591 with every bench |
 
-The whole `.ci/run` of this change has not finished in one piece: the CI of 2fb9a8c was stopped
-after 53 minutes (see Results), when about 60 % of its bench CPU had run, so at the CI of
-69aaafe's rate (7.65 CPU minutes a minute) the whole run would take about 76 minutes,
-and at the 6.5 CPU minutes a minute that the stopped run reached about 89, against the 90
-allowed (pending list, ci_time). The trim bench overruns its 150 CPU minutes because each
-corner's run repeats the CAL search in a process of its own (4 of its 10 to 11 compares) and a
-compare on the real cells costs about twice one on the behavioural deck (17.6 against 8.7 CPU
-seconds at tt; pending list, trim_cpu). Each CI's figures are the sums of the cpu_s lines
-that each bench printed. The window bench (outside CI) took 660 CPU minutes in
-`make window-margin` at commit b8ca548.
+The whole `.ci/run` took 4230 s (70.5 minutes, 7.53 CPU minutes of benches a minute), inside
+the 90 allowed. Three benches overrun their targets: detect by 9.2 CPU minutes (11 %), ripple
+by 22.9 (46 %) and trim by 138.4 (92 %). The trim bench overruns its 150 CPU minutes because each corner's run repeats the CAL search in a
+process of its own (4 of its 10 to 11 compares) and a compare on the real cells costs about
+twice one on the behavioural deck (17.6 against 8.7 CPU seconds at tt; pending list,
+trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make window-margin` at
+commit b8ca548.
 
 ## Open items
 
