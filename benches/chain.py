@@ -31,11 +31,6 @@ BITS = 8
 LATCH = ("xs.lata", "xs.latb")
 FIELDS = ("tag", "code", "cal", "word", "delta", "gd", "hd", "gp", "ld", "od", "vda", "vdb", "flag", "resolve", "clock")
 POINT = re.compile(r"^point\s+(.*)$", re.M)
-# largest time step of a transient rerun after a stall; 0.5 ns and 1 nA more on the line
-# both stalled again at the clock buffer in one sample at sf_hot, where 0.4 ns ran through
-RETRY_STEP_NS = 0.4
-# bisection steps that may follow the given ones while the bracket is open or wide
-BISECT_EXTRA = 2
 STALL = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small.*\n\s*\ntran simulation\(s\) aborted\n", re.M)
 
 
@@ -101,9 +96,10 @@ def compare_lines(tags, words, vdd):
     lines += ["alter vcal dc = $&calv", "let amp = delta * 1e-6",
               f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
               f"tran 10p {stop}n 0 0.5n",
-              # rerun once with a shorter largest step where the time step stalled
+              # rerun once with 1 nA more on the line where the time step stalled
               f"if time[length(time) - 1] < {stop - 0.1}e-9", f"echo retry {tags[0]}",
-              f"tran 10p {stop}n 0 {RETRY_STEP_NS}n", "end",
+              "let amp = amp + 1e-9", f"alter @idelta[pulse] = [ 0 $&amp {B_EDGE_NS + 0.2}n 50p 50p 4.3n 1u ]",
+              f"tran 10p {stop}n 0 0.5n", "end",
               "let gdiff = v(xs.gatea) - v(xs.gateb)", "let hdiff = v(xs.holda) - v(xs.holdb)",
               f"let ldiff = v({LATCH[1]}) - v({LATCH[0]})", "let odiff = v(xs.outb) - v(xs.outa)",
               "let vdsa = v(xs.outa) - v(xs.tail)", "let vdsb = v(xs.outb) - v(xs.tail)",
@@ -158,37 +154,25 @@ def bracket_lines(tags, vdd):
     return lines
 
 
-def bisection_lines(tag, steps, vdd, reach=0.001, stride=0.001, extra=None, volts_per_ua=0.0023, gain=25.0, lean=0.0005):
+def bisection_lines(tag, steps, vdd, reach=0.003, volts_per_ua=0.0023, gain=25.0, lean=0.0005):
     """Bisection of the threshold at the vector code with CAL low and no cell flipped, by the
     current drawn from the line in the B write, from the zero-input compare (zgd, zld).
 
     The first step aims where the latch inputs' difference would cross zero on the line from
-    the zero-input compare, lean beyond it so that it most likely flags. A later step halves
-    the bracket [lo, hi], but moves at most stride from the compare just run, since the trip
-    most likely lies near the first aim and the zero-input end sits far below it; while one end
-    is still missing it reaches beyond the known end. After the given steps, up to extra more
-    run while an end is missing or the bracket is still wider than 1.2 strides, so that a trip
-    further out is still bracketed and the threshold read to within about half a stride. The gate
-    difference is aimed through the volts per uA seen so far, and the latch gain is taken from
-    the compares run.
+    the zero-input compare, lean beyond it so that it most likely flags; later steps aim at the
+    middle of the bracket [lo, hi], or reach beyond its known end while the other is missing.
+    The gate difference is aimed through the volts per uA seen so far, and the latch gain is
+    taken from the compares run.
     """
-    extra = BISECT_EXTRA if extra is None else extra
-    lines = ["let calv = 0", f"let kk = {volts_per_ua}", f"let gg = {gain}", "let count = 0", "let more = 1",
-             "while more > 0.5", "let target = (lo + hi) / 2",
-             f"if hi - lo > {2 * stride}", f"if fl > {0.5 * vdd}", f"let target = hi - {stride}", "else",
-             f"let target = lo + {stride}", "end", "end",
-             "if hi > 0.5", f"let target = lo + {reach}", "end",
-             "if lo < -0.5", f"let target = hi - {reach}", "end",
-             "if count < 0.5", f"let target = zgd - zld / gg + {lean}", "end",
-             "let delta = (target - zgd) / kk"]
+    lines = ["let calv = 0", f"let kk = {volts_per_ua}", f"let gg = {gain}", "let count = 0",
+             f"while count < {steps}", "let target = (lo + hi) / 2", "if hi > 0.5", f"let target = lo + {reach}",
+             "end", "if lo < -0.5", f"let target = hi - {reach}", "end", "if count < 0.5",
+             f"let target = zgd - zld / gg + {lean}", "end", "let delta = (target - zgd) / kk"]
     lines += compare_lines([tag], [0], vdd)
     lines += [f"if fl > {0.5 * vdd}", "if gd < hi", "let hi = gd", "end", "else", "if gd > lo",
               "let lo = gd", "end", "end", "if abs(delta) > 0.3", "let kk = (gd - zgd) / delta", "end",
               "if abs(gd - zgd) > 0.0003", "let gg = (ld - zld) / (gd - zgd)", "end",
-              "let count = count + 1", "let more = 0", f"if count < {steps}", "let more = 1", "end",
-              f"if count < {steps + extra}", "if hi > 0.5", "let more = 1", "end", "if lo < -0.5", "let more = 1", "end",
-              f"if hi - lo > {1.2 * stride}", "let more = 1", "end", "end",
-              "end"]
+              "let count = count + 1", "end"]
     return lines
 
 
@@ -237,8 +221,7 @@ def run(folder, name, header, netlist, body, save=True):
 def parse_points(text, expected):
     """Point lines as dicts of FIELDS, in order; a garbled line or a count not expected raises.
 
-    expected maps each tag to the number of points that it must have, or to the least and most
-    as a pair.
+    expected maps each tag to the number of points that it must have.
     """
     points = []
     for match in POINT.finditer(text):
@@ -253,8 +236,7 @@ def parse_points(text, expected):
         points.append(point)
     counts = {tag: sum(1 for point in points if point["tag"] == tag) for tag in expected}
     unknown = {point["tag"] for point in points} - set(expected)
-    ranges = {tag: want if isinstance(want, tuple) else (want, want) for tag, want in expected.items()}
-    if any(not low <= counts[tag] <= high for tag, (low, high) in ranges.items()) or unknown:
+    if counts != dict(expected) or unknown:
         raise RuntimeError(f"points {counts} (unknown tags {sorted(unknown)}), expected {dict(expected)}")
     return points
 

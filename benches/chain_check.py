@@ -31,7 +31,7 @@ def main():
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     text = chain.run(folder, "chain_check", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                      body(vdd, search=typical))
-    expected = {"zero": 1, "open": 1, "clean": 1, "bisect": (trim.BISECT_STEPS["tt"], trim.BISECT_STEPS["tt"] + chain.BISECT_EXTRA), "repeat": 1}
+    expected = {"zero": 1, "open": 1, "clean": 1, "bisect": trim.BISECT_STEPS["tt"], "repeat": 1}
     if typical:
         expected["search"] = 4
         code = chain.chosen_code(text)

@@ -44,7 +44,7 @@ BISECT_STEPS = {"tt": 3, "corner": 2}
 # pair gates by corner, estimated from .noise runs (make noise, nominal models; design notes,
 # "Noise estimate")
 MISMATCH_MV = 0.25
-NOISE_MV = {"tt": 0.47, "ss_cold": 0.44, "sf_hot": 0.54, "ff_cold": 0.45, "fs_hot": 0.55}
+NOISE_MV = {"tt": 0.48, "ss_cold": 0.45, "sf_hot": 0.55, "ff_cold": 0.45, "fs_hot": 0.55}
 SPAN_CODES = (0, 15)
 # compares at the held code whose writes flip no cell, which set the threshold
 CODE_TAGS = ("zero", "bisect")
@@ -152,21 +152,14 @@ def code_thresholds(points, code, vdd):
 def resolution(points, threshold, least=0.002):
     """The latch's slowest resolution (ns) over the compares at least 2 mV from the threshold at
     the gates, that compare's distance (mV), how many of those never resolved, and the shortest
-    compare-clock high time (ns). A compare nearer the trip may stay unresolved and is left out.
-    Where no resolved compare stands that far off, the farthest resolved one is timed instead: a
-    smaller input resolves more slowly, so its time bounds the 2 mV input's from above."""
+    compare-clock high time (ns). A compare nearer the trip may stay unresolved and is left out."""
     far = [point for point in points if abs(point["gd"] - threshold) >= least]
     resolved = [point for point in far if point["resolve"] > 0]
     if not resolved:
-        nearer = [point for point in points if point["resolve"] > 0]
-        if not nearer:
-            raise ValueError("no compare resolved")
-        farthest = max(abs(point["gd"] - threshold) for point in nearer)
-        resolved = [point for point in nearer if abs(point["gd"] - threshold) == farthest]
+        raise ValueError("no resolved compare at least 2 mV from the threshold")
     slowest = max(resolved, key=lambda point: (point["resolve"], -abs(point["gd"] - threshold)))
     return {"resolve_ns": slowest["resolve"] * 1e9, "resolve_input_mv": abs(slowest["gd"] - threshold) * 1e3,
-            "unresolved_far": len(far) - sum(1 for point in far if point["resolve"] > 0),
-            "clock_high_ns": min(point["clock"] for point in points) * 1e9}
+            "unresolved_far": len(far) - len(resolved), "clock_high_ns": min(point["clock"] for point in points) * 1e9}
 
 
 def bracket(points, vdd):
@@ -178,10 +171,10 @@ def bracket(points, vdd):
 def expected_points(code, typical):
     """Point counts of a typical run or of a corner's own process, once the code is known."""
     if typical:
-        expected = {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": (BISECT_STEPS["tt"], BISECT_STEPS["tt"] + chain.BISECT_EXTRA)}
+        expected = {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": BISECT_STEPS["tt"]}
         expected.update({f"read{span}": int(span != code) for span in SPAN_CODES})
     else:
-        expected = {"zero": 1, "open": 1, "clean": 1, "bisect": (BISECT_STEPS["corner"], BISECT_STEPS["corner"] + chain.BISECT_EXTRA)}
+        expected = {"zero": 1, "open": 1, "clean": 1, "bisect": BISECT_STEPS["corner"]}
     expected[f"read{MID_CODE}"] = int(code != MID_CODE)
     return {tag: count for tag, count in expected.items() if count}
 

@@ -214,16 +214,15 @@ xbias_diode bias bias VSS VSS sg13_lv_nmos w=2u l=2u
 xbias_off bias tenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * preamp, 10 uA tail (2x mirror)
-* With the gates at half VDD the pair keeps at least 0.20 V across drain and source at fs_hot.
-* 5 uA a side at 0.8 uA/um sits at gm/ID 18 to 21, and the 240 um loads give a gain at the
-* compare of 6.13 (sf_hot) to 8.57 (ff_cold) over 20 mismatch samples; at 220 um it fell to
-* 5.97 at sf_hot. The pair's offset is stored on the output capacitors, so it is sized for gain
-* and gate capacitance, not matching.
+* With the gates at half VDD the pair keeps 0.28 V across drain and source at fs_hot. 5 uA a
+* side at 0.8 uA/um sits at gm/ID 18 to 21, and about 100 kOhm loads give a gain of 6.1
+* (sf_hot) to 8.4 (ff_cold). The pair's offset is stored on the output capacitors, so it is
+* sized for gain and gate capacitance, not matching.
 xtail tail bias VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xpaira outa gatea tail VSS sg13_lv_nmos w=6u l=0.5u ng=2
 xpairb outb gateb tail VSS sg13_lv_nmos w=6u l=0.5u ng=2
-xloada VDD outa VSS rppd w=0.5u l=240u b=0
-xloadb VDD outb VSS rppd w=0.5u l=240u b=0
+xloada VDD outa VSS rppd w=0.5u l=220u b=0
+xloadb VDD outb VSS rppd w=0.5u l=220u b=0
 
 * output offset storage, 40 fF each onto the second stage's inputs, reset to vcm
 * The inputs sit at vcm like the pair gates. Near VDD they left only 26 mV across the second
@@ -237,15 +236,14 @@ xi2rstb_p in2b rstlb vcm VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * second stage, 10 uA tail (2x mirror), crossed so that latb rises with outb
 * Its offset is stored like the first pair's, so the 2/0.26 pair is sized for input
-* capacitance, about 11 fF with its Miller share on each 40 fF storage node. The 250 um loads
-* raise the gain from the pair gates to the latch inputs to 20.5 (sf_hot) to 31.2 (ff_cold),
-* from 18.8 to 30 at 200 um, so the latch trip level referred to the gates spreads 0.41 to
-* 0.69 mV sigma over 20 samples at the five corners.
+* capacitance, about 11 fF with its Miller share on each 40 fF storage node. About 100 kOhm
+* loads give a gain of 5.0 (sf_hot) to 6.7 (ff_cold) with a 1.2 to 1.7 ns time constant and
+* keep 0.42 V across the pair at fs_hot. A larger drop would leave too little of that.
 xtail2 tail2 bias VSS VSS sg13_lv_nmos w=4u l=2u ng=2
 xpair2a out2b in2a tail2 VSS sg13_lv_nmos w=2u l=0.26u
 xpair2b out2a in2b tail2 VSS sg13_lv_nmos w=2u l=0.26u
-xload2a VDD out2a VSS rppd w=0.5u l=250u b=0
-xload2b VDD out2b VSS rppd w=0.5u l=250u b=0
+xload2a VDD out2a VSS rppd w=0.5u l=200u b=0
+xload2b VDD out2b VSS rppd w=0.5u l=200u b=0
 
 * second output offset storage, 40 fF each onto latch inputs reset to VDD
 * Between A's sample and B's, the latch inputs carry A's whole signal times the chain gain, and

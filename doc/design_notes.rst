@@ -698,28 +698,26 @@ corner, so the loads make noise, and they contribute 56 to 94 uV at the gates at
 The kit's on-state sense PMOS gives 1.38 times the density of 4kTR for its DC resistance, which
 puts hold sampling above plain kT/C (272 uV on one hold node at tt against 188 uV for 117.6 fF).
 Terms in uV rms of gate A less gate B, on the sensor with its second comparator stage (whose
-devices count with the preamp's in the two preamp terms) and its 240 and 250 um loads:
+devices count with the preamp's in the two preamp terms):
 
 ======================================  =====  =======  ======  =======  ======
 Term                                    tt     ss_cold  sf_hot  ff_cold  fs_hot
 ======================================  =====  =======  ======  =======  ======
-hold sampling, A and B                  356.4  331.9    382.3   346.4    400.3
-gate reset, hold resets included        190.2  162.2    207.5   192.9    219.9
-offset storage, preamp                  163.0  167.1    205.9   138.7    195.0
-preamp at the compare                   181.5  173.1    228.7   157.2    214.2
-offset storage, reset switches          35.2   34.4     76.1    29.1     68.7
-comparator at the compare               4.5    4.2      9.5     3.8      9.9
-latch                                   11.4   9.8      26.3    9.9      26.7
-total                                   473.4  442.3    539.0   449.5    546.0
+hold sampling, A and B                  357.0  332.4    382.9   347.1    401.3
+gate reset, hold resets included        190.3  162.3    207.6   193.0    220.1
+offset storage, preamp                  171.1  176.7    217.0   144.6    203.5
+preamp at the compare                   190.0  182.3    240.4   164.1    223.6
+offset storage, reset switches          40.8   41.4     68.3    33.0     62.3
+comparator at the compare               5.4    5.3      8.6     4.5      9.1
+latch                                   12.5   11.2     21.6    10.7     22.4
+total                                   480.5  450.7    547.5   454.8    552.6
 ======================================  =====  =======  ======  =======  ======
 
 On the single latch the same runs gave 472, 433, 532, 452 and 546 uV, with 59 to 83 uV from
-the latch alone; behind the second stage the latch term falls to 10 to 27 uV. With the loads at
-220 and 200 um the totals were 480.5, 450.7, 547.5, 454.8 and 552.6 uV. The write
+the latch alone; behind the second stage the latch term falls to 11 to 22 uV. The write
 current's own noise and supply noise are not included.
 
-Reads per code in the CAL procedure (worked with the earlier 0.48 mV rms at tt, which the
-0.47 now only lowers): with a step of 4.34 mV, a
+Reads per code in the CAL procedure: with 0.48 mV rms at tt and a step of 4.34 mV, a
 compare near its trip reads wrong with the probability Q(d / sigma) at a distance d. Over a
 part's uniformly placed trip, and the two codes either side of it, a single read per code
 leaves the threshold more than 0.5 mV off its place in 1.7 % of parts and more than 1 mV off

@@ -357,7 +357,7 @@ the pending list. Every figure below comes from the schematic.
      - There was no noise estimate.
      - serious
      - ``.noise`` runs of each phase at the five corners (make noise), added as an estimate:
-       0.44 to 0.55 mV rms at the gates; margins are printed in sigma of mismatch and noise;
+       0.45 to 0.55 mV rms at the gates; margins are printed in sigma of mismatch and noise;
        the README's procedure reads each code five times.
      - design notes, "Noise estimate"; trim bench margins in sigma
    * - R38

@@ -175,10 +175,6 @@ def test_chain_parse_points_counts_tags_and_garbage():
         chain.parse_points(line, {"search": 2})
     with pytest.raises(RuntimeError):
         chain.parse_points(line, {"bisect": 1})
-    print("a count given as a range takes any count inside it, and no other")
-    assert len(chain.parse_points(line + line, {"search": (1, 3)})) == 2
-    with pytest.raises(RuntimeError):
-        chain.parse_points(line + line, {"search": (3, 4)})
     with pytest.raises(RuntimeError):
         chain.parse_points(line.replace("0.00029", "x"), {"search": 1})
     with pytest.raises(RuntimeError):
@@ -240,22 +236,11 @@ def test_bracket_and_bisection_narrow_toward_the_flag():
     at = lines.index("if fl_open > 0.6")
     assert lines[at + 1:at + 3] == ["if gd_open < hi", "let hi = gd_open"]
     assert lines[lines.index("else", at) + 1:lines.index("else", at) + 3] == ["if gd_open > lo", "let lo = gd_open"]
-    lines = chain.bisection_lines("bisect", 2, 1.2, extra=2)
-    assert "while more > 0.5" in lines and "let calv = 0" in lines
+    lines = chain.bisection_lines("bisect", 2, 1.2)
+    assert "while count < 2" in lines and "let calv = 0" in lines
     print("the first step aims where the latch difference crosses zero from the zero-input compare")
     assert "let target = zgd - zld / gg + 0.0005" in lines
-    print("a wide bracket is walked 1 mV from the compare just run, toward the far end")
-    at = lines.index("if hi - lo > 0.002")
-    assert lines[at + 1:at + 6] == ["if fl > 0.6", "let target = hi - 0.001", "else", "let target = lo + 0.001", "end"]
-    print("a missing end is reached for 1 mV beyond the known one")
-    assert lines[lines.index("if hi > 0.5") + 1] == "let target = lo + 0.001"
-    at = lines.index("let count = count + 1")
-    assert lines[at + 1:at + 4] == ["let more = 0", "if count < 2", "let more = 1"]
-    print("two more steps at most, and only while an end is missing or the bracket is wider than 1.2 mV")
-    assert lines[at + 5:at + 8] == ["if count < 4", "if hi > 0.5", "let more = 1"]
-    assert lines[at + 8:at + 16] == ["end", "if lo < -0.5", "let more = 1", "end", "if hi - lo > 0.0012", "let more = 1", "end", "end"]
-    after = lines.index("let more = 0")
-    at = lines.index("if fl > 0.6", after - 20)
+    at = lines.index("if fl > 0.6")
     assert lines[at + 1:at + 3] == ["if gd < hi", "let hi = gd"]
     assert "let delta = (target - zgd) / kk" in lines
 
@@ -379,10 +364,10 @@ def test_trim_figures_fail_on_a_missing_verdict_or_a_stray_compare():
 
 
 def test_trim_expected_points_drop_the_reads_at_the_held_code():
-    assert trim.expected_points(8, typical=True) == {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": (3, 5),
+    assert trim.expected_points(8, typical=True) == {"search": 4, "zero": 1, "open": 1, "clean": 1, "bisect": 3,
                                                       "read0": 1, "read15": 1}
     assert trim.expected_points(0, typical=True)["read8"] == 1 and "read0" not in trim.expected_points(0, True)
-    assert trim.expected_points(9, typical=False) == {"zero": 1, "open": 1, "clean": 1, "bisect": (2, 4), "read8": 1}
+    assert trim.expected_points(9, typical=False) == {"zero": 1, "open": 1, "clean": 1, "bisect": 2, "read8": 1}
     assert "read8" not in trim.expected_points(8, typical=False)
 
 
@@ -396,14 +381,8 @@ def test_resolution_is_the_slowest_compare_at_least_2_mv_off_the_threshold():
     assert result == pytest.approx({"resolve_ns": 0.15, "resolve_input_mv": 2.5, "unresolved_far": 0,
                                     "clock_high_ns": 0.50})
     assert trim.resolution(list(reversed(points)), 0.0045) == pytest.approx(result)
-    print("with none 2 mV off, the farthest resolved compare is timed, with its distance")
-    nearer = trim.resolution(points[:1] + [chain_point("b", 0.0042, 0.0, resolve=0.40e-9, clock=0.52e-9)], 0.0045)
-    assert nearer["resolve_ns"] == pytest.approx(0.30) and nearer["resolve_input_mv"] == pytest.approx(0.5)
-    flipped = trim.resolution([chain_point("b", 0.0042, 0.0, resolve=0.40e-9, clock=0.52e-9)] + points[:1], 0.0045)
-    assert flipped == pytest.approx(nearer)
-    unresolved = [dict(point, resolve=-1) for point in points]
     with pytest.raises(ValueError):
-        trim.resolution(unresolved, 0.0045)
+        trim.resolution(points[:1], 0.0045)
     print("a compare 5.5 mV off that never resolved is counted, not timed")
     points[3]["resolve"] = -1
     assert trim.resolution(points, 0.0045)["unresolved_far"] == 1

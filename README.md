@@ -80,7 +80,7 @@ Choosing the trim code (the CAL procedure), once per part at tt:
    with CAL high whose two writes store what the cells already hold, so that no cell flips and
    the pair input is only the offset of the two sample paths, z. Prime with one compare, then
    read five compares and take the majority: FLAG at 0 means the code clears. Five reads keep
-   the sensor's noise (about 0.47 mV rms at the pair gates at tt, an estimate from `.noise`)
+   the sensor's noise (about 0.48 mV rms at the pair gates at tt, an estimate from `.noise`)
    from misplacing the threshold by more than 0.5 mV in more than about one part in a
    thousand; a single read does so in about 1.7 % of parts (design notes, "Noise estimate").
 3. Keep the lowest code that clears (the bisection ends on it; code 15 if none of those tried
@@ -131,7 +131,7 @@ Each run's figures are the lines that it printed, under `build/signoff/comet/spe
 | latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.95 mV, -1.29 to 1.05 (ss_cold); sigma 1.12 mV, -0.71 to 1.89 (sf_hot); sigma 0.77 mV, -1.31 to 1.11 (ff_cold); sigma 0.96 mV, -1.34 to 1.15 (fs_hot) | CI of b7c4a7c | not met at sf_hot |
 | latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.28 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; at most 0.35 ns against 0.48 ns (fs_hot), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | CI of b7c4a7c; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
 | zero-input level and fault-free pair over mismatch (trim, tt) | q at least 3.5 sigma (plan) | zero-input level sigma 0.34 mV, fault-free pair held difference sigma 0.25 mV, against q of about 1.9 mV | CI of b7c4a7c | met |
-| noise at the pair gates (estimate from `.noise`) | | 0.47 (tt), 0.44 (ss_cold), 0.54 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models | reported |
+| noise at the pair gates (estimate from `.noise`) | | 0.48 (tt), 0.45 (ss_cold), 0.55 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models | reported |
 | preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.43 (ff_cold); 6.61 to 6.67 (fs_hot) | CI of b7c4a7c | not met at sf_hot (5.97 in the worst sample) |
 | transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 to 0.926 | CI of b7c4a7c | met |
 | pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold); 257 mV or more (fs_hot) | CI of b7c4a7c | met |
