@@ -832,3 +832,55 @@ stage's first cut had on the old deck. Each compare now runs to 34.6 ns, and a t
 stalls is rerun once with 1 nA more on the line (about 2 uV at the gates); a second stall still
 stops the bench. ss_cold sample 1 and sf_hot sample 11 then finished when rerun alone (commit
 29a6b3d); the other five were not rerun.
+
+Latch trip level read through a coarse bracket
+----------------------------------------------
+
+In the CI of commit b7c4a7c the latch trip level referred to the gates spread 1.12 mV sigma
+at sf_hot, above the plan's 1 mV, and 0.95 and 0.96 mV at ss_cold and fs_hot. Most of that
+spread comes from the bench. At a corner other than tt the threshold is bisected in two
+compares. The first aims near the trip, and the second reaches 3 mV beyond it or halves a
+bracket that runs back to the zero-input compare, so the bracket ends 1.4 to 3.1 mV wide and
+the bench reads the trip at its middle. Each sample's latch trip level then takes one of two
+values about 2 mV apart (about -0.4 or +1.8 mV at sf_hot). Fitting one normal spread to each
+corner's 20 brackets of that CI, with the trip anywhere inside its bracket, gave 0.40 (tt),
+0.54 (ss_cold), 0.46 (sf_hot), 0.30 (ff_cold) and 0.46 mV (fs_hot). The same brackets blur
+each threshold, and so threshold_error_mv, by up to half their width.
+
+A fix was tried in commit 6891338: a later step moves at most 1 mV from the compare just run
+and reaches 1 mV beyond a missing end, and up to two more steps run while an end is missing
+or the bracket is still wider than 1.2 mV. In its CI the brackets ended 0.50 to 1.08 mV wide,
+the latch trip level spread 0.40 to 0.58 mV sigma at the five corners, and threshold_error_mv
+stayed at most 3.86 mV (ss_cold). A compare 2 mV or more from the threshold then need not
+exist, so that commit also timed the latch resolution on the farthest resolved compare where
+none stands that far off. The commit was reverted with the loads below, since they failed the
+ripple row in the same CI, and the fix waits to land on its own.
+
+Preamp and second-stage loads
+-----------------------------
+
+The preamp gain that the trim bench reads fell to 5.97 at sf_hot (CI of b7c4a7c), under the
+plan's 6, and the gain from the gates to the latch inputs there was only 18.8 to 19.4. Loads
+were tried at sf_hot on 20 samples with the two-step bisection (signoff sim of the trim bench,
+schematic; runs stopped early where fewer samples are given):
+
+==============================  ========  ==========  ==============  ==================
+Loads, first and second stage   samples   gain        gates to latch  latch trip sigma
+==============================  ========  ==========  ==============  ==================
+220 and 200 um (CI of b7c4a7c)  20        5.97-6.07   18.8-19.4       1.12 mV
+220 and 250 um                  14        5.94-6.05   20.0-20.6       0.79 mV
+240 and 200 um                  8         6.15-6.23   19.2-19.8       1.11 mV
+240 and 250 um                  16        6.13-6.22   20.5-21.0       0.56 mV
+==============================  ========  ==========  ==============  ==================
+
+The latch trip sigmas in this table carry the coarse bracket of the note above. With 240 and
+250 um and the finer bisection, the CI of commit 6891338 met the gain (6.13 at sf_hot) and the
+latch budget at every corner, and kept function, detection, droop and threshold_error_mv, but
+the ripple row failed: shift_mv 2.277 mV at fs_hot and 2.094 at ff_cold against 2 mV (1.71
+and 1.58 with 220 and 200 um), so the larger loads raise the chain's response to the supply
+ripple at the fast, high-VDD corners. The commit was reverted. The first pair's drain-source
+voltage also fell from 257 to about 200 mV at fs_hot. Which of the two loads carries the ripple,
+and whether a load referred to a quieter node keeps the gain without it, is not yet measured.
+That CI took 5,179 s (86.3 minutes) for 649 CPU minutes of benches, where the CI of b7c4a7c had
+taken 70.5 minutes for 531: one compare of the chain deck run alone took 20.6 and then 28.4 CPU
+seconds a few minutes apart that day, so the machine's speed varies by a third.

@@ -186,6 +186,13 @@ twice one on the behavioural deck (17.6 against 8.7 CPU seconds at tt; pending l
 trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make window-margin` at
 commit b8ca548.
 
+A later CI, of commit 6891338 (larger preamp and second-stage loads and a finer trim
+bisection), took 5,179 s (86.3 minutes) for 649 CPU minutes of benches and ended SIGNOFF FAIL
+on ripple_shift_mv at fs_hot (2.277 mV against 2); that commit is reverted, so the netlists and
+benches are again those of the CI of b7c4a7c (design notes, "Preamp and second-stage loads").
+The same day one compare of the chain deck, run alone, took 20.6 and then 28.4 CPU seconds a
+few minutes apart, so this machine's speed, and with it the CI time, varies by about a third.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met, with its reason and best figure, and every
