@@ -879,7 +879,11 @@ latch budget at every corner, and kept function, detection, droop and threshold_
 the ripple row failed: shift_mv 2.277 mV at fs_hot and 2.094 at ff_cold against 2 mV (1.71
 and 1.58 with 220 and 200 um), so the larger loads raise the chain's response to the supply
 ripple at the fast, high-VDD corners. The commit was reverted. The first pair's drain-source
-voltage also fell from 257 to about 200 mV at fs_hot. Which of the two loads carries the ripple,
+voltage also fell from 257 to about 200 mV at fs_hot. In a trim run on those loads (before that
+CI), sf_hot sample 11 stalled at 24.8 ns at the clock buffer in every transient and in each
+rerun with 1 nA more on the line; the same compare run alone stalled with a 7 ps first step but
+ran through with a largest step of 0.4 or 0.25 ns in place of 0.5 ns, so 6891338 reran a stalled
+transient with a 0.4 ns largest step instead, which went with the revert. Which of the two loads carries the ripple,
 and whether a load referred to a quieter node keeps the gain without it, is not yet measured.
 That CI took 5,179 s (86.3 minutes) for 649 CPU minutes of benches, where the CI of b7c4a7c had
 taken 70.5 minutes for 531: one compare of the chain deck run alone took 20.6 and then 28.4 CPU
