@@ -101,7 +101,7 @@ def code_search(vdd, settle_ns=19.0):
     stop = macro.edge_ns(ZERO_COMPARE + 1)
     return (["set lo = -1", "set hi = 15", f"set code = {FIRST_CODE}"] + measure
             + ["while $hi - $lo > 1", "  let mid = floor(($lo + $hi) / 2)", '  set code = "$&mid"']
-            + ["  " + line for line in bits + alters] + [f"  tran 10p {stop:.3f}n 0 0.5n uic"]
+            + ["  " + line for line in bits + alters] + [f"  tran 10p {stop:.3f}n 0 {macro.MAX_STEP_NS}n"]
             + ["  " + line for line in measure] + ["end"])
 
 
@@ -148,7 +148,7 @@ def macro_code(folder):
     search_folder.mkdir(exist_ok=True)
     text = macro.deck("zero-input trim search on the COMET macro", zero_input_cycles(), trim=FIRST_CODE,
                       memory=cleared_memory(), saves=["v(FLAG)"] + macro.HOLD_SAVES,
-                      extra=macro.sensor_presets() + macro.dout_presets(0, vdd), after=code_search(vdd))
+                      extra=macro.dout_presets(0, vdd), after=code_search(vdd))
     macro.simulate(search_folder, "code", text, [])
     points = parse_points((search_folder / "code.log").read_text())
     for code, flag, held in points:
@@ -179,8 +179,8 @@ def run_pair(folder, pair, code):
     pair_folder.mkdir(exist_ok=True)
     run, compares = program([pair])
     lines, names = macro.held_difference_measures(compares)
-    result, values = macro.run_program(pair_folder, "falseflag", run, trim=code, extra=macro.sensor_presets(),
-                                       more=(lines, names), saves=macro.HOLD_SAVES)
+    result, values = macro.run_program(pair_folder, "falseflag", run, trim=code, more=(lines, names),
+                                       saves=macro.HOLD_SAVES)
     for line in result["failures"]:
         print(f"falseflag: pair {pair}: {line}", file=sys.stderr, flush=True)
     for index in compares:

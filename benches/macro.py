@@ -22,6 +22,9 @@ INPUT_LEAD_NS = 5.0
 # well after it closes at ss_cold; the detect bench checks the close against RING_STOP_NS
 RING_START_NS = 0.3
 RING_STOP_NS = 6.0
+# largest time step of a macro transient: with 0.5 and 0.4 ns the smoke deck at sf_hot stalled on
+# a too small step at 125 ns, with 0.3 and 0.25 ns it ran through at the same CPU
+MAX_STEP_NS = 0.25
 ROWS = 16
 BITS = 8
 # the code that the CAL procedure picks on the nominal netlist at tt (trim bench on the chain
@@ -200,7 +203,7 @@ def faulty_hierarchy(folder, case, row, column):
 
 
 def deck(title, cycles, trim=NOMINAL_CODE, memory=None, measures=(), saves=(), extra=(), replaced=None,
-         with_ring=False, step_ns=0.5, stop_ns=None, after=(), ripple_phase=None, probe=False, netlist=None):
+         with_ring=False, step_ns=MAX_STEP_NS, stop_ns=None, after=(), ripple_phase=None, probe=False, netlist=None):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -211,12 +214,14 @@ def deck(title, cycles, trim=NOMINAL_CODE, memory=None, measures=(), saves=(), e
     lines += [""] + supply(ripple_phase) + [""] + stimulus(cycles, trim) + [""] + macro_instance(probe)
     if with_ring:
         lines += [""] + ring()
-    # start from the given states rather than an operating point, which takes minutes on the
-    # whole macro and can leave its latches anywhere; logic settles before the first edge
-    lines += ["", ".ic v(VDD)={vdd} v(vpkg)={vdd} v(vpkgl)={vdd} v(desr)={vdd}"]
-    lines += presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
+    # start from the operating point with the cells and output latches held at their given
+    # states, so that the sensor's stored levels start settled. Preset levels started with uic
+    # left the latch inputs 14 mV off a settled compare's at sf_hot (design notes). The supply
+    # is left to the operating point: held at vdd, it stepped by the package's IR drop as the
+    # transient began and stalled the time step.
+    lines += [""] + presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves or ["v(FLAG)"]),
-              f"tran 10p {stop:.3f}n 0 {step_ns}n uic"] + list(after) + [".endc", ".end"]
+              f"tran 10p {stop:.3f}n 0 {step_ns}n"] + list(after) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -396,20 +401,6 @@ def dout_presets(word, vdd):
     return lines
 
 
-def sensor_presets(flag=0, instance="xdut"):
-    """Initial levels for the flag latch, hold nodes, latch inputs, kick plates, vcm and the pair
-    gates, as after a reset. The first low-phase reset sets the gates and latch inputs again."""
-    vdd = "{vdd}"
-    level = vdd if flag else 0
-    sensor = f"{instance}.xsensor"
-    plates = [f"k{bank}{bit}" for bank in "ab" for bit in range(4)] + ["kth_a", "kcal_b"]
-    return [f".ic v({sensor}.flagq)={level} v({sensor}.flagqb)={0 if flag else vdd}",
-            f".ic v({sensor}.holda)={vdd} v({sensor}.holdb)={vdd}",
-            f".ic v({sensor}.lata)={vdd} v({sensor}.latb)={vdd}",
-            f".ic v({sensor}.vcm)={{vdd/2}} v({sensor}.gatea)={{vdd/2}} v({sensor}.gateb)={{vdd/2}}",
-            ".ic " + " ".join(f"v({sensor}.{plate})={vdd}" for plate in plates)]
-
-
 def run_program(folder, name, program, trim=NOMINAL_CODE, replaced=None, with_ring=False, extra=(), more=((), ()), saves=(),
                 after=(), ripple_phase=None, probe=False, netlist=None):
     """Simulates a program on the macro and returns its evaluation and raw values.
@@ -457,8 +448,8 @@ def held_difference_measures(compares, instance="xdut"):
     """Measures for held_difference, net_difference and window_move at each compare.
 
     The held nodes are read as KICK starts to rise, when both sample switches are off and the
-    threshold kick has not landed yet, and again as the compare clock starts to rise. Hold A is
-    also read as its switch starts to open in the cycle before the compare.
+    threshold kick has not landed yet, and the gates and latch inputs as the compare clock starts
+    to rise. Hold A is also read as its switch starts to open in the cycle before the compare.
     """
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     sensor = f"{instance}.xsensor"
@@ -474,10 +465,10 @@ def held_difference_measures(compares, instance="xdut"):
                      f"when v({instance}.smpa)={0.1 * vdd:.4f} rise=1 td={edge_ns(index - 1):.3f}n")
         names.append(f"open{index}a")
         for side in "ab":
-            name = f"net{index}{side}"
-            lines.append(f".meas tran {name} find v({sensor}.gate{side}) "
-                         f"when v({instance}.cmpclk)={0.1 * vdd:.4f} rise=1 td={edge_ns(index):.3f}n")
-            names.append(name)
+            for name, node in ((f"net{index}{side}", f"gate{side}"), (f"lat{index}{side}", f"lat{side}")):
+                lines.append(f".meas tran {name} find v({sensor}.{node}) "
+                             f"when v({instance}.cmpclk)={0.1 * vdd:.4f} rise=1 td={edge_ns(index):.3f}n")
+                names.append(name)
     return lines, names
 
 
@@ -494,6 +485,12 @@ def net_difference(values, index):
     return values[f"net{index}a"] - values[f"net{index}b"]
 
 
+def latch_difference(values, index):
+    """Latch input B less latch input A as the compare clock rises, in volts: what the latch
+    decides on, the threshold and every stored offset included. Positive flags."""
+    return values[f"lat{index}b"] - values[f"lat{index}a"]
+
+
 def window_move(values, index):
     """How far hold A moved through its window, from just before its switch opened (after the
     reset let go) to the compare's KICK, in volts; positive for a drop."""
@@ -501,4 +498,5 @@ def window_move(values, index):
 
 
 HOLD_SAVES = ["v(xdut.xsensor.holda)", "v(xdut.xsensor.holdb)", "v(xdut.xsensor.gatea)", "v(xdut.xsensor.gateb)",
-              "v(xdut.kick)", "v(xdut.cmpclk)", "v(xdut.smpa)", "v(VDD)"]
+              "v(xdut.xsensor.lata)", "v(xdut.xsensor.latb)", "v(xdut.kick)", "v(xdut.cmpclk)", "v(xdut.smpa)",
+              "v(VDD)"]

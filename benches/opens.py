@@ -29,7 +29,7 @@ def run_case(folder, case, resistance):
     replaced = macro.faulty_hierarchy(case_folder, f"{case}.spice", CUT_ROW, macro.column_of(BIT, 0))
     program, compares = compare_program(CUT_ROW, BIT)
     result, _ = macro.run_program(case_folder, "opens", program, replaced=replaced,
-                                  extra=[f".param ropen={resistance}"] + macro.sensor_presets())
+                                  extra=[f".param ropen={resistance}"])
     flagged = caught(result["flags"], compares)
     print(f"opens: {case} {resistance} flagged={int(flagged)} read_errors={result['errors']}",
           file=sys.stderr, flush=True)

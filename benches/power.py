@@ -36,8 +36,8 @@ def main():
     program = macro.Program(cycles=cycles, memory=memory, dout_start=0)
     start, stop = macro.edge_ns(1), macro.edge_ns(len(cycles))
     measure = f".meas tran imacro avg i(vmacro) from={start:.3f}n to={stop:.3f}n"
-    result, values = macro.run_program(folder, "power", program, extra=macro.sensor_presets(),
-                                       more=([measure], ["imacro"]), saves=["vmacro#branch"], probe=True)
+    result, values = macro.run_program(folder, "power", program, more=([measure], ["imacro"]), saves=["vmacro#branch"],
+                                       probe=True)
     for line in result["failures"]:
         print(f"power: {line}", file=sys.stderr)
     power = average_power(values["imacro"], vdd)

@@ -15,15 +15,12 @@ from macro import Cycle
 
 CUT_ROW, BIT = 6, 1
 PHASES = (0, 90)
-COMPARE = 4
+COMPARE = 2
 
 
 def program():
     one = 1 << BIT
-    # two more reads in test mode first, so that the low-phase resets have set the pair gates,
-    # vcm and the stored offset before the compare
-    cycles = [Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="warm-up read")] * 2 + [
-              Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="guard read"),
+    cycles = [Cycle(enable=1, write=0, address=CUT_ROW << 1, test=1, note="line select, guard read"),
               Cycle(enable=1, write=1, address=CUT_ROW << 1, data=one, test=1, tsel=0),
               Cycle(enable=1, write=1, address=(CUT_ROW + 1) << 1, data=one, test=1, tsel=1, tcmp=1)]
     memory = {(row, column): 0 for row in range(macro.ROWS) for column in range(16)}
@@ -41,8 +38,8 @@ def main():
     differences, cpu = {}, 0.0
     for phase in (None,) + PHASES:
         tag = "clean" if phase is None else f"phase{phase}"
-        result, values = macro.run_program(folder, f"ripple_{tag}", program(), extra=macro.sensor_presets(),
-                                           more=(lines, names), saves=macro.HOLD_SAVES, ripple_phase=phase)
+        result, values = macro.run_program(folder, f"ripple_{tag}", program(), more=(lines, names),
+                                           saves=macro.HOLD_SAVES, ripple_phase=phase)
         differences[tag] = macro.held_difference(values, COMPARE)
         cpu += result["cpu_s"]
         print(f"ripple: {tag} held difference {differences[tag] * 1e3:.3f} mV", file=sys.stderr, flush=True)

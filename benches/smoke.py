@@ -142,7 +142,7 @@ def main():
     lines, names = lines + spares + windows[0], names + spare_names + windows[1]
     saves = macro.HOLD_SAVES + ["v(xdut.vs)", "v(xdut.sensen)", "v(xdut.xsensor.smpab)", "v(xdut.xsensor.smpbb)"]
     result, values = macro.run_program(folder, "smoke", program(), replaced=replaced,
-                                       extra=[".param ropen=500k"] + macro.sensor_presets(),
+                                       extra=[".param ropen=500k"],
                                        more=(lines, names + droop_names), saves=saves, after=droops)
     failures = result["failures"] + missing_windows(values, sorted(COMPARES))
     for line in failures:

@@ -150,7 +150,7 @@ def run_variant(folder, variant, netlist_text, extra_measures=((), ()), after=()
     lines, names = macro.held_difference_measures([OPEN_COMPARE, CLEAN_COMPARE])
     closes = close_measures(vdd)
     result, values = macro.run_program(variant_folder, "window", program(), replaced=replaced,
-                                       extra=[".param ropen=500k"] + macro.sensor_presets(),
+                                       extra=[".param ropen=500k"],
                                        more=(lines + closes[0] + list(extra_measures[0]),
                                              names + closes[1] + list(extra_measures[1])),
                                        saves=macro.HOLD_SAVES + ["v(VDD)", "v(xdut.smpb)", "v(xdut.xctrl.tw)",

@@ -209,11 +209,22 @@ def test_open_flagged_needs_the_clean_compare_low():
     assert detect.open_flagged(None, 0) == 0
 
 
+def test_open_flagged_needs_every_fault_free_compare_low():
+    assert detect.open_flagged(1, 0, 0) == 1
+    assert detect.open_flagged(1, 1, 0) == 0
+    assert detect.open_flagged(1, 0, 1) == 0
+    assert detect.open_flagged(1, 0, None) == 0
+    print("a flag with no fault-free compare beside it is no verdict")
+    assert detect.open_flagged(1) == 0
+
+
 def test_window_close_must_fall_inside_the_ring():
     a_cycle, b_cycle = detect.COMPARE - 1, detect.COMPARE
-    inside = {f"close{a_cycle}": (macro.edge_ns(a_cycle) + 2.5) * 1e-9,
-              f"close{b_cycle}": (macro.edge_ns(b_cycle) + 3.0) * 1e-9}
+    inside = {f"close{index}": (macro.edge_ns(index) + 2.5) * 1e-9
+              for index in (detect.FIRST - 1, detect.FIRST, a_cycle, b_cycle)}
     assert detect.windows_inside_ring(inside) == []
+    print("the fault-free compare's windows are held to the ring too")
+    assert len(detect.windows_inside_ring(dict(inside, **{f"close{detect.FIRST}": 0.0}))) == 1
     late = dict(inside, **{f"close{b_cycle}": (macro.edge_ns(b_cycle) + macro.RING_STOP_NS + 0.5) * 1e-9})
     assert len(detect.windows_inside_ring(late)) == 1
     print("a close taken from the wrong cycle is caught too")
@@ -227,9 +238,23 @@ def test_detect_compares_after_its_warm_up():
     cycles = detect.compare_cycles()
     assert len(cycles) == detect.COMPARE + 1 and cycles[detect.COMPARE].tcmp == 1
     assert cycles[detect.COMPARE - 1].tsel == 0 and cycles[detect.COMPARE - 1].write == 1
-    assert all(cycle.test and not cycle.write for cycle in cycles[:detect.COMPARE - 1])
+    assert all(cycle.test and not cycle.write for cycle in cycles[:detect.WARMUP])
     _, reads = detect.march_cycles()
     assert min(reads) == detect.COMPARE + 1
+
+
+def test_detect_runs_a_fault_free_compare_of_the_same_rows_first():
+    cycles = detect.compare_cycles()
+    first_a, first_b = cycles[detect.FIRST - 1], cycles[detect.FIRST]
+    open_a, open_b = cycles[detect.COMPARE - 1], cycles[detect.COMPARE]
+    assert first_b.tcmp == 1 and [cycle.tcmp for cycle in cycles].count(1) == 2
+    assert (first_a.address, first_b.address) == (open_a.address, open_b.address)
+    assert first_a.data == first_b.data == 1 << detect.CLEAN_BIT
+    assert open_a.data == open_b.data == 1 << detect.BIT and detect.BIT != detect.CLEAN_BIT
+    print("the fault-free cells go back to 0 in B writes, which end in a reset")
+    between = cycles[detect.FIRST + 1:detect.COMPARE - 1]
+    assert [cycle.data for cycle in between] == [0, 0] and all(cycle.tsel and not cycle.tcmp for cycle in between)
+    assert {cycle.address for cycle in between} == {first_a.address, first_b.address}
 
 
 def test_power_from_the_macro_ammeter():
@@ -449,6 +474,20 @@ def test_spare_measures_name_the_switch_gates_and_edges():
     assert names == ["aoff", "abypass", "boff", "bkick", "bbypass"]
     assert "v(xdut.xsensor.smpab)=1.0800 rise=1 td=122.000n" in lines[0]
     assert "v(xdut.kick)=0.1200 rise=1 td=142.000n" in lines[3]
+
+
+def test_latch_difference_is_b_less_a():
+    assert macro.latch_difference({"lat4a": 1.10, "lat4b": 1.12}, 4) == pytest.approx(0.02)
+    assert macro.latch_difference({"lat4a": 1.12, "lat4b": 1.10}, 4) == pytest.approx(-0.02)
+    with pytest.raises(KeyError):
+        macro.latch_difference({"lat4a": 1.12}, 4)
+
+
+def test_held_measures_read_the_latch_inputs_at_the_compare_clock():
+    lines, names = macro.held_difference_measures([4])
+    assert {"lat4a", "lat4b"} <= set(names)
+    (line,) = [line for line in lines if line.startswith(".meas tran lat4b ")]
+    assert "xsensor.latb" in line and "cmpclk" in line and f"td={macro.edge_ns(4):.3f}n" in line
 
 
 def test_net_difference_leans_toward_a_flag_when_positive():
