@@ -87,14 +87,14 @@ csensen SENSEN 0 20f
 
 * the sensed line, as cellsupply draws line 0 while it is addressed: the NOR that keeps its
 * bypass off while SENSEN is low (its other input, the line's select, low), the 6u bypass and
-* the 0.5u select onto VS. The fifteen lines not addressed keep their selects off, and their
-* drain junctions and wires on VS are est. 7.5 fF; those lines sit on their bypasses at VDD.
+* the 1u select onto VS. The fifteen lines not addressed keep their selects off, and their
+* drain junctions and wires on VS are est. 15 fF; those lines sit on their bypasses at VDD.
 xnsel sel SENSEN 0 0 sg13_lv_nmos w=1u l=0.13u
 xpsel0 sel 0 selx VDD sg13_lv_pmos w=2u l=0.13u
 xpsel1 selx SENSEN VDD VDD sg13_lv_pmos w=2u l=0.13u
 xpby VDDA0 sel VDD VDD sg13_lv_pmos w=6u l=0.13u
-xpse VDDA0 0 VS VDD sg13_lv_pmos w=0.5u l=0.13u
-cidle VS 0 7.5f
+xpse VDDA0 0 VS VDD sg13_lv_pmos w=1u l=0.13u
+cidle VS 0 15f
 cwvs VS 0 10f
 * line wire, as in the array
 cwline0 VDDA0 0 10f

@@ -30,10 +30,9 @@ import chain
 import macro
 
 # the threshold that the procedure aims at: q, the CAL input, plus half a step. On the nominal
-# netlist at tt q was 1.86 mV at the pair gates and the step 4.33 to 4.46 mV around code 8
-# (bisections on the chain deck before its real cells), a target of about 4.1 mV. The bench
-# keeps 4.3 mV, the figure that the README's procedure states.
-TARGET_MV = 4.3
+# netlist at tt q is 0.86 mV at the pair gates (compares that flip no cell at code 8 with CAL
+# high and low) and the step 4.19 mV around code 8 (make chain-check), a target of 2.96 mV.
+TARGET_MV = 3.0
 # the nominal step per code at the pair gates (two trim units), for placing the one-compare
 # threshold reads near their trip; the reads themselves do not depend on it
 STEP_MV = 4.5

@@ -85,11 +85,10 @@ def cellsupply():
             out += nor2(f"s{line}", f"sel{line}", [f"sb{line}", "SENSEN"], "1u", "2u")
             out.append("* bypass 6u, functional write droop about 10 mV on a 16-cell line")
             out.append(pmos(f"by{line}", f"VDDA{line}", f"sel{line}", "VDD", "6u"))
-            out.append("* select 0.5u: the line's 120 fF sits behind it, off the sense node, and the fifteen")
-            out.append("* idle selects put about 7.5 fF of junction on VS (30 fF at 2u), which brings the")
-            out.append("* sense time constant from 1.07 to 0.69 ns at ss_cold; the open's held difference")
-            out.append("* at the pair gates fell by about 6 % at sf_hot and 14 % at ss_cold (detect, smoke)")
-            out.append(pmos(f"se{line}", f"VDDA{line}", f"sb{line}", "VS", "0.5u"))
+            out.append("* select 1u: the open's deficit lands on the line's 120 fF and reaches VS through")
+            out.append("* it. Behind the 0.26u sense element, 1u held more open difference than 0.5u or 2u")
+            out.append("* (chain deck), where the fifteen idle selects put about 15 fF of junction on VS")
+            out.append(pmos(f"se{line}", f"VDDA{line}", f"sb{line}", "VS", "1u"))
     return out + [".ends cellsupply"]
 
 

@@ -2,10 +2,11 @@
 .subckt sensor VDD VSS VS TEN RST SMPA SMPB KICK CMPCLK TRIM0 TRIM1 TRIM2 TRIM3 CAL FLAG
 
 * sense element
-* About 3.7 kOhm at tt and 5 kOhm at ss_cold. The written cell draws about 6 fC and the
-* line, VS and hold node carry about 280 fF (the line behind its 0.5u select), so the drop
-* follows charge rather than current.
-xsense VS VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* About 7.8 kOhm at tt. The open's charge deficit lands on the line and reaches the hold node
+* through the select while the sense element refills both, so the held difference grows with
+* its resistance: 0.26u held 37 to 43 % more open difference against the fault-free pair than
+* 0.13u with 0.5u selects (chain deck, five corners), at about the same ripple shift.
+xsense VS VSS VDD VDD sg13_lv_pmos w=0.5u l=0.26u
 
 * control complements
 xinv_ten_n tenb TEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -84,35 +85,38 @@ xcvddb holdb VDD cap_cmim w=5.1u l=5.1u
 * reference divider, always on (11 uA, 13 uW)
 * Switched off with TEN, vcm floated toward VDD outside test mode and took several of its 16 ns
 * time constants to come back after TEST rose, while the first compares reset the gates onto it.
-* tap sits about 0.083 VDD below VDD for the kick plates, vcm at half VDD for the pair gates
+* tap sits about 0.083 VDD below VDD for the kick plates, taph halfway to it for the CAL unit
+* and its match, vcm at half VDD for the pair gates
 * 0.055 VDD gave a step of 4.50 mV per code at the gates at tt (trim bench, nominal) and left
 * code 0 at -29.3 mV; 0.058 VDD aimed at 4.7 mV, the top of the plan's step budget. The 40 fF
 * supply references on the hold nodes cut every kick to 0.70 of that (chain deck, tt), so the
 * tap moved from 0.058 to 0.083 VDD to keep the step.
-xrdiv_top VDD tap VSS rppd w=0.5u l=33u b=0
+xrdiv_top VDD taph VSS rppd w=0.5u l=16.5u b=0
+xrdiv_toph taph tap VSS rppd w=0.5u l=16.5u b=0
 xrdiv_mid tap vcm VSS rppd w=0.5u l=166u b=0
 xrdiv_bot vcm VSS VSS rppd w=0.5u l=199u b=0
 * vcm decoupling, holds the level while both gates are reset onto it
 xcvcm vcm VSS cap_cmim w=14u l=14u
-* tap wire, est. 5 fF
+* tap wires, est. 5 fF each
 cwtap tap VSS 5f
+cwtaph taph VSS 5f
 
 * calibration kick on B, one unit, and its match on A, kicked in every compare
-* B's plate idles at VDD and steps down to the tap when KICK rises while CAL is high, which
-* adds q to B's held drop during the trim search only. 1.22 um is just over the 1.14 um MIM
-* minimum and makes the unit about 0.8 of a trim unit. A's unit is B's with CAL held high, so
-* both hold nodes carry the same capacitance and switch junctions, and it raises the threshold
-* by about q at every code. Behind the second comparator stage that centres the trim range
-* (-32.5 to +33.1 mV at tt, chain deck) and puts the nominal threshold at code 8 inside q to q
-* plus a step; with A's unit idle it sat below q and the procedure chose code 9.
+* B's plate idles at VDD and steps down to the half tap when KICK rises while CAL is high,
+* which adds q to B's held drop during the trim search only. 1.22 um is just over the 1.14 um
+* MIM minimum. A's unit is B's with CAL held high, so both hold nodes carry the same
+* capacitance and switch junctions, and it raises the threshold by about q at every code.
+* Both step to the half tap, which puts q near 0.9 mV at the pair gates: every fault-free
+* compare flips two cells and reaches the latch 1.5 to 2 mV below a compare that flips none,
+* which the search uses, so that shift adds to q against false flags.
 xcth_a holda kth_a cap_cmim w=1.22u l=1.22u
 xkth_a_dn1 kth_a kickb kth_as VDD sg13_lv_pmos w=1u l=0.13u
-xkth_a_dn2 kth_as VSS tap VDD sg13_lv_pmos w=1u l=0.13u
+xkth_a_dn2 kth_as VSS taph VDD sg13_lv_pmos w=1u l=0.13u
 xkth_a_up1 kth_a KICK VDD VDD sg13_lv_pmos w=4u l=0.13u
 xkth_a_up2 kth_a VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
 xccal_b holdb kcal_b cap_cmim w=1.22u l=1.22u
 xkcal_b_dn1 kcal_b kickb kcal_bs VDD sg13_lv_pmos w=1u l=0.13u
-xkcal_b_dn2 kcal_bs calb tap VDD sg13_lv_pmos w=1u l=0.13u
+xkcal_b_dn2 kcal_bs calb taph VDD sg13_lv_pmos w=1u l=0.13u
 xkcal_b_up1 kcal_b KICK VDD VDD sg13_lv_pmos w=4u l=0.13u
 xkcal_b_up2 kcal_b CAL VDD VDD sg13_lv_pmos w=1u l=0.13u
 

@@ -888,3 +888,78 @@ and whether a load referred to a quieter node keeps the gain without it, is not 
 That CI took 5,179 s (86.3 minutes) for 649 CPU minutes of benches, where the CI of b7c4a7c had
 taken 70.5 minutes for 531: one compare of the chain deck run alone took 20.6 and then 28.4 CPU
 seconds a few minutes apart that day, so the machine's speed varies by a third.
+
+Open missed once the sensor has settled
+---------------------------------------
+
+The macro benches started their transient with ``uic`` from preset sensor levels (hold nodes,
+latch inputs, vcm, pair gates and kick plates) and compared after two or three low-phase
+resets. Started from the operating point instead, with the cells held at their states while it
+is found, the nominal netlist at code 8 missed the open at sf_hot: the detect bench's open
+compare reached the latch inputs at -6.32 mV where the preset start had given +7.9 mV, at the
+same held difference at the gates (3.48 against 3.70 mV). With six reads in test mode ahead of
+the compare in place of two, the latch read -6.28 mV, so the operating point is a settled
+start. At the other corners the open was flagged by 5.5 (tt) to 17.9 mV (ss_cold) at the latch,
+about 0.2 to 0.7 mV at the gates. (``signoff sim signoff/comet.toml detect``, five corners, and
+``DETECT_WARMUP=6`` at sf_hot, schematic, netlists of commit c7620a4.)
+
+The cause is the placement of the threshold against the open's signal. On the chain deck
+(nominal netlist, code 8, one compare from the reset, exploratory runs outside the repository)
+the open stood 3.7 (sf_hot) to 5.7 mV (ff_cold) beyond the zero-input level at the gates, and
+the CAL procedure places the threshold from compares that flip no cell, q (1.86 mV) to q plus
+a step above that level. A compare whose writes flip cells reaches the latch 1.1 to 1.6 mV
+lower than one of the same held difference that flips none, so the open cleared code 8 by
+-0.20 mV at sf_hot and 0.49 to 0.86 mV elsewhere, about one sigma of the noise estimate. That
+shift has two parts. The preamp outputs swing with the held difference between the A and B
+samples and couple back into the pair gates through the pair's gate-drain capacitance, and
+the preamp has not fully settled on B's sample when the comparator fires. Driving the pair's
+drains from fixed sources (a test only) removed the part at the gates. Both parts scale with
+A's held drop, so the open, whose A write is the weak one, loses 1.2 mV at tt where the
+fault-free pair loses 1.7 mV, and the separation between the two is what the sensor has.
+
+Attempt 1 raised that separation. The sense element went from 0.13 to 0.26 um long and the
+line selects from 0.5 to 1 um wide. The open's deficit lands on the line, whose 120 fF sits
+behind the select, and the hold node sees it only as the sense element refills both, so a
+stiffer select and a weaker refill keep more of it. On the chain deck the separation of the
+open from the fault-free pair at the latch, referred to the gates, rose from 3.84 to 5.46 mV
+at sf_hot, 4.38 to 6.18 at ss_cold, 5.15 to 7.05 at tt, 5.63 to 7.98 at ff_cold and 5.61 to
+7.99 at fs_hot. The peak droop comes as the sample switch opens, not from the write, and it
+fell (26.6 to 21.9 mV at tt, 30.2 to 25.5 mV at fs_hot), since the larger selects put more
+junction on VS; the write's own drop rose from 8.3 to 12.7 mV at tt. The chain deck's ripple
+shift moved from 1.26 to 1.30 mV to 1.14 to 1.49 mV. A 0.35 um sense element with 2 um selects gave 5.68 mV at sf_hot
+but 1.95 mV of ripple shift on the chain deck, so it was not kept.
+
+Attempt 2 moved the threshold into the separation. The CAL unit and its match on A now kick
+from a tap halfway between VDD and the trim tap, so q fell from 1.86 to 0.86 mV at tt (0.75 mV
+at sf_hot), and the threshold at every code fell by 0.6 to 0.9 mV. The fault-free compares keep
+their distance, because the flip shift puts them 1.5 to 2 mV below the zero-input level that
+the search uses.
+
+Cross-coupled capacitors of 1.5 to 3.5 fF from each pair gate to the opposite preamp output
+cancelled the gate part of the flip shift but moved the open and fault-free compares together,
+so the separation did not change, and they raised the chain deck's ripple shift from 1.26 to
+1.67 mV at tt and 1.76 mV at fs_hot. A close stage with a 3 um MIM in place of 4 um gave
+0.14 mV more at sf_hot and less early margin at the fast corners. Neither was kept.
+
+The benches now start every macro transient from the operating point, with the cells and the
+output latches held at their states while it is found. The detect bench runs, in one
+transient, a read on the line, a fault-free compare on bit 3 of the cut cell's row pair, B
+writes that put those cells back to 0 (so that each of their cycles ends in a reset), and then
+the open compare, with the ring switching around all four windows. Its separate run with the
+open removed is gone, since the fault-free compare of the same rows runs before the open one.
+The ripple bench compares after one read in place of three.
+
+Macro decks stalled from the operating point
+--------------------------------------------
+
+The first whole run with the operating-point start stopped the droop bench at fs_hot on a too
+small time step 0.23 ns into the transient, at the package node. The decks still held VDD and
+the package nodes at vdd through ``.ic``, a hold that the operating point keeps and the
+transient lets go, so VDD stepped by the package's IR drop as the transient began. The supply
+is no longer held, and the same deck then ran through.
+
+The smoke deck at sf_hot stopped on a too small time step at 125 ns, as the word line of
+cycle 6's A write rose, with ngspice naming the package node, with and without the supply
+held. With a 0.4 ns largest step it stopped at the same point; with 0.3 and 0.25 ns it ran
+through in 751 and 722 CPU seconds, where the same bench took 735 s at ss_cold with 0.5 ns
+(single ngspice runs of that deck). Every macro transient now has a 0.25 ns largest step.

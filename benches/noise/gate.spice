@@ -26,8 +26,8 @@ cflag FLAG 0 10f
 
 * sensed line 0 on its select, bypass off
 xpby VDDA0 VDD VDD VDD sg13_lv_pmos w=6u l=0.13u
-xpse VDDA0 0 VS VDD sg13_lv_pmos w=0.5u l=0.13u
-cidle VS 0 7.5f
+xpse VDDA0 0 VS VDD sg13_lv_pmos w=1u l=0.13u
+cidle VS 0 15f
 cwvs VS 0 10f
 cline0 VDDA0 0 120f
 
