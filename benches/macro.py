@@ -167,6 +167,28 @@ def presets(memory, vdd):
     return lines
 
 
+# the input registers' flip-flops and, for the second stage, the registered input that each one
+# delays by a cycle
+REGISTERS = ["CEN", "WEN", "TEST", "TSEL", "TCMP", "CAL"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(BITS)]
+DELAYED = {"TESTP": "TEST", "LP0": "A2", "LP1": "A3", "LP2": "A4", "LP3": "A0"}
+
+
+def register_presets(cycle, vdd):
+    """.ic lines that leave every input register holding what cycle registers, and the second
+    stage the same, as though that cycle had run before; and FLAG low.
+
+    The operating point is found with the clock low, when each flip-flop's slave latch only
+    holds, so without these it can sit at its metastable point (seen at fs_hot) and leave the
+    sensor unbiased until the first edge.
+    """
+    values = pin_values(cycle)
+    held = {name: values[name] for name in REGISTERS}
+    held.update({name: values[source] for name, source in DELAYED.items()})
+    # the slave node s drives Q through an inverter
+    lines = [f".ic v(xdut.xinreg.x{name.lower()}.s)={vdd * (1 - value)}" for name, value in held.items()]
+    return lines + [f".ic v(xdut.xsensor.flagq)=0 v(xdut.xsensor.flagqb)={vdd}"]
+
+
 def word_to_cells(address, word):
     """Cells that one word occupies: row ADDR[4:1], column 2b + ADDR[0]."""
     row, select = address >> 1, address & 1
@@ -214,12 +236,14 @@ def deck(title, cycles, trim=NOMINAL_CODE, memory=None, measures=(), saves=(), e
     lines += [""] + supply(ripple_phase) + [""] + stimulus(cycles, trim) + [""] + macro_instance(probe)
     if with_ring:
         lines += [""] + ring()
-    # start from the operating point with the cells and output latches held at their given
-    # states, so that the sensor's stored levels start settled. Preset levels started with uic
-    # left the latch inputs 14 mV off a settled compare's at sf_hot (design notes). The supply
-    # is left to the operating point: held at vdd, it stepped by the package's IR drop as the
-    # transient began and stalled the time step.
-    lines += [""] + presets(memory or {}, vdd) + [""] + list(extra) + [""] + list(measures)
+    # start from the operating point with the supply, the cells, the output latches and the
+    # input registers held at their given states, so that the sensor's stored levels start
+    # settled. Preset levels started with uic left the latch inputs 14 mV off a settled
+    # compare's at sf_hot; with the supply left to the operating point the droop deck at tt
+    # took over three times the CPU (design notes).
+    lines += ["", ".ic v(VDD)={vdd} v(vpkg)={vdd} v(vpkgl)={vdd} v(desr)={vdd}"]
+    lines += presets(memory or {}, vdd) + register_presets(cycles[0], vdd)
+    lines += [""] + list(extra) + [""] + list(measures)
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(saves or ["v(FLAG)"]),
               f"tran 10p {stop:.3f}n 0 {step_ns}n"] + list(after) + [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -21,10 +21,18 @@ the search runs in a process of its own on the corner's header rewritten to typi
 seed kept, since the process sections cannot change inside one run, and the corner's own
 process runs the rest. The two processes must draw the same mismatch: every drawn instance
 value of a parse-only run under each header is compared, and any difference stops the bench.
+
+The search of a sample is the same ngspice computation at every corner (the same typical
+header and seed, netlist and deck), so each run records its search's point lines and chosen
+code beside its own folder, under a key made of those inputs, and a corner's run takes a
+record of the same key in place of running the search again. A run that finds none runs the
+search itself; either way the code and points are the same.
 """
+import hashlib
 import math
 import os
 import pathlib
+import re
 
 import chain
 import macro
@@ -178,6 +186,43 @@ def expected_points(code, typical):
     return {tag: count for tag, count in expected.items() if count}
 
 
+SEARCH_LINE = re.compile(r"^(point search .*|chosen .*)$", re.M)
+
+
+def search_key(header_text, netlist, vdd):
+    """Key of a search: the header without its comment lines, the netlist, the chain deck, the
+    open case and the search's control lines."""
+    digest = hashlib.sha256()
+    body = "\n".join(line for line in header_text.splitlines() if not line.lstrip().startswith("*"))
+    for part in (body, pathlib.Path(netlist).read_text(), chain.DECK.read_text(), chain.OPEN_CASE.read_text(),
+                 "\n".join(chain.search_lines(vdd))):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:32]
+
+
+def records_folder(folder):
+    """Where the runs of one bench keep their searches: beside their own folders."""
+    return pathlib.Path(folder).resolve().parent / "searches"
+
+
+def keep_search(records, key, text):
+    """Writes the search's point lines and chosen code under key, whole or not at all."""
+    lines = SEARCH_LINE.findall(text)
+    chain.chosen_code("\n".join(lines))
+    chain.parse_points("\n".join(lines), {"search": 4})
+    records.mkdir(parents=True, exist_ok=True)
+    partial = records / f"{key}.{os.getpid()}.part"
+    partial.write_text("\n".join(lines) + "\n")
+    os.replace(partial, records / f"{key}.txt")
+
+
+def recorded_search(records, key):
+    """The recorded search of key, or None where no run has recorded it yet."""
+    path = pathlib.Path(records) / f"{key}.txt"
+    return path.read_text() if path.exists() else None
+
+
 def main():
     folder = macro.work_folder()
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -186,6 +231,7 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt":
         text = chain.run(folder, "chain_tt", header, netlist, typical_body(vdd))
         code = chain.chosen_code(text)
+        keep_search(records_folder(folder), search_key(header.read_text(), netlist, vdd), text)
         points = chain.parse_points(text, expected_points(code, typical=True))
         search = [point for point in points if point["tag"] == "search"]
         points = [point for point in points if point["tag"] != "search"]
@@ -198,7 +244,12 @@ def main():
         if differences:
             raise RuntimeError(f"the corner's and the typical process draw differently: {differences[:5]}")
         print("draw_same = 1")
-        text = chain.run(folder, "chain_search", tt_header, netlist, chain.search_lines(vdd=1.2))
+        key = search_key(tt_header.read_text(), netlist, 1.2)
+        text = recorded_search(records_folder(folder), key)
+        print(f"search_recorded = {int(text is not None)}")
+        if text is None:
+            text = chain.run(folder, "chain_search", tt_header, netlist, chain.search_lines(vdd=1.2))
+            keep_search(records_folder(folder), key, text)
         code = chain.chosen_code(text)
         chain.parse_points(text, {"search": 4})
         text = chain.run(folder, "chain_corner", header, netlist, corner_body(code, vdd))

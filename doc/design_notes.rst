@@ -686,6 +686,17 @@ The first corner runs read the fault-free pair about 4 mV below its true held di
 clock-phase sources of the deck (TSEL, TCMP) covered only two compares, so the third compare of
 a transient wrote A with TSEL high. They now cover four.
 
+Each run at a corner other than tt repeated its sample's CAL search at tt, four of its nine or
+so compares, which is the same ngspice computation as the search in that sample's tt run: the
+point lines of the tt run's search and of the ss_cold and fs_hot runs' searches of sample 1
+were identical to the last digit in the CI of commit 2c0db86. Each run now records its search's
+point lines and chosen code beside its folder, under a key of the typical header without its
+comment lines, the netlist, the deck, the open case and the search's control lines, and a
+corner's run takes a record of its key in place of the search, or runs the search where no run
+has recorded it yet. The fs_hot run of sample 1 then printed the same figures in 118.8 CPU
+seconds in place of 242.2 (``benches/trim.py`` run alone in a copy of that run's folder with
+the record beside it, schematic).
+
 Noise estimate
 --------------
 
@@ -907,7 +918,7 @@ The cause is the placement of the threshold against the open's signal. On the ch
 (nominal netlist, code 8, one compare from the reset, exploratory runs outside the repository)
 the open stood 3.7 (sf_hot) to 5.7 mV (ff_cold) beyond the zero-input level at the gates, and
 the CAL procedure places the threshold from compares that flip no cell, q (1.86 mV) to q plus
-a step above that level. A compare whose writes flip cells reaches the latch 1.1 to 1.6 mV
+a step above that level. A compare whose writes flip cells reaches the latch 1.1 to 2.3 mV
 lower than one of the same held difference that flips none, so the open cleared code 8 by
 -0.20 mV at sf_hot and 0.49 to 0.86 mV elsewhere, about one sigma of the noise estimate. That
 shift has two parts. The preamp outputs swing with the held difference between the A and B
@@ -941,8 +952,8 @@ so the separation did not change, and they raised the chain deck's ripple shift 
 1.67 mV at tt and 1.76 mV at fs_hot. A close stage with a 3 um MIM in place of 4 um gave
 0.14 mV more at sf_hot and less early margin at the fast corners. Neither was kept.
 
-The benches now start every macro transient from the operating point, with the cells and the
-output latches held at their states while it is found. The detect bench runs, in one
+The benches now start every macro transient from the operating point, with the cells, the
+output latches and the input registers held at their states while it is found. The detect bench runs, in one
 transient, a read on the line, a fault-free compare on bit 3 of the cut cell's row pair, B
 writes that put those cells back to 0 (so that each of their cycles ends in a reset), and then
 the open compare, with the ring switching around all four windows. Its separate run with the
@@ -950,13 +961,28 @@ open removed is gone, since the fault-free compare of the same rows runs before 
 The ripple bench compares after one read in place of three.
 
 Macro decks stalled from the operating point
---------------------------------------------
+---------------------------------------------
 
-The first whole run with the operating-point start stopped the droop bench at fs_hot on a too
-small time step 0.23 ns into the transient, at the package node. The decks still held VDD and
-the package nodes at vdd through ``.ic``, a hold that the operating point keeps and the
-transient lets go, so VDD stepped by the package's IR drop as the transient began. The supply
-is no longer held, and the same deck then ran through.
+The first whole run with the operating-point start stopped the droop bench at fs_hot 0.23 ns
+into the transient, and the CI of commit 2c0db86 stopped the smoke and ripple benches at fs_hot
+0.5 and 1.4 ns in, each on a too small time step with ngspice naming the package node. The
+cause was the input registers. The operating point is found with the clock low, when each
+flip-flop's slave latch only holds, and at fs_hot the slaves of TEST and WEN sat at their
+metastable point, 0.643 V. They resolved after the transient began, which stalled the step,
+and until the first edge the sensor's bias stayed off, so its common mode was still settling
+40 ns later. The ripple bench's clean run and its phase runs then started from different
+states: its shift read 2.227 mV at sf_hot in that CI, against 1.325 mV once the registers are
+preset. Every macro deck now holds each input register at what its first cycle registers, the
+second stage at the registered values it delays, and the flag latch low, through ``.ic``, as it
+holds the cells.
+
+A first attempt had blamed the supply's ``.ic``, which holds VDD and the package nodes at vdd
+while the operating point is found, and removed it; the droop deck at fs_hot then ran through,
+but the smoke and ripple decks still stalled at fs_hot in CI. With the registers preset the
+supply's ``.ic`` is back: without it the droop deck at tt had used 657 CPU seconds and not yet
+finished when it was stopped, with it the same deck took 206 s (single ngspice runs, nominal,
+schematic). With both, smoke ran through at fs_hot in 815 CPU seconds, ripple in 652 and droop
+in 205 (``signoff sim`` at fs_hot, schematic).
 
 The smoke deck at sf_hot stopped on a too small time step at 125 ns, as the word line of
 cycle 6's A write rose, with ngspice naming the package node, with and without the supply

@@ -8,8 +8,9 @@ A second round read the first landing's netlists, benches and CI logs and the re
 and added cases R11 to R24 and S2 to S6. A third round read the landings up to commit 0517123
 and added R25 to R33, and a last reviewer of the plan S7 to S11. A fourth round read the
 rebuilt sensor chain up to commit b3e44bb and added R34 to R38, and its reviewer of the plan
-S12 to S16. Where the fix of a case is not built yet, its row says so and the case stands on
-the pending list. Every figure below comes from the schematic.
+S12 to S16. Case F1 was found later, by a run from a settled start. Where the fix of a case is
+not built yet, its row says so and the case stands on the pending list. Every figure below
+comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +404,9 @@ the pending list. Every figure below comes from the schematic.
      - As R36: a second offset-stored stage rather than larger latch devices; resolution times
        measured at ff_cold and at ff, 85 C and 1.08 V.
      - trim bench latch_trip_mv; design notes
+   * - F1
+     - From a settled start the nominal macro missed the open at sf_hot and cleared it by under
+       1 mV at the gates elsewhere.
+     - serious
+     - Operating-point start; 0.26 um sense element, 1 um selects, CAL unit on a half tap.
+     - detect; trim bench counts

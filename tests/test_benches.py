@@ -1,5 +1,6 @@
 """Tests of the testbench measurement code"""
 import pathlib
+import re
 import sys
 
 import pytest
@@ -299,6 +300,36 @@ def test_pattern_times_every_address_on_every_bit_in_both_passes():
                 timed[inverse].add(address)
     print("timed addresses per pass:", len(timed[0]), len(timed[1]))
     assert timed[0] == set(range(32)) and timed[1] == set(range(32))
+
+
+def test_register_presets_hold_the_first_cycle_and_its_delayed_copies():
+    print("registers preset to a write of 0x5A at ADDR 22 in test mode; FLAG low")
+    cycle = macro.Cycle(enable=1, write=1, address=22, data=0x5A, test=1)
+    lines = macro.register_presets(cycle, VDD)
+    held = {}
+    for line in lines[:-1]:
+        match = re.fullmatch(r"\.ic v\(xdut\.xinreg\.x(\w+)\.s\)=([0-9.]+)", line)
+        assert match, line
+        held[match.group(1)] = float(match.group(2))
+    # the slave node is Q inverted
+    assert held["cen"] == 0.0 and held["wen"] == 0.0 and held["test"] == 0.0
+    assert held["tsel"] == VDD and held["tcmp"] == VDD and held["cal"] == VDD
+    assert [held[f"a{bit}"] for bit in range(5)] == [VDD, 0.0, 0.0, VDD, 0.0]
+    assert [held[f"d{bit}"] for bit in range(8)] == [VDD, 0.0, VDD, 0.0, 0.0, VDD, 0.0, VDD]
+    # the second stage holds TEST and the line select: A2, A3, A4, A0
+    assert held["testp"] == 0.0
+    assert [held[f"lp{bit}"] for bit in range(4)] == [0.0, VDD, 0.0, VDD]
+    assert len(held) == 24
+    assert lines[-1] == f".ic v(xdut.xsensor.flagq)=0 v(xdut.xsensor.flagqb)={VDD}"
+
+
+def test_register_presets_follow_the_other_value_too():
+    cycle = macro.Cycle(address=9, data=0xA5)
+    held = dict(re.findall(r"x(\w+)\.s\)=([0-9.]+)", "\n".join(macro.register_presets(cycle, VDD))))
+    assert float(held["cen"]) == VDD and float(held["test"]) == VDD
+    assert [float(held[f"a{bit}"]) for bit in range(5)] == [0.0, VDD, VDD, 0.0, VDD]
+    assert [float(held[f"lp{bit}"]) for bit in range(4)] == [VDD, 0.0, VDD, 0.0]
+    assert float(held["d0"]) == 0.0 and float(held["d1"]) == VDD
 
 
 def test_pattern_preset_is_the_inverse_so_every_write_flips():

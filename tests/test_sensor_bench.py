@@ -409,3 +409,44 @@ def test_control_block_saves_what_the_measures_read():
     for node in ("v(KICK)", "v(CMPCLK)", "v(xs.saop)", "v(xs.gatea)", f"v({chain.LATCH[1]})"):
         assert node in text
     assert "save" not in chain.control_block(chain.DRAW_SHOW, save=False)
+
+
+SEARCH_TEXT = "".join(f"point search {code} 1.2 0 0 {gd} -8.6E-05 0.00064 0.0041 0.0048 0.41 0.416 {flag} 1.1e-10 4.9e-10\n"
+                      for code, gd, flag in ((7, 0.0004, 1.2), (11, 0.0002, 0.0), (9, 0.0003, 0.0), (8, 0.0005, 1.2)))
+
+
+def test_search_key_ignores_comments_only(tmp_path):
+    print("the typical header of two corners' runs differs only in its comment line")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt a\n.ends a\n")
+    header = "* tt sample 3\n.option seed=3 reltol=3e-4\n.temp 27\n.param vdd=1.2\n"
+    same = header.replace("* tt sample 3", "* ss_cold sample 3")
+    key = trim.search_key(header, netlist, 1.2)
+    assert trim.search_key(same, netlist, 1.2) == key
+    assert trim.search_key(header.replace("seed=3", "seed=4"), netlist, 1.2) != key
+    assert trim.search_key(header, netlist, 1.08) != key
+    netlist.write_text("* cells\n.subckt a\nr1 x y 1k\n.ends a\n")
+    assert trim.search_key(header, netlist, 1.2) != key
+
+
+def test_search_record_keeps_the_points_and_code(tmp_path):
+    text = "running chain_tt\n" + SEARCH_TEXT + "chosen 9\npoint zero 9 0 0 0 1 1 1 1 1 1 1 0 1e-10 5e-10\n"
+    assert trim.recorded_search(tmp_path, "k") is None
+    trim.keep_search(tmp_path, "k", text)
+    kept = trim.recorded_search(tmp_path, "k")
+    assert chain.chosen_code(kept) == 9
+    points = chain.parse_points(kept, {"search": 4})
+    assert [point["code"] for point in points] == [7, 11, 9, 8]
+    assert [path.name for path in tmp_path.iterdir()] == ["k.txt"]
+
+
+def test_search_record_refuses_a_search_without_its_code_or_points(tmp_path):
+    with pytest.raises(RuntimeError):
+        trim.keep_search(tmp_path, "k", SEARCH_TEXT)
+    with pytest.raises(RuntimeError):
+        trim.keep_search(tmp_path, "k", SEARCH_TEXT.split("\n", 1)[1] + "chosen 9\n")
+    assert trim.recorded_search(tmp_path, "k") is None
+
+
+def test_records_sit_beside_the_run_folders(tmp_path):
+    assert trim.records_folder(tmp_path / "ss_cold_sample_2") == (tmp_path / "searches").resolve()
