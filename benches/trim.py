@@ -47,7 +47,8 @@ STEP_MV = 4.5
 MID_CODE = 8
 BISECT_STEPS = {"tt": 3, "corner": 2}
 # the spread that a margin is stated against: the fault-free pair's held difference over
-# mismatch, 0.25 mV sigma over 20 samples at tt on this deck's real cells, and the noise at the
+# mismatch, 0.25 mV sigma over 20 samples at tt on this deck's real cells before the second
+# comparator stage (0.35 mV in the CI of commit c54bd19, README), and the noise at the
 # pair gates by corner, estimated from .noise runs (make noise, nominal models; design notes,
 # "Noise estimate")
 MISMATCH_MV = 0.25

@@ -960,6 +960,16 @@ the open compare, with the ring switching around all four windows. Its separate 
 open removed is gone, since the fault-free compare of the same rows runs before the open one.
 The ripple bench compares after one read in place of three.
 
+In the CI of commit c54bd19 (schematic, nominal, code 8, from the operating point) the detect
+bench flags the open at every corner, with the latch input at +13.05 mV at sf_hot, +30.62 at
+ss_cold, +59.29 at tt, +69.11 at fs_hot and +84.83 at ff_cold, and the fault-free compare of
+the same rows before it stays clear; run alone at sf_hot with six warm-up reads it gave +13.03
+mV. On the trim bench every one of the 20 trimmed samples flags the open and clears its
+fault-free pair at every corner, with the weakest open margin 0.24 mV (0.4 sigma) at sf_hot.
+Two plan budgets are now missed: the sense time constant (1.75 ns at ss_cold against 0.8) and
+q against 3.5 sigma of the fault-free pair (0.86 against 1.23 mV); both are on the pending list
+with the rows they stand for.
+
 Macro decks stalled from the operating point
 ---------------------------------------------
 

@@ -223,9 +223,9 @@ comes from the schematic.
      - Hold nodes carry only the dummy switch's channel (about 1.6 fF) to VSS; their wires and a
        40 fF MIM each go to VDD, and the gate wires too, so each hold node follows the supply
        between its close and the compare (design notes, "Hold nodes following the supply
-       ripple"). The line selects are 0.5 um, and the droop bench measures a sense time constant
-       of 0.69 ns at ss_cold (single run, commit 6bb5620; design notes, "Sense time constant and
-       the line selects").
+       ripple"). With the 0.26 um sense element and 1 um line selects the droop bench measures
+       a sense time constant of 1.75 ns at ss_cold, over the plan's 0.8 ns, while the ripple
+       shift stays at most 1.52 mV (CI of c54bd19; pending list, sense_time_constant).
      - ripple_shift_mv at every corner; droop bench tau_ns
    * - S6
      - The revised CPU budget did not total.
@@ -296,10 +296,10 @@ comes from the schematic.
    * - S7
      - A CAL input of target less half a step is only 2.2 sigma of the fault-free spread.
      - serious
-     - q is 1.9 mV at the gates at tt; the zero-input level's sigma over 20 samples of the chain
-       deck is 0.30 mV (trim bench at tt, commit 755f943; 0.48 mV before the hold nodes got
-       their supply references), so q is about 6 sigma. The macro's fault-free spread over
-       mismatch is the false-flag route's figure.
+     - Not met since F1: q is 0.86 mV at the gates at tt, 2.9 sigma of the zero-input level
+       (0.30 mV) and 2.5 of the fault-free pair (0.35 mV) over 20 samples (CI of c54bd19).
+       Compares that flip cells sit 1.65 to 2.85 mV lower, so trimmed fault-free pairs clear by
+       2.62 mV or more (pending list, cal_input_q).
      - trim bench; false_flags (pending)
    * - S8
      - The hierarchical route had no write-timing mismatch.
@@ -405,8 +405,8 @@ comes from the schematic.
        measured at ff_cold and at ff, 85 C and 1.08 V.
      - trim bench latch_trip_mv; design notes
    * - F1
-     - From a settled start the nominal macro missed the open at sf_hot and cleared it by under
-       1 mV at the gates elsewhere.
+     - From a settled start, code 8 missed the open at ss_cold, sf_hot and ff_cold (a review's
+       bench) and sf_hot (detect).
      - serious
-     - Operating-point start; 0.26 um sense element, 1 um selects, CAL unit on a half tap.
-     - detect; trim bench counts
+     - 0.26 um sense element, 1 um selects, CAL unit on a half tap.
+     - detect, trim bench

@@ -64,7 +64,7 @@ every corner, `make chain-check` for the chain deck against the macro's smoke fi
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
 | TRIM[3:0] | input | threshold trim, about 4.3 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
-| CAL | input | 1 during the trim search only: adds a known input q (about 1.86 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
+| CAL | input | 1 during the trim search only: adds a known input q (about 0.86 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
 | FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -106,41 +106,45 @@ hold code 8, the code it picks on the nominal netlist at tt (`make chain-check`)
 ## Results
 
 Every figure comes from the schematic, since no layout is drawn yet. Unless a row names
-another run, the figures come from **the CI of b7c4a7c**: the whole `.ci/run` of commit
-b7c4a7c on a clean clone with an empty HOME, on this machine (8 cores, 2026-12-25), which took
-4230 s (70.5 minutes) and ended SIGNOFF OPEN with exit 0. Every run of its trim bench finished.
-Each run's figures are the lines that it printed, under `build/signoff/comet/spec/`.
+another run, the figures come from **the CI of c54bd19**: the whole `.ci/run` of commit
+c54bd19 on a clean clone with an empty HOME, on this machine (8 cores, 2026-12-26), which took
+4145 s (69.1 minutes) and ended SIGNOFF OPEN with exit 0. The macro benches (smoke,
+detect, ripple, droop, power) hold code 8 on the nominal netlist and start each transient from
+the operating point, with the cells, the output latches and the input registers held at their
+states while it is found. Each run's figures are the lines that it printed, under
+`build/signoff/comet/spec/`.
 
 | Row or figure | Limit or budget | Figures (corner) | Run | Status |
 |---|---|---|---|---|
-| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear | CI of b7c4a7c | met |
-| open_gate_mv (smoke), the open's held difference at the pair gates, nominal netlist | at least 8 mV (plan) | 3.49 (sf_hot), 3.69 (ss_cold), 4.55 (tt), 5.15 (ff_cold), 5.22 (fs_hot) | CI of b7c4a7c | pending (open_gate_budget) |
-| net gate difference at the compare clock (smoke, code 8, nominal) | | open -0.23 (sf_hot) to 0.63 mV (fs_hot); fault-free 3.14 (ss_cold) to 5.17 mV (fs_hot). It includes the threshold kick but not the offsets stored after the gates, so it no longer says where FLAG trips (the trim bench's margins do) | CI of b7c4a7c | reported |
-| switch_off_spare_ns (smoke) | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of b7c4a7c | met at ss_cold; under 0.2 ns at ff_cold, fs_hot |
-| open_flagged, open_cell_march_errors (detect, nominal) | 1, 0 | 1 and 0 at all five corners | CI of b7c4a7c | met |
+| function_typical, function_corners (smoke) | pass | 1 at all five corners, with the fault-free compares before and after the open clear | CI of c54bd19 | met |
+| open_flagged, open_cell_march_errors (detect, nominal, code 8) | 1, 0 | 1 and 0 at all five corners; the open's latch input difference at the compare clock +13.05 mV (sf_hot), +30.62 (ss_cold), +59.29 (tt), +69.11 (fs_hot), +84.83 (ff_cold), after a fault-free compare of the same rows that stays clear (-68.7 to -129.1 mV) | CI of c54bd19 | met |
+| the same at sf_hot after six warm-up reads in place of one | verdict independent of the start | +13.03 mV at the latch, flagged | `DETECT_WARMUP=6 python3 benches/detect.py` alone at sf_hot, netlists of c54bd19 | met |
+| open_gate_mv (smoke), the open's held difference at the pair gates, nominal netlist | at least 8 mV (plan) | 4.95 (ss_cold), 5.05 (sf_hot), 6.56 (tt), 7.67 (fs_hot), 7.91 (ff_cold) | CI of c54bd19 | pending (open_gate_budget) |
+| net gate difference at the compare clock (smoke, code 8, nominal) | | open 1.39 (sf_hot) to 3.09 mV (fs_hot); fault-free 3.75 (ss_cold) to 4.80 mV (fs_hot). It includes the threshold kick but not the offsets stored after the gates, so it does not say where FLAG trips (the trim bench's margins do) | CI of c54bd19 | reported |
+| switch_off_spare_ns (smoke) | at least 0.2 ns at ss_cold (plan) | 0.42 (ss_cold), 0.29 (sf_hot), 0.22 (tt), 0.17 (fs_hot), 0.13 (ff_cold) | CI of c54bd19 | met at ss_cold; under 0.2 ns at ff_cold, fs_hot |
 | window sweep (window, outside CI) | at every corner (plan) | open flagged with the close 0.2 ns early and fault-free clear with it 0.2 ns late at every corner, before the second comparator stage | `make window-margin`, commit b8ca548 | met on the schematic of b8ca548; not rerun |
-| ripple_shift_mv (ripple) | at most 2 mV | 1.71 (fs_hot), 1.58 (ff_cold), 1.51 (tt), 1.33 (sf_hot), 1.19 (ss_cold) | CI of b7c4a7c | met |
-| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 32.15 (fs_hot), 31.72 (ff_cold), 27.35 (tt), 24.89 (ss_cold), 20.43 (sf_hot) | CI of b7c4a7c | met |
-| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 0.69 (ss_cold), 0.48 (sf_hot), 0.44 (tt), 0.43 (fs_hot), 0.28 (ff_cold) | CI of b7c4a7c | met |
-| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | CI of b7c4a7c | met on the schematic |
-| threshold_error_untrimmed_mv (trim, stretch) | none | at most 2.18 (tt); at most 3.48 (ss_cold); at most 2.24 (sf_hot); at most 2.39 (ff_cold); at most 2.29 (fs_hot) | CI of b7c4a7c | reported |
-| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 17 of 20 flag the open (tt); 20 of 20 flag the open (ss_cold); 13 of 20 flag the open (sf_hot); 17 of 20 flag the open (ff_cold); 17 of 20 flag the open (fs_hot) | CI of b7c4a7c | pending (open_gate_budget) |
-| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear (tt); 20 of 20 clear (ss_cold); 20 of 20 clear (sf_hot); 20 of 20 clear (ff_cold); 20 of 20 clear (fs_hot) | CI of b7c4a7c | reported |
-| margins of trimmed samples at the latch, referred to the gates | | tt: open -0.97 to 1.98 mV (-1.8 to 3.7 sigma), fault-free 3.95 to 6.69 mV (7.3 to 12.4 sigma); ss_cold: open -0.32 to 2.63 mV (-0.6 to 5.1 sigma), fault-free 2.74 to 5.59 mV (5.3 to 10.9 sigma); sf_hot: open -2.32 to 1.32 mV (-3.8 to 2.2 sigma), fault-free 3.61 to 6.60 mV (6.0 to 10.9 sigma); ff_cold: open -0.82 to 2.03 mV (-1.6 to 3.9 sigma), fault-free 4.14 to 7.50 mV (8.0 to 14.6 sigma); fs_hot: open -0.51 to 2.68 mV (-0.8 to 4.4 sigma), fault-free 4.07 to 7.47 mV (6.7 to 12.4 sigma) | CI of b7c4a7c | reported |
-| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -1.38 to -1.26 (tt); -1.55 to -0.87 (ss_cold); -1.17 to -0.99 (sf_hot); -2.01 to -1.88 (ff_cold); -1.47 to -1.38 (fs_hot) mV | CI of b7c4a7c | reported |
-| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.51 mV, -0.85 to 1.35 (tt); sigma 0.95 mV, -1.29 to 1.05 (ss_cold); sigma 1.12 mV, -0.71 to 1.89 (sf_hot); sigma 0.77 mV, -1.31 to 1.11 (ff_cold); sigma 0.96 mV, -1.34 to 1.15 (fs_hot) | CI of b7c4a7c | not met at sf_hot |
-| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.35 ns against 0.60 ns (tt), 0 unresolved 2 mV or more from the threshold; at most 0.49 ns against 1.09 ns (ss_cold), 0 unresolved 2 mV or more from the threshold; at most 0.51 ns against 0.84 ns (sf_hot), 0 unresolved 2 mV or more from the threshold; at most 0.28 ns against 0.37 ns (ff_cold), 0 unresolved 2 mV or more from the threshold; at most 0.35 ns against 0.48 ns (fs_hot), 0 unresolved 2 mV or more from the threshold; 0.38 ns for a 2.3 mV input against 0.57 ns at ff, 85 C, 1.08 V (nominal) | CI of b7c4a7c; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist | met |
-| zero-input level and fault-free pair over mismatch (trim, tt) | q at least 3.5 sigma (plan) | zero-input level sigma 0.34 mV, fault-free pair held difference sigma 0.25 mV, against q of about 1.9 mV | CI of b7c4a7c | met |
-| noise at the pair gates (estimate from `.noise`) | | 0.48 (tt), 0.45 (ss_cold), 0.55 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models | reported |
-| preamp gain (trim) | at least 6 (plan) | 7.40 to 7.51 (tt); 7.38 to 7.57 (ss_cold); 5.97 to 6.07 (sf_hot); 8.36 to 8.43 (ff_cold); 6.61 to 6.67 (fs_hot) | CI of b7c4a7c | not met at sf_hot (5.97 in the worst sample) |
-| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.897 to 0.926 | CI of b7c4a7c | met |
-| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 316 mV or more (tt); 448 mV or more (ss_cold); 327 mV or more (sf_hot); 272 mV or more (ff_cold); 257 mV or more (fs_hot) | CI of b7c4a7c | met |
-| trim span at codes 0 and 15 (trim, tt) | -30 to +30 mV (plan) | code 0 at -28.7 mV and code 15 at 32.2 mV in the worst samples at tt; the other corners are not read since the bench was put on the real cells (at ss_cold -22.4 and +26.3 mV in the CI of 49da30e, on the behavioural deck and the single latch) | CI of b7c4a7c | pending (trim_span) |
-| step per code (trim, tt) | 4.3 to 4.7 mV (plan) | 4.22 to 4.32 mV at tt; 3.79 (ss_cold) to 4.89 mV (fs_hot) in the CI of 49da30e | CI of b7c4a7c | pending (trim_step) |
-| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7) | met outside CI, pending because it does not run in CI |
+| ripple_shift_mv (ripple) | at most 2 mV | 1.52 (ss_cold), 1.38 (sf_hot), 1.31 (tt), 1.29 (fs_hot), 1.13 (ff_cold) | CI of c54bd19 | met |
+| droop_mv (droop) | at most 40 mV (row), 35 mV (plan) | 28.49 (ff_cold), 26.34 (fs_hot), 21.74 (tt), 18.40 (ss_cold), 16.52 (sf_hot) | CI of c54bd19 | met |
+| sense time constant (droop) | at most 0.8 ns at ss_cold (plan) | 1.75 (ss_cold), 1.64 (sf_hot), 1.37 (fs_hot), 1.36 (tt), 1.00 (ff_cold) | CI of c54bd19 | not met (sense_time_constant); the ripple shift it stands for is met |
+| threshold_error_mv (trim, 20 samples, CAL procedure at tt) | at most 4 mV | at most 1.50 (tt); 2.27 (ss_cold); 2.14 (sf_hot); 2.22 (ff_cold); 2.24 (fs_hot) | CI of c54bd19 | met on the schematic |
+| threshold_error_untrimmed_mv (trim, stretch) | none | the same figures, since every sample picks code 8 | CI of c54bd19 | reported |
+| open verdicts of trimmed samples (trim, open_flagged_trimmed) | every sample (S12) | 20 of 20 flag the open at each of the five corners | CI of c54bd19 | met; the weakest margins are thin (below) |
+| fault-free verdicts of trimmed samples (trim, clean_flagged_trimmed) | none flagged | 20 of 20 clear at each of the five corners | CI of c54bd19 | met |
+| margins of trimmed samples at the latch, referred to the gates | | tt: open 1.89 to 4.73 mV (3.5 to 8.7 sigma), fault-free 3.83 to 6.09 mV (7.1 to 11.3 sigma); ss_cold: open 2.13 to 3.75 mV (4.1 to 7.3 sigma), fault-free 3.28 to 4.78 mV (6.4 to 9.3 sigma); sf_hot: open 0.24 to 4.06 mV (0.4 to 6.7 sigma), fault-free 2.62 to 5.77 mV (4.3 to 9.6 sigma); ff_cold: open 2.52 to 4.79 mV (4.9 to 9.3 sigma), fault-free 3.47 to 6.34 mV (6.7 to 12.3 sigma); fs_hot: open 0.59 to 6.29 mV (1.0 to 10.4 sigma), fault-free 3.47 to 8.26 mV (5.8 to 13.7 sigma) | CI of c54bd19 | reported |
+| compares that flip cells, shift at the latch referred to the gates (flip_shift_mv) | | -2.10 to -1.92 (tt); -2.27 to -1.71 (ss_cold); -1.82 to -1.65 (sf_hot); -2.85 to -2.58 (ff_cold); -2.17 to -1.99 (fs_hot) mV | CI of c54bd19 | reported |
+| latch trip level at the gates (latch_trip_mv) | sigma at most 1 mV over 20 samples (plan) | sigma 0.53 mV, -0.89 to 0.45 (tt); 0.10 mV, -0.40 to -0.02 (ss_cold); 0.96 mV, -1.26 to 0.96 (sf_hot); 0.32 mV, -1.37 to 0.16 (ff_cold); 0.86 mV, -2.09 to 2.45 (fs_hot) | CI of c54bd19 | met |
+| latch resolution (resolve_ns) against the compare clock's high time | within it at ff_cold and at ff, 85 C, 1.08 V (plan) | at most 0.32 ns against at least 0.60 ns (tt); 0.46 against 1.09 (ss_cold); 0.48 against 0.84 (sf_hot); 0.23 against 0.37 (ff_cold); 0.33 against 0.48 (fs_hot); no compare 2 mV or more from the threshold unresolved. At ff, 85 C, 1.08 V: 0.38 ns for a 2.3 mV input against 0.57 ns, on older netlists | CI of c54bd19; the crossing by `signoff sim benches/long.toml chaincheck --corner ff_cold --at temp=85 --at vdd=1.08`, nominal netlist, before the sense element and selects changed, not rerun | met at the five corners; the crossing not rerun |
+| zero-input level and fault-free pair over mismatch (trim, tt) | fault-free sigma at most 0.5 mV, and q at least 3.5 sigma (plan) | zero-input level sigma 0.30 mV, fault-free pair held difference sigma 0.35 mV, against q of 0.86 mV (2.5 sigma) | CI of c54bd19; q from chain-deck compares at code 8 with CAL high and low, nominal | sigma met; q not met (cal_input_q) |
+| noise at the pair gates (estimate from `.noise`) | | 0.48 (tt), 0.45 (ss_cold), 0.55 (sf_hot), 0.45 (ff_cold), 0.55 mV rms (fs_hot) | `make noise`, nominal models, netlists of 2c0db86 | reported |
+| preamp gain (trim) | at least 6 (plan) | 7.36 to 7.53 (tt); 7.27 to 7.62 (ss_cold); 5.91 to 6.10 (sf_hot); 8.32 to 8.42 (ff_cold); 6.59 to 6.68 (fs_hot) | CI of c54bd19 | not met at sf_hot (5.91 in the worst sample) |
+| transfer, hold node to pair gate (trim) | at least 0.85 (plan) | 0.896 to 0.927 | CI of c54bd19 | met |
+| pair drain-source voltage (trim) | saturated at fs_hot (plan) | 300 mV or more (tt); 424 (ss_cold); 308 (sf_hot); 247 (ff_cold); 236 (fs_hot), where the gain is 6.59 or more | CI of c54bd19 | met |
+| trim span at codes 0 and 15 (trim, tt) | -30 to +30 mV (plan) | code 0 at -32.95 to -31.23 mV and code 15 at 31.83 to 33.59 mV at tt, so every sample covers the span there; the other corners are not read since the bench was put on the real cells (at ss_cold -22.4 and +26.3 mV in the CI of 49da30e, on the behavioural deck and the single latch) | CI of c54bd19 | met at tt; pending (trim_span) at the other corners |
+| step per code (trim, tt) | 4.3 to 4.7 mV (plan) | 4.28 to 4.35 mV at tt; 3.79 (ss_cold) to 4.89 mV (fs_hot) in the CI of 49da30e | CI of c54bd19 | pending (trim_step) |
+| pattern_errors, access_ns (pattern) | 0, at most 5 ns | 0 errors at all five corners; access 3.10 ns (ss_cold) to 1.18 ns (ff_cold). Smoke's read access on the present netlists: 3.09 (ss_cold), 2.38 (sf_hot), 1.81 (tt), 1.51 (fs_hot), 1.18 ns (ff_cold) | `signoff sim benches/long.toml pattern` on netlists before the rebuild (commits aa499ac to 387bfa7); smoke from the CI of c54bd19 | met outside CI, pending because it does not run in CI |
 | false_flags (falseflag) | 0 | not run on the rebuilt sensor | | pending |
 | opens_caught_1meg (opens, stretch) | at least 15 of 21 | 18 on the netlists before the rebuild | `signoff sim benches/long.toml opens --corner tt` before commit aa499ac | met outside CI, not rerun |
-| power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built; the macro alone drew 0.258 mW at tt | CI of b7c4a7c | pending |
+| power_mw (power) | at most 0.6 mW with the sequencer | the sequencer is not built; the macro alone drew 0.255 mW at tt | CI of c54bd19 | pending |
 | model, logic and flow rows | | not built | | pending |
 
 Detection on trimmed parts. A part is trimmed at tt and then used at every corner, so the
@@ -148,13 +152,16 @@ trim bench runs, in each of its 20 samples, the CAL procedure at tt and then, at
 code, an open compare and a fault-free compare at every corner on the sensed line's real
 cells. The margins above are taken at the latch: each compare's latch input difference less
 the latch's trip level, referred to the pair gates by the chain gain, in mV and in sigma of the
-fault-free pair's mismatch (0.25 mV) and the corner's noise estimate together. Every trimmed
-sample keeps its fault-free pair clear, but at the weak corners a part whose threshold lands
-in the upper part of its step misses the open (samples 4, 17 and 18 at tt, ff_cold and fs_hot,
-and those with 1, 5, 6 and 20 at sf_hot; at ss_cold every sample flags it): the open stands only
-about 3.0 (sf_hot) to 6.2 mV (ff_cold) beyond its zero level while the procedure places the
-threshold anywhere in a step (4.3 mV at tt) above q, and the open's flipping writes reach the
-latch 0.9 to 2 mV lower than their held difference. This is the plan's open_gate_budget, pending until the specification is built.
+fault-free pair's mismatch and the corner's noise estimate together. The bench takes that
+mismatch as 0.25 mV, an earlier measurement; this CI measured 0.35 mV at tt, which would lower
+each sigma figure by 7 to 10 %. Every sample picks code 8, flags the open and keeps its
+fault-free pair clear at every corner. The open's margin is thin in a few samples: 0.24 mV
+(0.4 sigma) in the weakest at sf_hot and 0.59 mV (1.0 sigma) at fs_hot. The open stands 4.2
+(ss_cold) to 9.1 mV (ff_cold) beyond its zero level at the gates, its flipping writes reach the
+latch 1.7 to 2.9 mV lower, and the procedure leaves the threshold anywhere from q (0.86 mV) to
+q plus a step (4.3 mV at tt) above the zero level; every part flags the open with margin only
+once the separation reaches the plan's 8 mV, the open_gate_budget, pending until the
+specification is built.
 
 The window-margin bench (`make window-margin`) sweeps the close from -0.5 to +0.8 ns in 0.1 ns
 steps: each swept copy drives the close signal from a piecewise-linear source that repeats the
@@ -164,34 +171,39 @@ seconds a corner), before the second comparator stage (design notes, "Window swe
 
 ## CPU time
 
-CPU minutes of each bench in the CI of b7c4a7c, summed over its runs from the cpu_s line that
+CPU minutes of each bench in the CI of c54bd19, summed over its runs from the cpu_s line that
 each run printed (ngspice children, from the operating system), against the plan's priced
 targets.
 
-| Bench | Runs | CPU minutes, CI of b7c4a7c | CPU minutes, CI of 69aaafe | Plan target |
+| Bench | Runs | CPU minutes, CI of c54bd19 | CPU minutes, CI of b7c4a7c | Plan target |
 |---|---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 56.1 | 63.9 | 65 |
-| detect | 5 corners, two runs of 10 and 3 cycles | 89.2 | 97.2 | 80 |
-| ripple | 5 corners, three runs of 5 cycles | 72.9 | 71.5 | 50 |
-| droop | 5 corners, 3 cycles | 14.9 | 14.8 | 16 |
-| trim | 5 corners, 20 samples, chain deck with real cells | 288.4 | 210.9 (behavioural write) | 150 (100 before) |
-| power | tt, 9 cycles, macro alone | 9.3 | 9.1 | 40 with the sequencer |
-| total | | 530.8 | 467.4 | 591 with every bench |
+| smoke | 5 corners, 13 cycles each | 80.3 | 56.1 | 65 |
+| detect | 5 corners, one run of 12 cycles | 106.4 | 89.2 (two runs of 10 and 3 cycles) | 80 |
+| ripple | 5 corners, three runs of 3 cycles | 57.2 | 72.9 (three runs of 5 cycles) | 50 |
+| droop | 5 corners, 3 cycles | 18.5 | 14.9 | 16 |
+| trim | 5 corners, 20 samples, chain deck with real cells | 247.1 | 288.4 | 150 (100 before) |
+| power | tt, 9 cycles, macro alone | 9.8 | 9.3 | 40 with the sequencer |
+| total | | 519.3 | 530.8 | 591 with every bench |
 
-The whole `.ci/run` took 4230 s (70.5 minutes, 7.53 CPU minutes of benches a minute), inside
-the 90 allowed. Three benches overrun their targets: detect by 9.2 CPU minutes (11 %), ripple
-by 22.9 (46 %) and trim by 138.4 (92 %). The trim bench overruns its 150 CPU minutes because each corner's run repeats the CAL search in a
-process of its own (4 of its 10 to 11 compares) and a compare on the real cells costs about
-twice one on the behavioural deck (17.6 against 8.7 CPU seconds at tt; pending list,
-trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make window-margin` at
-commit b8ca548.
+The whole `.ci/run` took 4145 s (69.1 minutes, 7.52 CPU minutes of benches a minute), inside
+the 90 allowed. The trim bench ran from about 16 to 55 minutes into the run, and ripple, droop
+and power, which the sign-off starts after it, kept fewer than eight cores busy for about the
+last 14 minutes. Four benches overrun their targets: smoke by 15.3 CPU minutes (24 %), detect by
+26.4 (33 %), ripple by 7.2 (14 %) and trim by 97.1 (65 %). The macro decks start from the
+operating point since commit 28138ff and run with a 0.25 ns largest step; detect runs its
+fault-free compare of the same rows and the ring around four windows in one transient. The
+trim bench's compares on the real cells cost about 20 CPU seconds each against 8.7 on the
+behavioural deck; its corner runs take their sample's search from the record of the tt run
+(pending list, trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make
+window-margin` at commit b8ca548.
 
-A later CI, of commit 6891338 (larger preamp and second-stage loads and a finer trim
-bisection), took 5,179 s (86.3 minutes) for 649 CPU minutes of benches and ended SIGNOFF FAIL
-on ripple_shift_mv at fs_hot (2.277 mV against 2); that commit is reverted, so the netlists and
-benches are again those of the CI of b7c4a7c (design notes, "Preamp and second-stage loads").
-The same day one compare of the chain deck, run alone, took 20.6 and then 28.4 CPU seconds a
-few minutes apart, so this machine's speed, and with it the CI time, varies by about a third.
+The CI of commit 2c0db86 took 5,285 s (88.1 minutes) for 648 CPU minutes, with the trim search
+run again in every corner run (360.5 CPU minutes), and ended SIGNOFF FAIL: the smoke and ripple
+decks stalled at fs_hot and ripple_shift_mv read 2.227 mV at sf_hot, from input registers left
+metastable at the operating point (design notes, "Macro decks stalled from the operating
+point"). One compare of the chain deck, run alone, has taken 20.6 and then 28.4 CPU seconds a
+few minutes apart on this machine, so its speed, and with it the CI time, varies by about a
+third.
 
 ## Open items
 
