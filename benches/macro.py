@@ -167,9 +167,8 @@ def presets(memory, vdd):
     return lines
 
 
-# the input registers' flip-flops and, for the second stage, the registered input that each one
-# delays by a cycle
-REGISTERS = ["CEN", "WEN", "TEST", "TSEL", "TCMP", "CAL"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(BITS)]
+# the second stage of the input registers: each flip-flop and the registered input that it
+# delays by a cycle (the first stage has one flip-flop a pin, named as pin_values names it)
 DELAYED = {"TESTP": "TEST", "LP0": "A2", "LP1": "A3", "LP2": "A4", "LP3": "A0"}
 
 
@@ -181,9 +180,8 @@ def register_presets(cycle, vdd):
     holds, so without these it can sit at its metastable point (seen at fs_hot) and leave the
     sensor unbiased until the first edge.
     """
-    values = pin_values(cycle)
-    held = {name: values[name] for name in REGISTERS}
-    held.update({name: values[source] for name, source in DELAYED.items()})
+    held = pin_values(cycle)
+    held.update({name: held[source] for name, source in DELAYED.items()})
     # the slave node s drives Q through an inverter
     lines = [f".ic v(xdut.xinreg.x{name.lower()}.s)={vdd * (1 - value)}" for name, value in held.items()]
     return lines + [f".ic v(xdut.xsensor.flagq)=0 v(xdut.xsensor.flagqb)={vdd}"]

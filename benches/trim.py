@@ -245,12 +245,12 @@ def main():
         if differences:
             raise RuntimeError(f"the corner's and the typical process draw differently: {differences[:5]}")
         print("draw_same = 1")
-        key = search_key(tt_header.read_text(), netlist, 1.2)
-        text = recorded_search(records_folder(folder), key)
+        key, records = search_key(tt_header.read_text(), netlist, 1.2), records_folder(folder)
+        text = recorded_search(records, key)
         print(f"search_recorded = {int(text is not None)}")
         if text is None:
             text = chain.run(folder, "chain_search", tt_header, netlist, chain.search_lines(vdd=1.2))
-            keep_search(records_folder(folder), key, text)
+            keep_search(records, key, text)
         code = chain.chosen_code(text)
         chain.parse_points(text, {"search": 4})
         text = chain.run(folder, "chain_corner", header, netlist, corner_body(code, vdd))
