@@ -790,14 +790,14 @@ CAL procedure chooses there at tt (the check runs the procedure first at tt), an
 smoke prints beside the thresholds at codes 7, 8 and 9. On the netlists of this change
 (schematic), with the smoke bench at sf_hot from a single ``signoff sim`` run:
 
-===================================  ==========  ==========  =========
-Figure at sf_hot, code 8 (mV)        chain deck  smoke       apart
-===================================  ==========  ==========  =========
-open pair, held at the gates         3.60        3.49        0.11
-fault-free pair, held at the gates   -0.39       -0.90       0.51
-open, net at the compare clock       -0.44       -0.22       0.22
-fault-free, net at the compare clock 4.41        4.08        0.33
-===================================  ==========  ==========  =========
+=====================================  ==========  ==========  =========
+Figure at sf_hot, code 8 (mV)          chain deck  smoke       apart
+=====================================  ==========  ==========  =========
+open pair, held at the gates           3.60        3.49        0.11
+fault-free pair, held at the gates     -0.39       -0.90       0.51
+open, net at the compare clock         -0.44       -0.22       0.22
+fault-free, net at the compare clock   4.41        4.08        0.33
+=====================================  ==========  ==========  =========
 
 The fault-free pairs differ (smoke's is rows 6 and 7 of bit 1, on line 3, after a checkerboard
 write and a blocked compare; the chain deck's is bit 3 of rows 0 and 1 after the open compare),
@@ -999,3 +999,17 @@ cycle 6's A write rose, with ngspice naming the package node, with and without t
 held. With a 0.4 ns largest step it stopped at the same point; with 0.3 and 0.25 ns it ran
 through in 751 and 722 CPU seconds, where the same bench took 735 s at ss_cold with 0.5 ns
 (single ngspice runs of that deck). Every macro transient now has a 0.25 ns largest step.
+
+TRIM read through the compare cycle
+-----------------------------------
+
+The pin table said that every input is registered at the clock's rising edge. TRIM0 to TRIM3
+are not: they go from the pins through one inverter each to the kick plates' switches, which
+set the kick while KICK is high, from the sample close of a compare cycle to its low-phase
+reset. A TRIM change inside a compare cycle therefore gives that compare the kick of the new
+code, a threshold one step (about 4.3 mV at the pair gates at tt, trim bench) away. In the CAL
+search a user who changed TRIM with the other inputs for the next cycle would corrupt the last
+compare read at the old code, and the bisection could end on a wrong code. The pin table now
+says that TRIM is not registered and must stay steady from the rising edge of each compare
+cycle to the next rising edge. The benches hold TRIM as a DC source, set between runs, and do
+not exercise a change during a compare.

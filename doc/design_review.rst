@@ -2,15 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and
-the plan. Each finding below was worked by hand against the plan, fixed in the plan, and is
+the plan. Each finding below was worked against the plan, fixed in the plan, and is
 kept here with the bench or run that covers it. A later review of the plan added case S1.
 A second round read the first landing's netlists, benches and CI logs and the revised plan,
 and added cases R11 to R24 and S2 to S6. A third round read the landings up to commit 0517123
 and added R25 to R33, and a last reviewer of the plan S7 to S11. A fourth round read the
 rebuilt sensor chain up to commit b3e44bb and added R34 to R38, and its reviewer of the plan
-S12 to S16. Case F1 was found later, by a run from a settled start. Where the fix of a case is
-not built yet, its row says so and the case stands on the pending list. Every figure below
-comes from the schematic.
+S12 to S16. Case F1 was found later, by a run from a settled start, and F2 by a run that
+changed TRIM during a compare cycle. Where the fix of a case is not built yet, its row says so
+and the case stands on the pending list. Every figure below comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -410,3 +410,9 @@ comes from the schematic.
      - serious
      - 0.26 um sense element, 1 um selects, CAL unit on a half tap.
      - detect, trim bench
+   * - F2
+     - TRIM is not registered and sets the kick while KICK is high; a change during a compare
+       cycle gives that compare another code's threshold.
+     - moderate
+     - The pin table asks for TRIM steady from a compare cycle's rising edge to the next.
+     - README pin table

@@ -54,7 +54,7 @@ every corner, `make chain-check` for the chain deck against the macro's smoke fi
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | input | 50 MHz clock, every input is registered at its rising edge |
+| CLK | input | 50 MHz clock, every input but TRIM[3:0] is registered at its rising edge |
 | CEN | input | macro enable, high active |
 | WEN | input | 1 writes DIN, 0 reads |
 | ADDR[4:0] | input | ADDR[4:1] picks the row, ADDR[0] the column of each bit's pair (bit b uses columns 2b and 2b+1). In test mode ADDR[4:2] and ADDR[0] pick the sensed line |
@@ -63,7 +63,7 @@ every corner, `make chain-check` for the chain deck against the macro's smoke fi
 | TEST | input | feeds the addressed line through the sense element |
 | TSEL | input | hold capacitor that samples this write, 0 for A and 1 for B |
 | TCMP | input | clocks the comparator at the falling edge of this cycle |
-| TRIM[3:0] | input | threshold trim, about 4.3 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's |
+| TRIM[3:0] | input | threshold trim, about 4.3 mV a step at the pair gates (trim bench, tt); each step moves one unit from B's bank to A's. Not registered. Keep it steady from the rising edge of each compare cycle (the cycle registered with TCMP=1) to the next rising edge. |
 | CAL | input | 1 during the trim search only: adds a known input q (about 0.86 mV at the pair gates at tt) to B as the kick lands; 0 in every other compare |
 | FLAG | output | set when the B drop exceeds the A drop by more than the threshold, held to the next compare; undefined from power-up to the first compare |
 | VDD, VSS | supply | 1.08 to 1.32 V |
