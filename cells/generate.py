@@ -153,7 +153,8 @@ def comet():
                 f"xwd{b} D{b}Q WE wbl{b} wblb{b} VDD VSS wrdrv",
                 f"xsa{b} sbl{b} sblb{b} SAE PREB so{b} sob{b} VDD VSS senseamp",
                 f"xdo{b} so{b} sob{b} DOUT{b} VDD VSS dout"]
-    out += ["", "* sensor; TRIM0-TRIM3 come from the pins unregistered and set the kick while KICK is high", f"xsupply TESTQ SENSEN A2Q A3Q A4Q A0Q VS {lines_ports} VDD VSS cellsupply",
+    out += ["", "* sensor; TRIM0-TRIM3 come from the pins unregistered and set the kick while KICK is high",
+            f"xsupply TESTQ SENSEN A2Q A3Q A4Q A0Q VS {lines_ports} VDD VSS cellsupply",
             f"xsensor VDD VSS VS TESTQ RST SMPA SMPB KICK CMPCLK {trim} CALQ FLAG sensor",
             "", "* global control wires, est. 0.2 fF/um of Metal2",
             "cwwlen WLEN VSS 30f", "cwpreb PREB VSS 30f", "cwwe WE VSS 20f", "cwsae SAE VSS 20f", "cwsensen SENSEN VSS 20f",
