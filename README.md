@@ -171,31 +171,33 @@ seconds a corner), before the second comparator stage (design notes, "Window swe
 
 ## CPU time
 
-CPU minutes of each bench in the CI of c54bd19, summed over its runs from the cpu_s line that
+CPU minutes of each bench in the CI of 6fcde88, summed over its runs from the cpu_s line that
 each run printed (ngspice children, from the operating system), against the plan's priced
-targets.
+targets. The netlists of 6fcde88 and c54bd19 differ only in a comment.
 
-| Bench | Runs | CPU minutes, CI of c54bd19 | CPU minutes, CI of b7c4a7c | Plan target |
+| Bench | Runs | CPU minutes, CI of 6fcde88 | CPU minutes, CI of c54bd19 | Plan target |
 |---|---|---|---|---|
-| smoke | 5 corners, 13 cycles each | 80.3 | 56.1 | 65 |
-| detect | 5 corners, one run of 12 cycles | 106.4 | 89.2 (two runs of 10 and 3 cycles) | 80 |
-| ripple | 5 corners, three runs of 3 cycles | 57.2 | 72.9 (three runs of 5 cycles) | 50 |
-| droop | 5 corners, 3 cycles | 18.5 | 14.9 | 16 |
-| trim | 5 corners, 20 samples, chain deck with real cells | 247.1 | 288.4 | 150 (100 before) |
-| power | tt, 9 cycles, macro alone | 9.8 | 9.3 | 40 with the sequencer |
-| total | | 519.3 | 530.8 | 591 with every bench |
+| smoke | 5 corners, 13 cycles each | 72.5 | 80.3 | 65 |
+| detect | 5 corners, one run of 12 cycles | 100.4 | 106.4 | 80 |
+| ripple | 5 corners, three runs of 3 cycles | 61.2 | 57.2 | 50 |
+| droop | 5 corners, 3 cycles | 19.2 | 18.5 | 16 |
+| trim | 5 corners, 20 samples, chain deck with real cells | 254.7 | 247.1 | 150 (100 before) |
+| power | tt, 9 cycles, macro alone | 11.1 | 9.8 | 40 with the sequencer |
+| total | | 519.1 | 519.3 | 591 with every bench |
 
-The whole `.ci/run` took 4145 s (69.1 minutes, 7.52 CPU minutes of benches a minute), inside
-the 90 allowed. The trim bench ran from about 16 to 55 minutes into the run, and ripple, droop
-and power, which the sign-off starts after it, kept fewer than eight cores busy for about the
-last 14 minutes. Four benches overrun their targets: smoke by 15.3 CPU minutes (24 %), detect by
-26.4 (33 %), ripple by 7.2 (14 %) and trim by 97.1 (65 %). The macro decks start from the
-operating point since commit 28138ff and run with a 0.25 ns largest step; detect runs its
-fault-free compare of the same rows and the ring around four windows in one transient. The
-trim bench's compares on the real cells cost about 20 CPU seconds each against 8.7 on the
-behavioural deck; its corner runs take their sample's search from the record of the tt run
-(pending list, trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make
-window-margin` at commit b8ca548.
+The whole `.ci/run` of 6fcde88 took 4208 s (70.1 minutes, 7.40 CPU minutes of benches a
+minute), inside the 90 allowed; that of c54bd19 took 4145 s. The same work moved by 3 to 13 %
+a bench between the two runs. The trim bench ran from about 15 to 55 minutes into the run, and
+ripple, droop and power, which the sign-off starts after it, kept fewer than eight cores busy
+for about the last 15 minutes. Five benches overrun their targets in the CI of 6fcde88: smoke
+by 7.5 CPU minutes (12 %), detect by 20.4 (26 %), ripple by 11.2 (22 %), droop by 3.2 (20 %)
+and trim by 104.7 (70 %). The macro decks start from the operating point since commit 28138ff
+and run with a 0.25 ns largest step; detect runs its fault-free compare of the same rows and
+the ring around four windows in one transient. The trim bench's compares on the real cells
+cost about 20 CPU seconds each against 8.7 on the behavioural deck; its corner runs take their
+sample's search from the record of the tt run, as all 80 did in the CI of 6fcde88 (pending
+list, trim_cpu). The window bench (outside CI) took 660 CPU minutes in `make window-margin` at
+commit b8ca548.
 
 The CI of commit 2c0db86 took 5,285 s (88.1 minutes) for 648 CPU minutes, with the trim search
 run again in every corner run (360.5 CPU minutes), and ended SIGNOFF FAIL: the smoke and ripple
